@@ -1,0 +1,41 @@
+SIECAR start-up: whole circuit from the supply ramp at the reset code 1000_0000
+.include ../netlists/siecar_top.sp
+
+.param vdd=1.8
+
+* SUPPLY AND REFERENCES
+Vsupply supply 0 PWL(0 0 1u {vdd})
+Rsupply supply vdd 0.2
+Vref ref_src 0 0.5
+Rref ref_src vref 100
+Ibias 0 ibias 10u
+Rshunt ibias 0 100Meg
+
+* RESET CODE AND IDLE DATA
+Vlogic logic 0 PWL(0 0 1u {vdd})
+R7 logic d7 1k
+R6 0 d6 1k
+R5 0 d5 1k
+R4 0 d4 1k
+R3 0 d3 1k
+R2 0 d2 1k
+R1 0 d1 1k
+R0 0 d0 1k
+Rdata 0 data 50
+
+* COIL AND COUNTER LOAD
+Lcoil vdd coil 1u
+Rcoil coil tank 8.95
+Xcount car 0 vdd 0 0 vdd vdd count sky130_fd_sc_hd__dfrtp_1
+Ccount count 0 2f
+
+Xtop vdd 0 vref ibias d7 d6 d5 d4 d3 d2 d1 d0 data car tank siecar_top
+
+.tran 0.1n 10u
+.control
+set wr_singlescale
+set wr_vecnames
+run
+wrdata startup.dat v(car)
+.endc
+.end

@@ -1,0 +1,5 @@
+set here [file dirname [file normalize [info script]]]
+foreach part {wave freq settle dnl tone bits} {
+    source [file join $here $part.tcl]
+}
+namespace eval ::siecar::measure { namespace export {[a-z]*} }

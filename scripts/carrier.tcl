@@ -1,0 +1,282 @@
+# Whole-carrier command bench: block runs at this corner, the model fitted
+# from them, the search on the model, then the whole circuit at that code.
+#   tclsh scripts/carrier.tcl pattern|typ|cal
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root measure measure.tcl]
+source [file join $root model fit.tcl]
+source [file join $root model search.tcl]
+source [file join $root scripts spice.tcl]
+
+namespace eval ::siecar::carrier {
+    variable target_hz 28.5e6
+    variable target_count 1140
+    variable bit_rate 2.85e6
+    variable fit_codes {0 32 96 128 192 255}
+    variable data_start 4e-6
+    variable settle_time 3e-6
+}
+
+# CODE RUNS
+# Loaded cores at several codes in one deck, each with its own references so
+# that none loads another's VREF.
+proc ::siecar::carrier::frequencies {codes name} {
+    set vdd [::siecar::spice::vdd]
+    set body {}
+    lappend body [::siecar::spice::include benches/loaded_core.sp]
+    lappend body "Vsupply supply 0 PWL(0 0 1u $vdd)" "Rsupply supply vdd 0.2" \
+        "Vlogic logic 0 PWL(0 0 1u $vdd)" "Vref ref_src 0 0.5"
+    set vectors {}
+    foreach code $codes {
+        lappend body "Rref$code ref_src vref$code 100" "Ibias$code 0 ibias$code 10u" "Rshunt$code ibias$code 0 100Meg"
+        set pins {}
+        for {set bit 7} {$bit >= 0} {incr bit -1} {
+            set level [expr {($code >> $bit) & 1 ? "logic" : "0"}]
+            lappend body "Rd${code}_$bit $level d${code}_$bit 1k"
+            lappend pins d${code}_$bit
+        }
+        lappend body "Xcore$code vdd 0 vref$code ibias$code [join $pins] car$code loaded_core"
+        lappend vectors v(car$code)
+    }
+    set stop 6e-6
+    lappend body ".tran 0.1n $stop" ".control" "set wr_singlescale" "set wr_vecnames" "run" \
+        "wrdata $name.dat [join $vectors]" ".endc"
+    ::siecar::spice::run $name [join $body \n]
+    set table [::siecar::measure::read_table [file join [::siecar::spice::folder] $name.dat]]
+    set times [::siecar::measure::column $table time]
+    set found {}
+    foreach code $codes {
+        set hertz [::siecar::measure::frequency $times [::siecar::measure::column $table v(car$code)] [expr {0.5 * $vdd}] 3e-6 $stop]
+        if {$hertz <= 0} {
+            error "the carrier does not run at code $code"
+        }
+        lappend found [list $code $hertz]
+    }
+    return $found
+}
+
+# SEARCH
+# Wide fit, search, then a refit through the two codes that bracket the pick
+# and a second search. A pick outside the bracket is refitted again, at most
+# three times in all.
+proc ::siecar::carrier::calibrate {} {
+    variable target_hz
+    variable target_count
+    variable fit_codes
+    set wide [fit_wide_runs]
+    set params $wide
+    set work [file join [::siecar::spice::folder] search]
+    set pick [::siecar::search::run [dict merge $params [dict create target $target_count]] $work]
+    set measured [dict create]
+    for {set round 0} {$round < 3} {incr round} {
+        set code [dict get $pick code]
+        if {[dict get $pick miss]} {
+            break
+        }
+        set wanted [list $code]
+        lappend wanted [expr {[::siecar::model::frequency $params $code] < $target_hz ? min($code + 1, 255) : max($code - 1, 0)}]
+        set runs {}
+        foreach one [lsort -unique -integer $wanted] {
+            if {![dict exists $measured $one]} {
+                lappend runs $one
+            }
+        }
+        if {[llength $runs]} {
+            foreach point [frequencies $runs bracket$round] {
+                dict set measured {*}$point
+            }
+        }
+        set k [tcl::mathfunc::min {*}$wanted]
+        if {$k == 255} {
+            set k 254
+        }
+        if {![dict exists $measured $k] || ![dict exists $measured [expr {$k + 1}]]} {
+            foreach point [frequencies [list $k [expr {$k + 1}]] bracket${round}b] {
+                dict set measured {*}$point
+            }
+        }
+        set params [::siecar::model::refit_local $wide $k [dict get $measured $k] [dict get $measured [expr {$k + 1}]]]
+        set pick [::siecar::search::run [dict merge $params [dict create target $target_count]] $work]
+        if {[dict get $pick code] in [list $k [expr {$k + 1}]]} {
+            break
+        }
+    }
+    return [dict create params $params pick $pick measured $measured]
+}
+
+proc ::siecar::carrier::fit_wide_runs {} {
+    variable fit_codes
+    variable wide_points
+    set wide_points [frequencies $fit_codes fit]
+    return [::siecar::model::fit_wide $wide_points]
+}
+
+# PATTERNS
+
+proc ::siecar::carrier::prbs7 {} {
+    set state 0x7f
+    set bits {}
+    for {set n 0} {$n < 127} {incr n} {
+        set bit [expr {(($state >> 6) ^ ($state >> 5)) & 1}]
+        set state [expr {(($state << 1) | $bit) & 0x7f}]
+        lappend bits $bit
+    }
+    return $bits
+}
+
+proc ::siecar::carrier::hex_bits {word width} {
+    set bits {}
+    for {set n [expr {$width - 1}]} {$n >= 0} {incr n -1} {
+        lappend bits [expr {($word >> $n) & 1}]
+    }
+    return $bits
+}
+
+# Runs of four or more equal bits, as {first last} bit indices.
+proc ::siecar::carrier::long_runs {bits} {
+    set runs {}
+    set first 0
+    set count [llength $bits]
+    for {set n 1} {$n <= $count} {incr n} {
+        if {$n == $count || [lindex $bits $n] != [lindex $bits $first]} {
+            if {$n - $first >= 4} {
+                lappend runs [list $first [expr {$n - 1}]]
+            }
+            set first $n
+        }
+    }
+    return $runs
+}
+
+# WHOLE CIRCUIT
+
+proc ::siecar::carrier::data_source {bits start bit_time vdd} {
+    set points [list 0 0]
+    set level 0
+    set index 0
+    foreach bit $bits {
+        set edge [expr {$start + $index * $bit_time}]
+        if {$bit != $level} {
+            lappend points [format %.6g $edge] [expr {$level ? $vdd : 0}] \
+                [format %.6g [expr {$edge + 1e-9}]] [expr {$bit ? $vdd : 0}]
+            set level $bit
+        }
+        incr index
+    }
+    return "Vdata data_src 0 PWL([join $points])"
+}
+
+proc ::siecar::carrier::whole {code bits name} {
+    variable data_start
+    variable bit_rate
+    set vdd [::siecar::spice::vdd]
+    set bit_time [expr {1.0 / $bit_rate}]
+    set stop [expr {$data_start + ([llength $bits] + 0.2) * $bit_time}]
+    set body {}
+    lappend body [::siecar::spice::include netlists/siecar_top.sp]
+    lappend body "Vsupply supply 0 PWL(0 0 1u $vdd)" "Rsupply supply vdd 0.2" \
+        "Vlogic logic 0 PWL(0 0 1u $vdd)" "Vref ref_src 0 0.5" "Rref ref_src vref 100" \
+        "Ibias 0 ibias 10u" "Rshunt ibias 0 100Meg"
+    set pins {}
+    for {set bit 7} {$bit >= 0} {incr bit -1} {
+        lappend body "Rd$bit [expr {($code >> $bit) & 1 ? "logic" : "0"}] d$bit 1k"
+        lappend pins d$bit
+    }
+    lappend body [data_source $bits $data_start $bit_time $vdd] "Rdata data_src data 50"
+    lappend body "Lcoil vdd coil 1u" "Rcoil coil tank 8.95" \
+        "Xcount car 0 vdd 0 0 vdd vdd count sky130_fd_sc_hd__dfrtp_1" "Ccount count 0 2f" \
+        "Xtop vdd 0 vref ibias [join $pins] data car tank siecar_top"
+    set drain [::siecar::spice::drain_current xtop.xdrive]
+    lappend body ".options interp" ".tran 0.2n [format %.6g $stop]" ".control" "set wr_singlescale" "set wr_vecnames" \
+        "save v(car) i(lcoil) i(vsupply) i(vref) $drain" "run" "let drain = $drain" \
+        "wrdata $name.dat v(car) i(lcoil) drain i(vsupply) i(vref)" ".endc"
+    ::siecar::spice::run $name [join $body \n]
+    return [::siecar::measure::read_table [file join [::siecar::spice::folder] $name.dat]]
+}
+
+# Phase of the coil current against the drain current at the carrier, from a
+# small-signal run of the tank, the driver's drain and the pad at this corner.
+proc ::siecar::carrier::tank_phase {hertz} {
+    set vdd [::siecar::spice::vdd]
+    set body {}
+    lappend body "Vsupply vdd 0 $vdd" "Ibias 0 ibias 10u" "Rshunt ibias 0 100Meg" \
+        "Xbias ibias ibias 0 0 sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58" \
+        "Rmod mod 0 1k" "Xdrive vdd 0 ibias mod tank siecar_driver" "Xtank vdd tank siecar_tank" \
+        "Cpad tank 0 50f" "Lcoil vdd coil 1u" "Rcoil coil tank 8.95" "Itest tank 0 dc 0 ac 1" \
+        ".ac lin 3 [format %.8g [expr {$hertz - 1e3}]] [format %.8g [expr {$hertz + 1e3}]]" \
+        ".control" "run" "let phase_deg = 180 / pi * cph(i(lcoil))" "print phase_deg\[1\]" ".endc"
+    set log [::siecar::spice::run tank [join $body \n]]
+    if {![regexp -line {^phase_deg\[1\]\s*=\s*(\S+)} $log -> degrees] || ![string is double -strict $degrees]} {
+        error "the tank run printed no phase"
+    }
+    return [expr {$degrees * acos(-1) / 180.0}]
+}
+
+proc ::siecar::carrier::judge {table bits code} {
+    variable data_start
+    variable bit_rate
+    variable target_hz
+    variable settle_time
+    set vdd [::siecar::spice::vdd]
+    set bit_time [expr {1.0 / $bit_rate}]
+    set times [::siecar::measure::column $table time]
+    set car [::siecar::measure::column $table v(car)]
+    set end [expr {$data_start + [llength $bits] * $bit_time}]
+    set hertz [::siecar::measure::frequency $times $car [expr {0.5 * $vdd}] $settle_time $end]
+    if {$hertz <= 0} {
+        error "the carrier does not run in the whole circuit"
+    }
+    set phase [tank_phase $hertz]
+    set decision [::siecar::measure::decide $times [::siecar::measure::column $table i(lcoil)] $car \
+        [::siecar::measure::column $table drain] $vdd $bits $data_start $bit_time $hertz $phase]
+    set coil {}
+    foreach run [long_runs $bits] {
+        set last [expr {$data_start + ([lindex $run 1] + 1) * $bit_time}]
+        lappend coil [::siecar::measure::amplitude $times [::siecar::measure::column $table i(lcoil)] $hertz $last 5]
+    }
+    if {![llength $coil]} {
+        error "the pattern has no run of four equal bits to take the coil current from"
+    }
+    set supply [expr {-[::siecar::measure::average $times [::siecar::measure::column $table i(vsupply)] $data_start $end] \
+        - [::siecar::measure::average $times [::siecar::measure::column $table i(vref)] $data_start $end] + 10e-6}]
+    set say ::siecar::spice::figure
+    $say code $code
+    $say bit_errors [dict get $decision errors]
+    $say bit_margin [dict get $decision margin]
+    $say drain_delay_ns [expr {[dict get $decision delay] * 1e9}]
+    $say tank_phase_deg [expr {$phase * 180.0 / acos(-1)}]
+    $say carrier_mhz [expr {$hertz / 1e6}]
+    $say carrier_error_pct [expr {100.0 * ($hertz - $target_hz) / $target_hz}]
+    $say coil_peak_ma [expr {[tcl::mathfunc::min {*}$coil] * 1e3}]
+    $say supply_ma [expr {$supply * 1e3}]
+}
+
+# MAIN
+
+proc ::siecar::carrier::main {mode} {
+    variable target_hz
+    if {$mode ni {pattern typ cal}} {
+        error "mode is pattern, typ or cal, not '$mode'"
+    }
+    set result [calibrate]
+    set pick [dict get $result pick]
+    set code [dict get $pick code]
+    if {$mode eq "cal"} {
+        set model [::siecar::model::frequency [dict get $result params] $code]
+        ::siecar::spice::figure code $code
+        ::siecar::spice::figure miss [dict get $pick miss]
+        ::siecar::spice::figure count [dict get $pick count]
+        ::siecar::spice::figure model_mhz [expr {$model / 1e6}]
+        ::siecar::spice::figure error_pct [expr {100.0 * ($model - $target_hz) / $target_hz}]
+        return
+    }
+    if {![dict get $pick done] || [dict get $pick miss]} {
+        error "the search ended with done [dict get $pick done] and miss [dict get $pick miss]"
+    }
+    set bits [expr {$mode eq "pattern" ? [hex_bits 0xF0A6 16] : [prbs7]}]
+    judge [whole $code $bits $mode] $bits $code
+}
+
+if {[catch {::siecar::carrier::main [lindex $argv 0]} message]} {
+    puts stderr "carrier bench failed: $message"
+    exit 1
+}

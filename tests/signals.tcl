@@ -1,0 +1,60 @@
+# Synthetic waveforms with a known answer, for the measurement tests.
+
+proc sampled {from to step script} {
+    set times {}
+    set values {}
+    set count [expr {int(round(($to - $from) / $step))}]
+    for {set n 0} {$n <= $count} {incr n} {
+        set t [expr {$from + $n * $step}]
+        lappend times $t
+        lappend values [apply [list t $script] $t]
+    }
+    return [list $times $values]
+}
+
+proc sine {frequency {amplitude 1.0} {offset 0.0} {phase 0.0}} {
+    return "expr {$offset + $amplitude * sin(2.0 * acos(-1) * $frequency * \$t + $phase)}"
+}
+
+# Square wave between 0 and high with the given duty, rising at t = 0.
+proc square {frequency high {duty 0.5} {delay 0.0}} {
+    return "set x \[expr {(\$t - $delay) * $frequency}\]; expr {\$x - floor(\$x) < $duty ? $high : 0.0}"
+}
+
+# Instantaneous frequency from f0 to f1 with time constant tau after step:
+# the phase is integrated in closed form, so the cycles are exact.
+proc chirp {f0 f1 step tau high} {
+    return "if {\$t < $step} {set p \[expr {$f0 * \$t}\]} else {set p \[expr {$f0 * $step + $f1 * (\$t - $step) + ($f0 - $f1) * $tau * (1.0 - exp(-(\$t - $step) / $tau))}\]}; expr {\$p - floor(\$p) < 0.5 ? $high : 0.0}"
+}
+
+# A BPSK burst: carrier car (0 to vdd), drain current switching `delay` after
+# MOD = car xor bit (or its complement when swapped), and a coil current whose
+# fundamental follows the drain's by `phase` radians, plus DC. Extra phase
+# errors for chosen bits are given as a dict {bit radians}.
+proc bpsk {bits frequency start bit_time vdd delay phase {swapped 0} {errors {}}} {
+    set period [expr {1.0 / $frequency}]
+    set omega [expr {2.0 * acos(-1) * $frequency}]
+    set stop [expr {$start + [llength $bits] * $bit_time}]
+    set times {}
+    set car {}
+    set drain {}
+    set coil {}
+    set step [expr {$period / 200.0}]
+    set count [expr {int(($stop + $period) / $step)}]
+    for {set n 0} {$n <= $count} {incr n} {
+        set t [expr {$n * $step}]
+        set index [expr {int(floor(($t - $start) / $bit_time))}]
+        set bit [expr {$index >= 0 && $index < [llength $bits] ? [lindex $bits $index] : 0}]
+        set x [expr {$t / $period}]
+        set high [expr {$x - floor($x) < 0.5}]
+        set later [expr {($t - $delay) / $period}]
+        set mod [expr {($later - floor($later) < 0.5) ^ $bit ^ $swapped}]
+        set extra [expr {[dict exists $errors $index] ? [dict get $errors $index] : 0.0}]
+        set sign [expr {($bit ^ $swapped) ? -1.0 : 1.0}]
+        lappend times $t
+        lappend car [expr {$high ? $vdd : 0.0}]
+        lappend drain [expr {$mod ? 1.2e-3 : 0.0}]
+        lappend coil [expr {0.6e-3 + $sign * 5e-3 * sin($omega * ($t - $delay) + $phase + $extra)}]
+    }
+    return [list $times $car $drain $coil]
+}
