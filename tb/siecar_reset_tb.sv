@@ -1,0 +1,67 @@
+`timescale 1ns/1ps
+
+module siecar_reset_tb;
+
+    logic        clk_ref = 1'b0;
+    logic        rst_n   = 1'b1;
+    logic        start   = 1'b0;
+    logic [11:0] target  = 12'd1140;
+    wire         car;
+    wire  [7:0]  code;
+    wire         done;
+    wire         miss;
+
+    siecar_carrier carrier (.code(code), .car(car));
+
+    siecar_search dut (
+        .clk_ref(clk_ref),
+        .rst_n  (rst_n),
+        .start  (start),
+        .target (target),
+        .car    (car),
+        .code   (code),
+        .done   (done),
+        .miss   (miss)
+    );
+
+    always #500 clk_ref = ~clk_ref;
+
+    integer unknown_outputs = 0;
+    integer checks          = 0;
+
+    task automatic check_outputs;
+        logic [9:0] outputs;
+        begin
+            outputs = {code, done, miss};
+            checks  = checks + 1;
+            for (int i = 0; i < $bits(outputs); i++)
+                if ($isunknown(outputs[i]))
+                    unknown_outputs = unknown_outputs + 1;
+        end
+    endtask
+
+    initial begin
+        // reset asserted between clock edges
+        #1200;
+        rst_n = 1'b0;
+        #1;
+        check_outputs();
+        repeat (4) begin
+            @(negedge clk_ref);
+            check_outputs();
+        end
+
+        // released with start low
+        #250;
+        rst_n = 1'b1;
+        repeat (8) begin
+            @(negedge clk_ref);
+            check_outputs();
+        end
+
+        $display("checks = %0d", checks);
+        $display("unknown_outputs = %0d", unknown_outputs);
+        $finish;
+    end
+
+endmodule

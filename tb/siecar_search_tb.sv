@@ -1,0 +1,241 @@
+`timescale 1ns/1ps
+
+module siecar_search_tb;
+
+    localparam real    GATE_SECONDS = 40e-6;
+    localparam integer LOCK_CYCLES  = 480;   // 0.47 ms and the start synchroniser
+    localparam integer WAIT_CYCLES  = 600;
+    localparam integer HOLD_CHECKS  = 20;
+    localparam integer COUNT_LIMIT  = 4095;
+
+    logic        clk_ref = 1'b0;
+    logic        rst_n   = 1'b0;
+    logic        start   = 1'b0;
+    logic [11:0] target  = 12'd1140;
+    wire         car;
+    wire  [7:0]  code;
+    wire         done;
+    wire         miss;
+
+    siecar_carrier carrier (.code(code), .car(car));
+
+    siecar_search dut (
+        .clk_ref(clk_ref),
+        .rst_n  (rst_n),
+        .start  (start),
+        .target (target),
+        .car    (car),
+        .code   (code),
+        .done   (done),
+        .miss   (miss)
+    );
+
+    always #500 clk_ref = ~clk_ref;
+
+    integer failures = 0;
+    integer cases    = 0;
+
+    // MODEL OF THE CASE
+    real    p0, p1, p2, d0, d1, k;
+    integer dead_below;
+
+    function real model_frequency(input integer c);
+        begin
+            model_frequency = p0 + p1 * c + p2 * c * c + d0 + d1 * (c - k);
+        end
+    endfunction
+
+    // The carrier's half period is rounded to the 1 ps precision, so counts
+    // are predicted from that rounded period. A whole number of periods in the
+    // gate gives an exact count, otherwise the gate phase adds 0 or 1.
+    function real gate_cycles(input integer c);
+        real    f;
+        integer half_ps;
+        begin
+            f = model_frequency(c);
+            if (c < dead_below || f <= 0.0) begin
+                gate_cycles = 0.0;
+            end else begin
+                half_ps     = $rtoi(0.5e12 / f + 0.5);
+                gate_cycles = GATE_SECONDS * 1e12 / (2.0 * half_ps);
+            end
+        end
+    endfunction
+
+    function integer nominal_count(input integer c);
+        begin
+            nominal_count = $rtoi(gate_cycles(c) + 1e-6);
+            if (nominal_count > COUNT_LIMIT)
+                nominal_count = COUNT_LIMIT;
+        end
+    endfunction
+
+    function bit count_is_exact(input integer c);
+        real cycles;
+        begin
+            cycles = gate_cycles(c);
+            count_is_exact = cycles - $rtoi(cycles + 1e-6) < 1e-6 || cycles >= COUNT_LIMIT;
+        end
+    endfunction
+
+    function integer distance(input integer count, input integer goal);
+        begin
+            distance = (count > goal) ? count - goal : goal - count;
+        end
+    endfunction
+
+    // Bounds of the error that a gate at code c can measure.
+    function integer least_error(input integer c, input integer goal);
+        integer low, high;
+        begin
+            low  = nominal_count(c);
+            high = low + (count_is_exact(c) ? 0 : 1);
+            least_error = (goal < low) ? low - goal : (goal > high) ? goal - high : 0;
+        end
+    endfunction
+
+    function integer largest_error(input integer c, input integer goal);
+        integer low, high;
+        begin
+            low  = nominal_count(c);
+            high = low + (count_is_exact(c) ? 0 : 1);
+            largest_error = (distance(low, goal) > distance(high, goal)) ? distance(low, goal)
+                                                                          : distance(high, goal);
+        end
+    endfunction
+
+    // A code other than the predicted one passes only if some count that
+    // the gates can return would make the search prefer it.
+    function bit code_acceptable(input integer c, input integer chosen, input integer goal);
+        integer mine, theirs;
+        begin
+            mine   = least_error(c, goal);
+            theirs = largest_error(chosen, goal);
+            code_acceptable = mine < theirs || (mine == theirs && c < chosen);
+        end
+    endfunction
+
+    // EXPECTED RESULT
+    task automatic predict(input integer goal, output integer chosen, output bit expect_miss,
+                           output bit miss_unsure);
+        integer trial, sar_end, base_count;
+        begin
+            sar_end = 0;
+            for (int b = 7; b >= 0; b--) begin
+                trial = sar_end | (1 << b);
+                if (nominal_count(trial) < goal)
+                    sar_end = trial;
+            end
+
+            base_count  = nominal_count(sar_end);
+            expect_miss = (sar_end == 0 && base_count > goal) || (sar_end == 255 && base_count < goal);
+            miss_unsure = (sar_end == 0 || sar_end == 255) && distance(base_count, goal) <= 1
+                          && !count_is_exact(sar_end);
+
+            chosen = sar_end;
+            if (!expect_miss && sar_end != 255)
+                if (distance(nominal_count(sar_end + 1), goal) < distance(base_count, goal))
+                    chosen = sar_end + 1;
+        end
+    endtask
+
+    // ONE CASE
+    task automatic run_case(input string name, input real new_p0, input real new_p1,
+                            input real new_p2, input real new_d0, input real new_d1,
+                            input real new_k, input integer new_dead_below, input integer goal);
+        integer chosen, waited, held_code, changes;
+        bit     expect_miss, miss_unsure, reset_ok, code_ok, miss_ok, failed;
+        begin
+            p0 = new_p0;
+            p1 = new_p1;
+            p2 = new_p2;
+            d0 = new_d0;
+            d1 = new_d1;
+            k  = new_k;
+            dead_below = new_dead_below;
+            carrier.configure(p0, p1, p2, d0, d1, k, dead_below);
+            target = goal;
+            cases  = cases + 1;
+
+            // reset and start
+            @(negedge clk_ref);
+            rst_n = 1'b0;
+            start = 1'b0;
+            repeat (3) @(negedge clk_ref);
+            rst_n = 1'b1;
+            repeat (2) @(negedge clk_ref);
+            reset_ok = code === 8'h80 && done === 1'b0 && miss === 1'b0;
+            start = 1'b1;
+
+            waited = 0;
+            while (done !== 1'b1 && waited < WAIT_CYCLES) begin
+                @(negedge clk_ref);
+                waited = waited + 1;
+            end
+
+            // done and code must hold
+            held_code = code;
+            changes   = 0;
+            repeat (HOLD_CHECKS) begin
+                @(negedge clk_ref);
+                if (done !== 1'b1 || code !== held_code)
+                    changes = changes + 1;
+            end
+
+            predict(goal, chosen, expect_miss, miss_unsure);
+            code_ok = (code === chosen) || (!expect_miss && !$isunknown(code) && code_acceptable(code, chosen, goal));
+            miss_ok = (miss === expect_miss) || (miss_unsure && !$isunknown(miss));
+            failed  = !reset_ok || !code_ok || !miss_ok || done !== 1'b1 || waited > LOCK_CYCLES
+                   || changes != 0;
+
+            if (failed) begin
+                failures = failures + 1;
+                $display("FAIL %s: target %0d code %0d (expected %0d) miss %b (expected %0d) done %b after %0d cycles, reset state %s, %0d changes after done",
+                         name, goal, code, chosen, miss, expect_miss, done, waited, reset_ok ? "right" : "wrong", changes);
+            end
+            start = 1'b0;
+        end
+    endtask
+
+    // CASES
+    localparam real EXACT_SLOPE = 42e6 / 255.0;   // 8 MHz at code 0 and 50 MHz at code 255
+
+    // The correction puts codes 150 and 151 at 31.25 and 32 MHz, both exact in
+    // 1 ps steps, and a target of 1265 counts sits halfway between them.
+    localparam real TIE_D0 = -0.75e6;
+    localparam real TIE_D1 = 0.59e6;
+
+    initial begin
+        // inside the range
+        run_case("mid_scale",        8e6, 1.6e5,   0.0,   0.0,    0.0,   0.0,   0, 1140);
+        run_case("mid_corrected",    8e6, 1.6e5,   0.0,   1e5,  -2e3, 127.0,   0, 1140);
+        run_case("quadratic",        5e6, 1.5e5, 100.0,   0.0,    0.0,   0.0,   0, 1140);
+        run_case("low_target",       8e6, 1.6e5,   0.0,   0.0,    0.0,   0.0,   0,  400);
+        run_case("high_target",      8e6, 1.6e5,   0.0,   0.0,    0.0,   0.0,   0, 1700);
+        run_case("steep",            3e6, 2.2e5,   0.0,   0.0,    0.0,   0.0,   0, 1140);
+        run_case("shallow",         20e6, 5.0e4,   0.0,   0.0,    0.0,   0.0,   0, 1140);
+        run_case("slow_carrier",     3e6, 1.6e5,   0.0,   0.0,    0.0,   0.0,   0,  200);
+        run_case("saturating",       8e6, 5.0e5,   0.0,   0.0,    0.0,   0.0,   0, 3000);
+        run_case("tie_keeps_lower",  8e6, 1.6e5,   0.0, TIE_D0, TIE_D1, 150.0,  0, 1265);
+
+        // at both ends
+        run_case("end_low_exact",    8e6, EXACT_SLOPE, 0.0, 0.0,  0.0,   0.0,   0,  320);
+        run_case("end_high_exact",   8e6, EXACT_SLOPE, 0.0, 0.0,  0.0,   0.0,   0, 2000);
+
+        // outside the range
+        run_case("below_by_one",     8e6, EXACT_SLOPE, 0.0, 0.0,  0.0,   0.0,   0,  319);
+        run_case("above_by_one",     8e6, EXACT_SLOPE, 0.0, 0.0,  0.0,   0.0,   0, 2001);
+        run_case("far_below",        8e6, 1.6e5,   0.0,   0.0,    0.0,   0.0,   0,   10);
+        run_case("far_above",        8e6, 1.6e5,   0.0,   0.0,    0.0,   0.0,   0, 4000);
+
+        // carrier dead below a code
+        run_case("dead_visited",     8e6, 1.6e5,   0.0,   0.0,    0.0,   0.0,  40,  608);
+        run_case("dead_neighbour",   8e6, 1.6e5,   0.0,   0.0,    0.0,   0.0,  40,  574);
+        run_case("dead_at_start",    8e6, 1.6e5,   0.0,   0.0,    0.0,   0.0, 200, 1800);
+
+        $display("cases = %0d", cases);
+        $display("failures = %0d", failures);
+        $finish;
+    end
+
+endmodule
