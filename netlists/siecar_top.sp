@@ -1,3 +1,5 @@
+.include siecar_core.sp
+
 .subckt siecar_top VDD VSS VREF IBIAS D7 D6 D5 D4 D3 D2 D1 D0 DATA CAR TANK
 XCORE VDD VSS VREF IBIAS D7 D6 D5 D4 D3 D2 D1 D0 VRING VBN RO RO_B siecar_core
 XRESTORE VDD VSS VRING VBN RO RO_B CAR siecar_restorer
@@ -11,5 +13,5 @@ CW_RO RO VSS 3f    $ wire
 CW_RO_B RO_B VSS 3f    $ wire
 CW_CAR CAR VSS 8f    $ wire
 CW_MOD MOD VSS 5f    $ wire
-CW_TANK TANK VSS 50f    $ wire and pad
+CW_TANK TANK VSS 1p    $ wire and bond pad
 .ends siecar_top

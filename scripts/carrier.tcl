@@ -11,45 +11,43 @@ namespace eval ::siecar::carrier {
     variable target_hz 28.5e6
     variable target_count 1140
     variable bit_rate 2.85e6
-    variable fit_codes {0 32 96 128 192 255}
+    variable fit_codes {0 96 192 255}
     variable data_start 4e-6
     variable settle_time 3e-6
 }
 
 # CODE RUNS
-# Loaded cores at several codes in one deck, each with its own references so
-# that none loads another's VREF.
-proc ::siecar::carrier::frequencies {codes name} {
+# One loaded core a run: a deck that held several would step every ring at the
+# edges of all of them.
+proc ::siecar::carrier::frequency_at {code name} {
     set vdd [::siecar::spice::vdd]
     set body {}
     lappend body [::siecar::spice::include benches/loaded_core.sp]
     lappend body "Vsupply supply 0 PWL(0 0 1u $vdd)" "Rsupply supply vdd 0.2" \
-        "Vlogic logic 0 PWL(0 0 1u $vdd)" "Vref ref_src 0 0.5"
-    set vectors {}
-    foreach code $codes {
-        lappend body "Rref$code ref_src vref$code 100" "Ibias$code 0 ibias$code 10u" "Rshunt$code ibias$code 0 100Meg"
-        set pins {}
-        for {set bit 7} {$bit >= 0} {incr bit -1} {
-            set level [expr {($code >> $bit) & 1 ? "logic" : "0"}]
-            lappend body "Rd${code}_$bit $level d${code}_$bit 1k"
-            lappend pins d${code}_$bit
-        }
-        lappend body "Xcore$code vdd 0 vref$code ibias$code [join $pins] car$code loaded_core"
-        lappend vectors v(car$code)
+        "Vlogic logic 0 PWL(0 0 1u $vdd)" "Vref ref_src 0 0.5" "Rref ref_src vref 100" \
+        "Ibias 0 ibias 10u" "Rshunt ibias 0 100Meg"
+    set pins {}
+    for {set bit 7} {$bit >= 0} {incr bit -1} {
+        lappend body "Rd$bit [expr {($code >> $bit) & 1 ? "logic" : "0"}] d$bit 1k"
+        lappend pins d$bit
     }
-    set stop 6e-6
-    lappend body ".tran 0.1n $stop" ".control" "set wr_singlescale" "set wr_vecnames" "run" \
-        "wrdata $name.dat [join $vectors]" ".endc"
+    set stop 4.5e-6
+    lappend body "Xcore vdd 0 vref ibias [join $pins] car loaded_core" \
+        ".tran 1n $stop" ".control" "set wr_singlescale" "set wr_vecnames" "run" "wrdata $name.dat v(car)" ".endc"
     ::siecar::spice::run $name [join $body \n]
     set table [::siecar::measure::read_table [file join [::siecar::spice::folder] $name.dat]]
-    set times [::siecar::measure::column $table time]
+    set hertz [::siecar::measure::frequency [::siecar::measure::column $table time] \
+        [::siecar::measure::column $table v(car)] [expr {0.5 * $vdd}] 3e-6 $stop]
+    if {$hertz <= 0} {
+        error "the carrier does not run at code $code"
+    }
+    return $hertz
+}
+
+proc ::siecar::carrier::frequencies {codes name} {
     set found {}
     foreach code $codes {
-        set hertz [::siecar::measure::frequency $times [::siecar::measure::column $table v(car$code)] [expr {0.5 * $vdd}] 3e-6 $stop]
-        if {$hertz <= 0} {
-            error "the carrier does not run at code $code"
-        }
-        lappend found [list $code $hertz]
+        lappend found [list $code [frequency_at $code $name$code]]
     }
     return $found
 }
@@ -72,26 +70,22 @@ proc ::siecar::carrier::calibrate {} {
         if {[dict get $pick miss]} {
             break
         }
-        set wanted [list $code]
-        lappend wanted [expr {[::siecar::model::frequency $params $code] < $target_hz ? min($code + 1, 255) : max($code - 1, 0)}]
-        set runs {}
-        foreach one [lsort -unique -integer $wanted] {
-            if {![dict exists $measured $one]} {
-                lappend runs $one
-            }
+        if {![dict exists $measured $code]} {
+            dict set measured $code [frequency_at $code bracket$code]
         }
-        if {[llength $runs]} {
-            foreach point [frequencies $runs bracket$round] {
-                dict set measured {*}$point
+        set wanted [list $code [expr {[dict get $measured $code] < $target_hz ? min($code + 1, 255) : max($code - 1, 0)}]]
+        foreach one $wanted {
+            if {![dict exists $measured $one]} {
+                dict set measured $one [frequency_at $one bracket$one]
             }
         }
         set k [tcl::mathfunc::min {*}$wanted]
         if {$k == 255} {
             set k 254
         }
-        if {![dict exists $measured $k] || ![dict exists $measured [expr {$k + 1}]]} {
-            foreach point [frequencies [list $k [expr {$k + 1}]] bracket${round}b] {
-                dict set measured {*}$point
+        foreach one [list $k [expr {$k + 1}]] {
+            if {![dict exists $measured $one]} {
+                dict set measured $one [frequency_at $one bracket$one]
             }
         }
         set params [::siecar::model::refit_local $wide $k [dict get $measured $k] [dict get $measured [expr {$k + 1}]]]
@@ -186,7 +180,7 @@ proc ::siecar::carrier::whole {code bits name} {
         "Xcount car 0 vdd 0 0 vdd vdd count sky130_fd_sc_hd__dfrtp_1" "Ccount count 0 2f" \
         "Xtop vdd 0 vref ibias [join $pins] data car tank siecar_top"
     set drain [::siecar::spice::drain_current xtop.xdrive]
-    lappend body ".options interp" ".tran 0.2n [format %.6g $stop]" ".control" "set wr_singlescale" "set wr_vecnames" \
+    lappend body ".tran 1n [format %.6g $stop]" ".control" "set wr_singlescale" "set wr_vecnames" \
         "save v(car) i(lcoil) i(vsupply) i(vref) $drain" "run" "let drain = $drain" \
         "wrdata $name.dat v(car) i(lcoil) drain i(vsupply) i(vref)" ".endc"
     ::siecar::spice::run $name [join $body \n]
@@ -201,7 +195,7 @@ proc ::siecar::carrier::tank_phase {hertz} {
     lappend body "Vsupply vdd 0 $vdd" "Ibias 0 ibias 10u" "Rshunt ibias 0 100Meg" \
         "Xbias ibias ibias 0 0 sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58" \
         "Rmod mod 0 1k" "Xdrive vdd 0 ibias mod tank siecar_driver" "Xtank vdd tank siecar_tank" \
-        "Cpad tank 0 50f" "Lcoil vdd coil 1u" "Rcoil coil tank 8.95" "Itest tank 0 dc 0 ac 1" \
+        "Cpad tank 0 1p" "Lcoil vdd coil 1u" "Rcoil coil tank 8.95" "Itest tank 0 dc 0 ac 1" \
         ".ac lin 3 [format %.8g [expr {$hertz - 1e3}]] [format %.8g [expr {$hertz + 1e3}]]" \
         ".control" "run" "let phase_deg = 180 / pi * cph(i(lcoil))" "print phase_deg\[1\]" ".endc"
     set log [::siecar::spice::run tank [join $body \n]]
@@ -276,7 +270,9 @@ proc ::siecar::carrier::main {mode} {
     judge [whole $code $bits $mode] $bits $code
 }
 
-if {[catch {::siecar::carrier::main [lindex $argv 0]} message]} {
-    puts stderr "carrier bench failed: $message"
-    exit 1
+if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
+    if {[catch {::siecar::carrier::main [lindex $argv 0]} message]} {
+        puts stderr "carrier bench failed: $message"
+        exit 1
+    }
 }

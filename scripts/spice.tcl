@@ -35,7 +35,7 @@ proc ::siecar::spice::figure {name value} {
 
 # The drain current of the driver's output device, as an ngspice vector.
 proc ::siecar::spice::drain_current {instance} {
-    return "@m.$instance.xout.msky130_fd_pr__nfet_g5v0d10v5\[id\]"
+    return "@m.$instance.xdrv.msky130_fd_pr__nfet_g5v0d10v5\[id\]"
 }
 
 proc ::siecar::spice::run {name body} {
@@ -50,7 +50,11 @@ proc ::siecar::spice::run {name body} {
     puts $stream ".end"
     close $stream
     set log [file join $folder $name.log]
-    if {[catch {exec ngspice -b $deck >& $log} message]} {
+    set here [pwd]
+    cd $folder
+    set failed [catch {exec ngspice -b $deck >& $log} message]
+    cd $here
+    if {$failed} {
         error "ngspice failed on $name: [string range $message 0 300]; see $log"
     }
     set stream [open $log r]

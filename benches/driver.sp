@@ -1,0 +1,106 @@
+SIECAR driver bench: class-B drive of the 1 uH tank at 28.5 MHz
+
+* SUPPLY AND BIAS
+Vsup vsup 0 PWL(0 0 1u {vdd})
+Rsup vsup vdd 0.1
+Ibias vdd vbn 10u
+Rshunt vdd vbn 100meg
+XMBIAS vbn vbn 0 0 sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* CARRIER AND DATA
+Vcar carsrc 0 PULSE(0 {vdd} 1.2u 1n 1n {0.5/28.5e6-1n} {1/28.5e6})
+Rcar carsrc car 1k
+Vdata datasrc 0 0
+Rdata datasrc data 1k
+XMODULATOR car data 0 0 vdd vdd mod sky130_fd_sc_hd__xor2_1
+
+* DRIVER, TANK AND COIL
+Vdrv vdd vdd_drv 0
+XDUT vdd_drv 0 vbn mod tank siecar_driver
+XTANK vdd tank siecar_tank
+Lcoil vdd coil 1u
+Rcoil coil tank 8.95
+Cpad tank 0 1p ; pad estimate
+
+* ON-CURRENT COPY
+* A second driver gets the same MOD with its drain held at VDD, so its
+* current in mid-pulse is the saturated on-current.
+XION vdd 0 vbn mod drain_ion siecar_driver
+Rion vdd drain_ion 10
+
+.tran 0.1n 4u
+.control
+run
+
+* CURRENTS
+* The window lies in the on-phase of the carrier pulse that starts at 3.65614 us.
+let ion_drain = (v(vdd) - v(drain_ion))*100
+meas tran ion_ma avg ion_drain from=3.6621u to=3.6701u
+let idd_total = (i(Vdrv) + i(Lcoil))*1e6
+meas tran idd_ua avg idd_total from=3.0u to=3.8596491u
+meas tran coil_max max i(Lcoil) from=3.5u to=4u
+meas tran coil_min min i(Lcoil) from=3.5u to=4u
+let coil_ma = (coil_max - coil_min)*500
+echo "coil_ma = $&coil_ma"
+
+* STRESS ON 1.8 V DEVICES
+let stress_v = 0
+let pair = vecmax(abs(v(xdut.pg) - 0))
+if pair > stress_v
+  let stress_v = pair
+end
+let pair = vecmax(abs(v(vbn) - 0))
+if pair > stress_v
+  let stress_v = pair
+end
+let pair = vecmax(abs(v(xdut.pg) - v(vbn)))
+if pair > stress_v
+  let stress_v = pair
+end
+let pair = vecmax(abs(v(xdut.pg) - v(vdd_drv)))
+if pair > stress_v
+  let stress_v = pair
+end
+let pair = vecmax(abs(v(xdut.vg) - v(xdut.pg)))
+if pair > stress_v
+  let stress_v = pair
+end
+let pair = vecmax(abs(v(xdut.vg) - v(vdd_drv)))
+if pair > stress_v
+  let stress_v = pair
+end
+let pair = vecmax(abs(v(xdut.xa) - 0))
+if pair > stress_v
+  let stress_v = pair
+end
+let pair = vecmax(abs(v(xdut.modin) - 0))
+if pair > stress_v
+  let stress_v = pair
+end
+let pair = vecmax(abs(v(xdut.xa) - v(xdut.modin)))
+if pair > stress_v
+  let stress_v = pair
+end
+let pair = vecmax(abs(v(xdut.xa) - v(xdut.vg)))
+if pair > stress_v
+  let stress_v = pair
+end
+let pair = vecmax(abs(v(xdut.modin) - v(xdut.vg)))
+if pair > stress_v
+  let stress_v = pair
+end
+let pair = vecmax(abs(v(xdut.gate) - 0))
+if pair > stress_v
+  let stress_v = pair
+end
+let pair = vecmax(abs(v(xdut.gate) - v(xdut.xa)))
+if pair > stress_v
+  let stress_v = pair
+end
+let pair = vecmax(abs(v(xdut.gate) - v(xdut.vg)))
+if pair > stress_v
+  let stress_v = pair
+end
+echo "stress_v = $&stress_v"
+.endc
+.end
