@@ -1,4 +1,4 @@
-SIECAR settling: full-scale code steps at 4 us, 0 to 255 and 255 to 0
+SIECAR settling: full-scale code steps at 3 us, 0 to 255 and 255 to 0
 .include loaded_core.sp
 
 .param vdd=1.8
@@ -15,8 +15,8 @@ Ibias_down 0 ibias_down 10u
 Rshunt_down ibias_down 0 100Meg
 
 * CODE STEPS
-Vup up 0 PWL(0 0 4u 0 4.001u {vdd})
-Vdown down 0 PWL(0 0 1u {vdd} 4u {vdd} 4.001u 0)
+Vup up 0 PWL(0 0 3u 0 3.001u {vdd})
+Vdown down 0 PWL(0 0 1u {vdd} 3u {vdd} 3.001u 0)
 Ru_7 up u_7 1k
 Ru_6 up u_6 1k
 Ru_5 up u_5 1k
@@ -36,7 +36,7 @@ Rd_0 down d_0 1k
 Xup vdd 0 vref_up ibias_up u_7 u_6 u_5 u_4 u_3 u_2 u_1 u_0 car_up loaded_core
 Xdown vdd 0 vref_down ibias_down d_7 d_6 d_5 d_4 d_3 d_2 d_1 d_0 car_down loaded_core
 
-.tran 1n 9u
+.tran 1n 7u
 .control
 set wr_singlescale
 set wr_vecnames

@@ -31,7 +31,7 @@ Ccount count 0 2f
 
 Xtop vdd 0 vref ibias d7 d6 d5 d4 d3 d2 d1 d0 data car tank siecar_top
 
-.tran 1n 10u
+.tran 1n 6u
 .control
 set wr_singlescale
 set wr_vecnames

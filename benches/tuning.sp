@@ -37,7 +37,7 @@ Rh_1 logic h_1 1k
 Rh_0 logic h_0 1k
 Xhigh vdd 0 vref255 ibias255 h_7 h_6 h_5 h_4 h_3 h_2 h_1 h_0 car255 loaded_core
 
-.tran 1n 8u
+.tran 1n 5u
 .control
 set wr_singlescale
 set wr_vecnames

@@ -22,7 +22,6 @@ proc ::siecar::measure::read_table {path} {
             error "$path has no header line of vector names"
         }
     }
-    set columns [lrepeat $width {}]
     set number 1
     foreach line [lrange $lines 1 end] {
         incr number
@@ -34,13 +33,15 @@ proc ::siecar::measure::read_table {path} {
             if {![string is double -strict $field] || [string match -nocase *nan* $field] || [string match -nocase *inf* $field]} {
                 error "$path line $number: '$field' is not a finite number"
             }
-            lset columns $index [linsert [lindex $columns $index] end $field]
+            lappend column($index) $field
             incr index
         }
     }
     set table [dict create]
-    foreach name $names column $columns {
-        dict set table $name $column
+    set index 0
+    foreach name $names {
+        dict set table $name $column($index)
+        incr index
     }
     return $table
 }

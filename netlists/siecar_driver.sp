@@ -22,7 +22,7 @@ XNB gate xa VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4
 XPG gate xa vg vg sky130_fd_pr__pfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; wide because vg leaves it little overdrive
 
 * OUTPUT
-XDRV TANK gate VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=43 L=0.5 nf=43 ad=12.47 as=12.47 pd=86.58 ps=86.58 ; 43 replica fingers, 1.2 mA while on
+XDRV TANK gate VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=50 L=0.5 nf=50 ad=14.5 as=14.5 pd=100.58 ps=100.58 ; 50 replica fingers, at least 1.15 mA while switching at ss
 
 * WIRES
 CW_pg pg VSS 3f ; wire

@@ -31,13 +31,13 @@ proc ::siecar::carrier::frequency_at {code name} {
         lappend body "Rd$bit [expr {($code >> $bit) & 1 ? "logic" : "0"}] d$bit 1k"
         lappend pins d$bit
     }
-    set stop 4.5e-6
+    set stop 3.5e-6
     lappend body "Xcore vdd 0 vref ibias [join $pins] car loaded_core" \
         ".tran 1n $stop" ".control" "set wr_singlescale" "set wr_vecnames" "run" "wrdata $name.dat v(car)" ".endc"
     ::siecar::spice::run $name [join $body \n]
     set table [::siecar::measure::read_table [file join [::siecar::spice::folder] $name.dat]]
     set hertz [::siecar::measure::frequency [::siecar::measure::column $table time] \
-        [::siecar::measure::column $table v(car)] [expr {0.5 * $vdd}] 3e-6 $stop]
+        [::siecar::measure::column $table v(car)] [expr {0.5 * $vdd}] 2.5e-6 $stop]
     if {$hertz <= 0} {
         error "the carrier does not run at code $code"
     }
