@@ -2,5 +2,5 @@
 XDAC VDD VSS VREF D7 D6 D5 D4 D3 D2 D1 D0 VDAC siecar_dac
 XBUF VDD VSS IBIAS VREF VDAC VRING VBN siecar_buf
 XRING VRING VSS RO RO_B siecar_ring
-CW_VDAC VDAC VSS 5f    $ wire
+CW_VDAC VDAC VSS 5f ; wire
 .ends siecar_core

@@ -1,131 +1,136 @@
 .subckt siecar_dac VDD VSS VREF D7 D6 D5 D4 D3 D2 D1 D0 VDAC
-* 8-bit voltage-mode R-2R ladder, res_high_po unit R ~100 kohm (w=1.41 l=433, 610 um2 body)
-* each 2R leg = one full unit + one unit shortened by the switch on-resistance (~152 ohm, 0.66 um),
-* ending in a switch pair (NMOS to VREF W=8.1, NMOS to VSS W=5, equal Ron at tt).
-* node n7 is VDAC; output resistance R at every code. D7 is the MSB.
-* termination: 2R to VSS through an always-on switch of the VSS-switch size
-XRT1 n0 mt VSS sky130_fd_pr__res_high_po w=1.41 l=433
-XRT2 mt st VSS sky130_fd_pr__res_high_po w=1.41 l=432.34
-XMT st VDD VSS VSS sky130_fd_pr__nfet_01v8 W=5.0 L=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-* bit 0 (D0)
-XRA0 n0 m0 VSS sky130_fd_pr__res_high_po w=1.41 l=433
-XRB0 m0 s0 VSS sky130_fd_pr__res_high_po w=1.41 l=432.34
-XMR0 s0 dp0 VREF VSS sky130_fd_pr__nfet_01v8 W=8.1 L=0.15 nf=1 ad=2.349 as=2.349 pd=16.78 ps=16.78
-XMG0 s0 db0 VSS VSS sky130_fd_pr__nfet_01v8 W=5.0 L=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XIAN0 db0 D0 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XIAP0 db0 D0 VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XIBN0 dp0 db0 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XIBP0 dp0 db0 VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-* bit 1 (D1)
-XRS1 n0 n1 VSS sky130_fd_pr__res_high_po w=1.41 l=433
-XRA1 n1 m1 VSS sky130_fd_pr__res_high_po w=1.41 l=433
-XRB1 m1 s1 VSS sky130_fd_pr__res_high_po w=1.41 l=432.34
-XMR1 s1 dp1 VREF VSS sky130_fd_pr__nfet_01v8 W=8.1 L=0.15 nf=1 ad=2.349 as=2.349 pd=16.78 ps=16.78
-XMG1 s1 db1 VSS VSS sky130_fd_pr__nfet_01v8 W=5.0 L=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XIAN1 db1 D1 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XIAP1 db1 D1 VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XIBN1 dp1 db1 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XIBP1 dp1 db1 VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-* bit 2 (D2)
-XRS2 n1 n2 VSS sky130_fd_pr__res_high_po w=1.41 l=433
-XRA2 n2 m2 VSS sky130_fd_pr__res_high_po w=1.41 l=433
-XRB2 m2 s2 VSS sky130_fd_pr__res_high_po w=1.41 l=432.34
-XMR2 s2 dp2 VREF VSS sky130_fd_pr__nfet_01v8 W=8.1 L=0.15 nf=1 ad=2.349 as=2.349 pd=16.78 ps=16.78
-XMG2 s2 db2 VSS VSS sky130_fd_pr__nfet_01v8 W=5.0 L=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XIAN2 db2 D2 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XIAP2 db2 D2 VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XIBN2 dp2 db2 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XIBP2 dp2 db2 VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-* bit 3 (D3)
-XRS3 n2 n3 VSS sky130_fd_pr__res_high_po w=1.41 l=433
-XRA3 n3 m3 VSS sky130_fd_pr__res_high_po w=1.41 l=433
-XRB3 m3 s3 VSS sky130_fd_pr__res_high_po w=1.41 l=432.34
-XMR3 s3 dp3 VREF VSS sky130_fd_pr__nfet_01v8 W=8.1 L=0.15 nf=1 ad=2.349 as=2.349 pd=16.78 ps=16.78
-XMG3 s3 db3 VSS VSS sky130_fd_pr__nfet_01v8 W=5.0 L=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XIAN3 db3 D3 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XIAP3 db3 D3 VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XIBN3 dp3 db3 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XIBP3 dp3 db3 VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-* bit 4 (D4)
-XRS4 n3 n4 VSS sky130_fd_pr__res_high_po w=1.41 l=433
-XRA4 n4 m4 VSS sky130_fd_pr__res_high_po w=1.41 l=433
-XRB4 m4 s4 VSS sky130_fd_pr__res_high_po w=1.41 l=432.34
-XMR4 s4 dp4 VREF VSS sky130_fd_pr__nfet_01v8 W=8.1 L=0.15 nf=1 ad=2.349 as=2.349 pd=16.78 ps=16.78
-XMG4 s4 db4 VSS VSS sky130_fd_pr__nfet_01v8 W=5.0 L=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XIAN4 db4 D4 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XIAP4 db4 D4 VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XIBN4 dp4 db4 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XIBP4 dp4 db4 VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-* bit 5 (D5)
-XRS5 n4 n5 VSS sky130_fd_pr__res_high_po w=1.41 l=433
-XRA5 n5 m5 VSS sky130_fd_pr__res_high_po w=1.41 l=433
-XRB5 m5 s5 VSS sky130_fd_pr__res_high_po w=1.41 l=432.34
-XMR5 s5 dp5 VREF VSS sky130_fd_pr__nfet_01v8 W=8.1 L=0.15 nf=1 ad=2.349 as=2.349 pd=16.78 ps=16.78
-XMG5 s5 db5 VSS VSS sky130_fd_pr__nfet_01v8 W=5.0 L=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XIAN5 db5 D5 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XIAP5 db5 D5 VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XIBN5 dp5 db5 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XIBP5 dp5 db5 VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-* bit 6 (D6)
-XRS6 n5 n6 VSS sky130_fd_pr__res_high_po w=1.41 l=433
-XRA6 n6 m6 VSS sky130_fd_pr__res_high_po w=1.41 l=433
-XRB6 m6 s6 VSS sky130_fd_pr__res_high_po w=1.41 l=432.34
-XMR6 s6 dp6 VREF VSS sky130_fd_pr__nfet_01v8 W=8.1 L=0.15 nf=1 ad=2.349 as=2.349 pd=16.78 ps=16.78
-XMG6 s6 db6 VSS VSS sky130_fd_pr__nfet_01v8 W=5.0 L=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XIAN6 db6 D6 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XIAP6 db6 D6 VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XIBN6 dp6 db6 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XIBP6 dp6 db6 VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-* bit 7 (D7)
-XRS7 n6 VDAC VSS sky130_fd_pr__res_high_po w=1.41 l=433
-XRA7 VDAC m7 VSS sky130_fd_pr__res_high_po w=1.41 l=433
-XRB7 m7 s7 VSS sky130_fd_pr__res_high_po w=1.41 l=432.34
-XMR7 s7 dp7 VREF VSS sky130_fd_pr__nfet_01v8 W=8.1 L=0.15 nf=1 ad=2.349 as=2.349 pd=16.78 ps=16.78
-XMG7 s7 db7 VSS VSS sky130_fd_pr__nfet_01v8 W=5.0 L=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XIAN7 db7 D7 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XIAP7 db7 D7 VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XIBN7 dp7 db7 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XIBP7 dp7 db7 VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* TERMINATION
+XRT1 n0 mt VSS sky130_fd_pr__res_high_po w=1.41 l=433 ; unit R, about 100 kohm, 610 um2 so its mismatch stays under 0.1%
+XRT2 mt st VSS sky130_fd_pr__res_high_po w=1.41 l=432.34 ; unit shortened by 0.66 um, the 152 ohm of its switch
+XMT st VDD VSS VSS sky130_fd_pr__nfet_01v8 W=5.0 L=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; always on, the VSS switch size, so the termination is 2R too
+
+* BIT 0
+XRA0 n0 m0 VSS sky130_fd_pr__res_high_po w=1.41 l=433 ; unit R
+XRB0 m0 s0 VSS sky130_fd_pr__res_high_po w=1.41 l=432.34 ; shortened unit, leg plus switch is exactly 2R
+XMR0 s0 dp0 VREF VSS sky130_fd_pr__nfet_01v8 W=8.1 L=0.15 nf=1 ad=2.349 as=2.349 pd=16.78 ps=16.78 ; VREF switch, wider for its lower Vgs so its 152 ohm equals XMG0
+XMG0 s0 db0 VSS VSS sky130_fd_pr__nfet_01v8 W=5.0 L=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; VSS switch, 152 ohm at tt
+XIAN0 db0 D0 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum inverter, drives two switch gates
+XIAP0 db0 D0 VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; twice the NMOS for equal edges
+XIBN0 dp0 db0 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; second inverter gives the true phase
+XIBP0 dp0 db0 VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; twice the NMOS
+
+* BIT 1
+XRS1 n0 n1 VSS sky130_fd_pr__res_high_po w=1.41 l=433 ; series R between bit nodes
+XRA1 n1 m1 VSS sky130_fd_pr__res_high_po w=1.41 l=433 ; as in bit 0
+XRB1 m1 s1 VSS sky130_fd_pr__res_high_po w=1.41 l=432.34 ; as in bit 0
+XMR1 s1 dp1 VREF VSS sky130_fd_pr__nfet_01v8 W=8.1 L=0.15 nf=1 ad=2.349 as=2.349 pd=16.78 ps=16.78 ; as in bit 0
+XMG1 s1 db1 VSS VSS sky130_fd_pr__nfet_01v8 W=5.0 L=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; as in bit 0
+XIAN1 db1 D1 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; as in bit 0
+XIAP1 db1 D1 VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; as in bit 0
+XIBN1 dp1 db1 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; as in bit 0
+XIBP1 dp1 db1 VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; as in bit 0
+
+* BIT 2
+XRS2 n1 n2 VSS sky130_fd_pr__res_high_po w=1.41 l=433 ; as in bit 1
+XRA2 n2 m2 VSS sky130_fd_pr__res_high_po w=1.41 l=433 ; as in bit 0
+XRB2 m2 s2 VSS sky130_fd_pr__res_high_po w=1.41 l=432.34 ; as in bit 0
+XMR2 s2 dp2 VREF VSS sky130_fd_pr__nfet_01v8 W=8.1 L=0.15 nf=1 ad=2.349 as=2.349 pd=16.78 ps=16.78 ; as in bit 0
+XMG2 s2 db2 VSS VSS sky130_fd_pr__nfet_01v8 W=5.0 L=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; as in bit 0
+XIAN2 db2 D2 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; as in bit 0
+XIAP2 db2 D2 VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; as in bit 0
+XIBN2 dp2 db2 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; as in bit 0
+XIBP2 dp2 db2 VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; as in bit 0
+
+* BIT 3
+XRS3 n2 n3 VSS sky130_fd_pr__res_high_po w=1.41 l=433 ; as in bit 1
+XRA3 n3 m3 VSS sky130_fd_pr__res_high_po w=1.41 l=433 ; as in bit 0
+XRB3 m3 s3 VSS sky130_fd_pr__res_high_po w=1.41 l=432.34 ; as in bit 0
+XMR3 s3 dp3 VREF VSS sky130_fd_pr__nfet_01v8 W=8.1 L=0.15 nf=1 ad=2.349 as=2.349 pd=16.78 ps=16.78 ; as in bit 0
+XMG3 s3 db3 VSS VSS sky130_fd_pr__nfet_01v8 W=5.0 L=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; as in bit 0
+XIAN3 db3 D3 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; as in bit 0
+XIAP3 db3 D3 VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; as in bit 0
+XIBN3 dp3 db3 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; as in bit 0
+XIBP3 dp3 db3 VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; as in bit 0
+
+* BIT 4
+XRS4 n3 n4 VSS sky130_fd_pr__res_high_po w=1.41 l=433 ; as in bit 1
+XRA4 n4 m4 VSS sky130_fd_pr__res_high_po w=1.41 l=433 ; as in bit 0
+XRB4 m4 s4 VSS sky130_fd_pr__res_high_po w=1.41 l=432.34 ; as in bit 0
+XMR4 s4 dp4 VREF VSS sky130_fd_pr__nfet_01v8 W=8.1 L=0.15 nf=1 ad=2.349 as=2.349 pd=16.78 ps=16.78 ; as in bit 0
+XMG4 s4 db4 VSS VSS sky130_fd_pr__nfet_01v8 W=5.0 L=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; as in bit 0
+XIAN4 db4 D4 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; as in bit 0
+XIAP4 db4 D4 VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; as in bit 0
+XIBN4 dp4 db4 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; as in bit 0
+XIBP4 dp4 db4 VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; as in bit 0
+
+* BIT 5
+XRS5 n4 n5 VSS sky130_fd_pr__res_high_po w=1.41 l=433 ; as in bit 1
+XRA5 n5 m5 VSS sky130_fd_pr__res_high_po w=1.41 l=433 ; as in bit 0
+XRB5 m5 s5 VSS sky130_fd_pr__res_high_po w=1.41 l=432.34 ; as in bit 0
+XMR5 s5 dp5 VREF VSS sky130_fd_pr__nfet_01v8 W=8.1 L=0.15 nf=1 ad=2.349 as=2.349 pd=16.78 ps=16.78 ; as in bit 0
+XMG5 s5 db5 VSS VSS sky130_fd_pr__nfet_01v8 W=5.0 L=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; as in bit 0
+XIAN5 db5 D5 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; as in bit 0
+XIAP5 db5 D5 VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; as in bit 0
+XIBN5 dp5 db5 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; as in bit 0
+XIBP5 dp5 db5 VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; as in bit 0
+
+* BIT 6
+XRS6 n5 n6 VSS sky130_fd_pr__res_high_po w=1.41 l=433 ; as in bit 1
+XRA6 n6 m6 VSS sky130_fd_pr__res_high_po w=1.41 l=433 ; as in bit 0
+XRB6 m6 s6 VSS sky130_fd_pr__res_high_po w=1.41 l=432.34 ; as in bit 0
+XMR6 s6 dp6 VREF VSS sky130_fd_pr__nfet_01v8 W=8.1 L=0.15 nf=1 ad=2.349 as=2.349 pd=16.78 ps=16.78 ; as in bit 0
+XMG6 s6 db6 VSS VSS sky130_fd_pr__nfet_01v8 W=5.0 L=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; as in bit 0
+XIAN6 db6 D6 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; as in bit 0
+XIAP6 db6 D6 VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; as in bit 0
+XIBN6 dp6 db6 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; as in bit 0
+XIBP6 dp6 db6 VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; as in bit 0
+
+* BIT 7
+XRS7 n6 VDAC VSS sky130_fd_pr__res_high_po w=1.41 l=433 ; as in bit 1
+XRA7 VDAC m7 VSS sky130_fd_pr__res_high_po w=1.41 l=433 ; as in bit 0
+XRB7 m7 s7 VSS sky130_fd_pr__res_high_po w=1.41 l=432.34 ; as in bit 0
+XMR7 s7 dp7 VREF VSS sky130_fd_pr__nfet_01v8 W=8.1 L=0.15 nf=1 ad=2.349 as=2.349 pd=16.78 ps=16.78 ; as in bit 0
+XMG7 s7 db7 VSS VSS sky130_fd_pr__nfet_01v8 W=5.0 L=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; as in bit 0
+XIAN7 db7 D7 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; as in bit 0
+XIAP7 db7 D7 VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; as in bit 0
+XIBN7 dp7 db7 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; as in bit 0
+XIBP7 dp7 db7 VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; as in bit 0
+
 * WIRE LOADS
-CW_n0 n0 VSS 8f    $ wire
-CW_n1 n1 VSS 8f    $ wire
-CW_n2 n2 VSS 8f    $ wire
-CW_n3 n3 VSS 8f    $ wire
-CW_n4 n4 VSS 8f    $ wire
-CW_n5 n5 VSS 8f    $ wire
-CW_n6 n6 VSS 8f    $ wire
-CW_m0 m0 VSS 4f    $ wire
-CW_m1 m1 VSS 4f    $ wire
-CW_m2 m2 VSS 4f    $ wire
-CW_m3 m3 VSS 4f    $ wire
-CW_m4 m4 VSS 4f    $ wire
-CW_m5 m5 VSS 4f    $ wire
-CW_m6 m6 VSS 4f    $ wire
-CW_m7 m7 VSS 4f    $ wire
-CW_mt mt VSS 4f    $ wire
-CW_st st VSS 2f    $ wire
-CW_s0 s0 VSS 2f    $ wire
-CW_s1 s1 VSS 2f    $ wire
-CW_s2 s2 VSS 2f    $ wire
-CW_s3 s3 VSS 2f    $ wire
-CW_s4 s4 VSS 2f    $ wire
-CW_s5 s5 VSS 2f    $ wire
-CW_s6 s6 VSS 2f    $ wire
-CW_s7 s7 VSS 2f    $ wire
-CW_db0 db0 VSS 2f    $ wire
-CW_db1 db1 VSS 2f    $ wire
-CW_db2 db2 VSS 2f    $ wire
-CW_db3 db3 VSS 2f    $ wire
-CW_db4 db4 VSS 2f    $ wire
-CW_db5 db5 VSS 2f    $ wire
-CW_db6 db6 VSS 2f    $ wire
-CW_db7 db7 VSS 2f    $ wire
-CW_dp0 dp0 VSS 2f    $ wire
-CW_dp1 dp1 VSS 2f    $ wire
-CW_dp2 dp2 VSS 2f    $ wire
-CW_dp3 dp3 VSS 2f    $ wire
-CW_dp4 dp4 VSS 2f    $ wire
-CW_dp5 dp5 VSS 2f    $ wire
-CW_dp6 dp6 VSS 2f    $ wire
-CW_dp7 dp7 VSS 2f    $ wire
+CW_n0 n0 VSS 8f ; wire
+CW_n1 n1 VSS 8f ; wire
+CW_n2 n2 VSS 8f ; wire
+CW_n3 n3 VSS 8f ; wire
+CW_n4 n4 VSS 8f ; wire
+CW_n5 n5 VSS 8f ; wire
+CW_n6 n6 VSS 8f ; wire
+CW_m0 m0 VSS 4f ; wire
+CW_m1 m1 VSS 4f ; wire
+CW_m2 m2 VSS 4f ; wire
+CW_m3 m3 VSS 4f ; wire
+CW_m4 m4 VSS 4f ; wire
+CW_m5 m5 VSS 4f ; wire
+CW_m6 m6 VSS 4f ; wire
+CW_m7 m7 VSS 4f ; wire
+CW_mt mt VSS 4f ; wire
+CW_st st VSS 2f ; wire
+CW_s0 s0 VSS 2f ; wire
+CW_s1 s1 VSS 2f ; wire
+CW_s2 s2 VSS 2f ; wire
+CW_s3 s3 VSS 2f ; wire
+CW_s4 s4 VSS 2f ; wire
+CW_s5 s5 VSS 2f ; wire
+CW_s6 s6 VSS 2f ; wire
+CW_s7 s7 VSS 2f ; wire
+CW_db0 db0 VSS 2f ; wire
+CW_db1 db1 VSS 2f ; wire
+CW_db2 db2 VSS 2f ; wire
+CW_db3 db3 VSS 2f ; wire
+CW_db4 db4 VSS 2f ; wire
+CW_db5 db5 VSS 2f ; wire
+CW_db6 db6 VSS 2f ; wire
+CW_db7 db7 VSS 2f ; wire
+CW_dp0 dp0 VSS 2f ; wire
+CW_dp1 dp1 VSS 2f ; wire
+CW_dp2 dp2 VSS 2f ; wire
+CW_dp3 dp3 VSS 2f ; wire
+CW_dp4 dp4 VSS 2f ; wire
+CW_dp5 dp5 VSS 2f ; wire
+CW_dp6 dp6 VSS 2f ; wire
+CW_dp7 dp7 VSS 2f ; wire
 .ends siecar_dac

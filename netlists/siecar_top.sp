@@ -7,11 +7,11 @@ XMOD CAR DATA VSS VSS VDD VDD MOD sky130_fd_sc_hd__xor2_1
 XDRIVE VDD VSS VBN MOD TANK siecar_driver
 XTANK VDD TANK siecar_tank
 
-CW_VRING VRING VSS 10f    $ wire
-CW_VBN VBN VSS 10f    $ wire
-CW_RO RO VSS 3f    $ wire
-CW_RO_B RO_B VSS 3f    $ wire
-CW_CAR CAR VSS 8f    $ wire
-CW_MOD MOD VSS 5f    $ wire
-CW_TANK TANK VSS 1p    $ wire and bond pad
+CW_VRING VRING VSS 10f ; wire
+CW_VBN VBN VSS 10f ; wire
+CW_RO RO VSS 3f ; wire
+CW_RO_B RO_B VSS 3f ; wire
+CW_CAR CAR VSS 8f ; wire
+CW_MOD MOD VSS 5f ; wire
+CW_TANK TANK VSS 1p ; wire and bond pad
 .ends siecar_top

@@ -141,6 +141,21 @@ proc ::siecar::carrier::long_runs {bits} {
     return $runs
 }
 
+# Steady coil current: the carrier's amplitude over the last five cycles of
+# each run of four or more equal bits, the smallest of them. The beat after a
+# phase flip and the driver's DC would both read high in a plain peak.
+proc ::siecar::carrier::coil_amplitude {times coil bits start bit_time hertz} {
+    set found {}
+    foreach run [long_runs $bits] {
+        set last [expr {$start + ([lindex $run 1] + 1) * $bit_time}]
+        lappend found [::siecar::measure::amplitude $times $coil $hertz $last 5]
+    }
+    if {![llength $found]} {
+        error "the pattern has no run of four equal bits to take the coil current from"
+    }
+    return [tcl::mathfunc::min {*}$found]
+}
+
 # WHOLE CIRCUIT
 
 proc ::siecar::carrier::data_source {bits start bit_time vdd} {
@@ -222,14 +237,7 @@ proc ::siecar::carrier::judge {table bits code} {
     set phase [tank_phase $hertz]
     set decision [::siecar::measure::decide $times [::siecar::measure::column $table i(lcoil)] $car \
         [::siecar::measure::column $table drain] $vdd $bits $data_start $bit_time $hertz $phase]
-    set coil {}
-    foreach run [long_runs $bits] {
-        set last [expr {$data_start + ([lindex $run 1] + 1) * $bit_time}]
-        lappend coil [::siecar::measure::amplitude $times [::siecar::measure::column $table i(lcoil)] $hertz $last 5]
-    }
-    if {![llength $coil]} {
-        error "the pattern has no run of four equal bits to take the coil current from"
-    }
+    set coil [coil_amplitude $times [::siecar::measure::column $table i(lcoil)] $bits $data_start $bit_time $hertz]
     set supply [expr {-[::siecar::measure::average $times [::siecar::measure::column $table i(vsupply)] $data_start $end] \
         - [::siecar::measure::average $times [::siecar::measure::column $table i(vref)] $data_start $end] + 10e-6}]
     set say ::siecar::spice::figure
@@ -240,7 +248,7 @@ proc ::siecar::carrier::judge {table bits code} {
     $say tank_phase_deg [expr {$phase * 180.0 / acos(-1)}]
     $say carrier_mhz [expr {$hertz / 1e6}]
     $say carrier_error_pct [expr {100.0 * ($hertz - $target_hz) / $target_hz}]
-    $say coil_peak_ma [expr {[tcl::mathfunc::min {*}$coil] * 1e3}]
+    $say coil_peak_ma [expr {$coil * 1e3}]
     $say supply_ma [expr {$supply * 1e3}]
 }
 

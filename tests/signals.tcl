@@ -22,9 +22,10 @@ proc square {frequency high {duty 0.5} {delay 0.0}} {
 }
 
 # Instantaneous frequency from f0 to f1 with time constant tau after step:
-# the phase is integrated in closed form, so the cycles are exact.
+# the phase is integrated in closed form, so the cycles are exact. A sine
+# between 0 and high, so that interpolated crossings keep their accuracy.
 proc chirp {f0 f1 step tau high} {
-    return "if {\$t < $step} {set p \[expr {$f0 * \$t}\]} else {set p \[expr {$f0 * $step + $f1 * (\$t - $step) + ($f0 - $f1) * $tau * (1.0 - exp(-(\$t - $step) / $tau))}\]}; expr {\$p - floor(\$p) < 0.5 ? $high : 0.0}"
+    return "if {\$t < $step} {set p \[expr {$f0 * \$t}\]} else {set p \[expr {$f0 * $step + $f1 * (\$t - $step) + ($f0 - $f1) * $tau * (1.0 - exp(-(\$t - $step) / $tau))}\]}; expr {0.5 * $high * (1.0 + sin(2.0 * acos(-1) * \$p))}"
 }
 
 # A BPSK burst: carrier car (0 to vdd), drain current switching `delay` after

@@ -1,0 +1,102 @@
+package require tcltest
+namespace import ::tcltest::*
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root scripts carrier.tcl]
+source [file join $root tests signals.tcl]
+file mkdir [file join $root build tests]
+configure -tmpdir [file join $root build tests]
+
+# PATTERNS
+
+test hex-f0a6 {F0A6 goes out most significant bit first} -body {
+    ::siecar::carrier::hex_bits 0xF0A6 16
+} -result {1 1 1 1 0 0 0 0 1 0 1 0 0 1 1 0}
+
+test prbs7-maximal {the PRBS holds 64 ones and all 127 nonzero words} -body {
+    set bits [::siecar::carrier::prbs7]
+    set words {}
+    for {set n 0} {$n < 127} {incr n} {
+        set word 0
+        for {set k 0} {$k < 7} {incr k} {
+            set word [expr {($word << 1) | [lindex $bits [expr {($n + $k) % 127}]]}]
+        }
+        lappend words $word
+    }
+    list [llength $bits] [tcl::mathop::+ {*}$bits] [llength [lsort -unique $words]]
+} -result {127 64 127}
+
+test runs-f0a6 {F0A6 has two runs of four equal bits} -body {
+    ::siecar::carrier::long_runs [::siecar::carrier::hex_bits 0xF0A6 16]
+} -result {{0 3} {4 7}}
+
+test runs-end {a run that ends the pattern counts} -body {
+    ::siecar::carrier::long_runs {1 0 0 0 0 0}
+} -result {{1 5}}
+
+test data-source {the data source switches only where the bit changes, with 1 ns edges} -body {
+    ::siecar::carrier::data_source {0 1 1 0} 1e-6 1e-7 1.8
+} -result {Vdata data_src 0 PWL(0 0 1.1e-06 0 1.101e-06 1.8 1.3e-06 1.8 1.301e-06 0)}
+
+# STEADY COIL CURRENT
+
+proc two_runs {first second} {
+    set bits {1 1 1 1 0 0 0 0}
+    set carrier 28.5e6
+    set bit_time [expr {1.0 / 2.85e6}]
+    set switch [expr {4 * $bit_time}]
+    lassign [sampled 0 [expr {8.2 * $bit_time}] 0.1e-9 \
+        "expr {0.6e-3 + (\$t < $switch ? $first : -$second) * sin(2.0 * acos(-1) * $carrier * \$t)}"] times values
+    ::siecar::carrier::coil_amplitude $times $values $bits 0.0 $bit_time $carrier
+}
+
+test coil-smaller-second {the smaller run wins when it comes second} -body {
+    format %.2f [expr {[two_runs 5e-3 3e-3] * 1e3}]
+} -result 3.00
+
+test coil-smaller-first {the smaller run wins when it comes first} -body {
+    format %.2f [expr {[two_runs 3e-3 5e-3] * 1e3}]
+} -result 3.00
+
+test coil-no-run {a pattern without four equal bits fails} -body {
+    lassign [sampled 0 1e-6 1e-9 [sine 28.5e6]] times values
+    ::siecar::carrier::coil_amplitude $times $values {1 0 1 0} 0.0 1e-7 28.5e6
+} -returnCodes error -match glob -result {*no run of four equal bits*}
+
+# SETTLING BENCH
+
+proc settling_run {up_tau down_tau} {
+    set folder [makeDirectory settling_[string map {. _} $up_tau$down_tau]]
+    lassign [sampled 0 7e-6 0.5e-9 [chirp 10e6 40e6 3e-6 $up_tau 1.8]] times up
+    lassign [sampled 0 7e-6 0.5e-9 [chirp 40e6 10e6 3e-6 $down_tau 1.8]] times down
+    set stream [open [file join $folder settling.dat] w]
+    puts $stream " time v(car_up) v(car_down)"
+    foreach t $times a $up b $down {
+        puts $stream " $t $a $b"
+    }
+    close $stream
+    set ::env(SIGNOFF_DIR) $folder
+    set ::env(SIGNOFF_VDD) 1.8
+    exec [info nameofexecutable] [file join $::root measure bench_settling.tcl]
+}
+
+proc figure {text name} {
+    regexp -line "^$name = (\\S+)" $text -> value
+    return $value
+}
+
+test settling-worst-up {a slow step up sets the figure} -body {
+    set text [settling_run 0.3e-6 0.1e-6]
+    expr {abs([figure $text t_settle_us] - [figure $text t_settle_up_us]) < 1e-9 && [figure $text t_settle_us] > 0.8}
+} -result 1
+
+test settling-worst-down {a slow step down sets the figure} -body {
+    set text [settling_run 0.1e-6 0.3e-6]
+    expr {abs([figure $text t_settle_us] - [figure $text t_settle_down_us]) < 1e-9 && [figure $text t_settle_us] > 0.8}
+} -result 1
+
+test settling-missing {a run folder without its table fails} -body {
+    set ::env(SIGNOFF_DIR) [makeDirectory settling_empty]
+    exec [info nameofexecutable] [file join $::root measure bench_settling.tcl]
+} -returnCodes error -match glob -result {*no table at*}
+
+cleanupTests
