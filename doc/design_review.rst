@@ -4,9 +4,9 @@ SIECAR design review
 The plan was read against the specification before any design work, and each
 finding below was worked as a concrete case. The table keeps the failing case,
 its severity, the fix, and the test or run that covers it. R1 to R8 come from
-the first review of the plan; C1 to C3 from a second one, which also simulated
-nothing. Figures in the last column are from runs named in the README's results
-table.
+the first review of the plan; C1 to C3 from a second one. Neither review simulated
+anything; the runs came afterwards. Figures in the last column are from the schematic, in the sign-off run named
+in the README, unless the line says otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -26,15 +26,19 @@ table.
      - VRING now spans 0.72 to 1.40 V (0.15 V above threshold at ss_cold),
        the restorer works from 3 MHz, and the search register resets to
        1000_0000.
-     - settling bench (255 to 0 at ss_cold), tuning bench (code 0 counted at
-       ss_cold and ff_hot), startup bench, frequency-dead test
+     - settling bench (255 to 0 at ss_cold: 0.16 us), tuning bench (code 0
+       counted at ss_cold 5.99 MHz and ff_hot 11.53 MHz), startup bench
+       (1.05 us at ss_cold), frequency-dead test. The ring still stops near
+       0.66 to 0.68 V, so code 0 has 40 to 60 mV of margin, not 0.15 V
+       (doc/failures.md)
    * - R2
      - The buffer offset came from IBIAS times a poly resistor, so it followed
        the sheet resistance, and code 255 compressed at ss with 1.62 V.
      - risks tuning_high, linearity
      - The offset is a resistor ratio of VREF, so VRING = 0.72 + 0.68 code/256
        at every corner.
-     - tuning_high at ss_hot, linearity at every corner
+     - tuning_high at ss_hot (49.2 MHz), VRING 0.72 V at code 0 at every
+       corner (dnl bench), linearity at every corner
    * - R3
      - 20 kohm units drew up to 25 uA from VREF (0.37 LSB through its 100 ohm),
        the VREF switch drifted against the VSS switch, and 100 um2 units left
@@ -42,7 +46,8 @@ table.
      - risks linearity
      - Units of 80 to 100 kohm and at least 200 um2, switch pairs matched in
        on-resistance, DNL budget 0.67 LSB.
-     - dnl bench, 20 seeds at five corners
+     - dnl bench, 20 seeds at five corners (worst 0.38 LSB). The source term
+       is 0.14 to 0.19 LSB, twice its budget (doc/failures.md)
    * - R4
      - Bit decisions used the resonant phase, so at ss (tank at 27.0 MHz,
        coil lagging 66 degrees more) bits 2, 6, 13 and 15 of F0A6 read wrong.
@@ -50,35 +55,39 @@ table.
      - The reference is CAR delayed by the measured CAR-to-drain delay plus
        the tank's phase at the carrier from a small-signal run at that corner,
        decided on the second half of each bit.
-     - bits-detuned and bits-f0a6 tests, pattern bench at ss_hot and ss_cold
+     - bits-detuned and bits-f0a6 tests; pattern bench at ss_hot (tank phase
+       -156 degrees, no error, margin 0.95) and ss_cold
    * - R5
      - At ss_hot the coil gain is 6.8 and a 40/60 duty cuts the fundamental,
        so a 0.90 mA on-current gave 3.7 mA in the coil.
      - blocks coil_current at ss
      - Driver on-current of at least 1.15 mA mirrored from IBIAS, restorer
        duty 50 +/- 5%, IBIAS shunt 100 Mohm.
-     - coil_current at every corner, driver bench (ion_ma), power at tt
+     - coil_current at every corner (5.41 mA at ss_hot), driver bench
+       (on-current 1.19 mA at ss_cold), power at tt (0.752 mA)
    * - R6
      - A chord between fit points 10% either side of the target lay 0.4% below
        the ring, so the transistor carrier reached 1.02%.
      - risks main_carrier
      - Wide fit, then a refit through the two codes that bracket the first
        pick. Codes 64, 160 and 224 stay out of every fit.
-     - main_carrier and calibration rows, fit tests
+     - main_carrier (within 0.38%) and calibration (within 0.34%) rows,
+       fit tests
    * - R7
      - The step down was budgeted on slew alone. The small-signal tail at a
        2 MHz crossover adds about 1.2 us.
      - risks settling
      - At code 0 the loop crosses over at 3 MHz or more with at least 60
        degrees, helped by the 20 uA minimum load.
-     - settling and stability rows
+     - settling (0.23 us worst) and stability (74.8 degrees worst, crossover
+       4 to 6 MHz at code 0) rows
    * - R8
      - After the search ends at 255 the code above wraps to 0, and a tie could
        return code 0 with DONE set.
      - minor
      - The upper neighbour is skipped at 255, a gate never acknowledged counts
        as zero, and MISS rises outside the range.
-     - search logic bench cases above and below the range
+     - search logic bench cases at, above and below both ends of the range
    * - C1
      - The delay from CAR to the drain current can absorb a swapped polarity:
        with an XNOR for the XOR, the measured delay grows by half a period,
@@ -88,8 +97,10 @@ table.
      - The delay is taken from a CAR rising edge to the drain current turning
        on in a known DATA = 0 bit. Past a quarter period every bit counts as
        an error.
-     - bits-swapped test, planted fault xnor_modulator (XNOR in place of the
-       XOR) on the pattern row
+     - bits-swapped test, planted fault xnor_modulator on the pattern row.
+       The pattern bench at tt, on a copy with that fault applied, read a
+       delay of 20.75 ns; its data decided without the quarter-period check
+       gave all 16 bits right (worst margin 0.955), so the case held
    * - C2
      - The core is three leaf layouts joined by netlist nodes, so VDAC's route,
        the VRING and ground wires and the well spacing between VDD and VRING
@@ -107,4 +118,6 @@ table.
      - coil_peak_ma is the carrier-frequency amplitude, DC removed, over the
        last five carrier cycles of each run of four or more equal bits, and
        the smallest is reported.
-     - amplitude tests, pattern bench
+     - amplitude and coil tests, pattern bench. At ss_hot the peak of the
+       coil current over F0A6, read from the same run's waveform, was 8.73 mA
+       against a steady amplitude of 5.41 mA, so the case held

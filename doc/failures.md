@@ -53,10 +53,13 @@ Figures are from scratch runs of the block at the corner named.
 - **Bias copy off by half.** A W = 1, L = 2 copy of the W = 2 VBN diode gave
   4.2 to 4.9 uA, so the on-current spread 1.24 to 1.45 mA. The copy is now
   exact.
-- **Switched on-current 11% under its DC value (open).** The driver's gate
-  charge is drawn from the replica node, so the current while switching is
-  1.19 mA at tt against 1.34 mA at DC. The finger count is set on the switched
-  current, but ss_cold still gives 1.056 mA against 1.15 mA.
+- **Switched on-current 11% under its DC value.** The driver's gate charge is
+  drawn from the replica node, so the current while switching is 1.19 mA at tt
+  against 1.34 mA at DC. With 43 fingers, set on the switched current at tt,
+  the driver bench read 1.048 mA at ss_cold and 1.149 mA at ss_hot against
+  1.15 mA. 50 fingers give 1.185 mA at ss_cold, at the cost of about 50 uA
+  more supply current at tt (0.752 mA in all). The droop itself is still
+  there and makes the on-current follow the process by about 10%.
 
 ## Benches and tools
 
