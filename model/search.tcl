@@ -9,6 +9,7 @@ proc ::siecar::search::sources {} {
     return [list \
         [file join $root rtl siecar_search.sv] \
         [file join $root model siecar_carrier.sv] \
+        [file join $root model siecar_search_rig.sv] \
         [file join $root model siecar_search_top.sv]]
 }
 

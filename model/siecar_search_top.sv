@@ -4,29 +4,14 @@ module siecar_search_top;
 
     localparam integer WAIT_CYCLES = 1000;
 
-    logic        clk_ref = 1'b0;
     logic        rst_n   = 1'b0;
     logic        start   = 1'b0;
     logic [11:0] target  = 12'd1140;
-    wire         car;
     wire  [7:0]  code;
     wire         done;
     wire         miss;
 
-    siecar_carrier carrier (.code(code), .car(car));
-
-    siecar_search dut (
-        .clk_ref(clk_ref),
-        .rst_n  (rst_n),
-        .start  (start),
-        .target (target),
-        .car    (car),
-        .code   (code),
-        .done   (done),
-        .miss   (miss)
-    );
-
-    always #500 clk_ref = ~clk_ref;
+    siecar_search_rig rig (.rst_n(rst_n), .start(start), .target(target), .code(code), .done(done), .miss(miss));
 
     // COUNT AT EACH CODE
     // The last count read at every code is kept, since the final gate may
@@ -37,9 +22,9 @@ module siecar_search_top;
         for (int c = 0; c < 256; c++)
             counts[c] = -1;
 
-    always @(posedge clk_ref)
-        if (dut.read_strobe)
-            counts[dut.code] = dut.measured;
+    always @(posedge rig.clk_ref)
+        if (rig.dut.read_strobe)
+            counts[rig.dut.code] = rig.dut.measured;
 
     // RUN
     integer goal;
@@ -49,13 +34,13 @@ module siecar_search_top;
         if ($value$plusargs("target=%d", goal))
             target = goal;
 
-        repeat (3) @(negedge clk_ref);
+        repeat (3) @(negedge rig.clk_ref);
         rst_n = 1'b1;
-        repeat (2) @(negedge clk_ref);
+        repeat (2) @(negedge rig.clk_ref);
         start = 1'b1;
 
         while (done !== 1'b1 && waited < WAIT_CYCLES) begin
-            @(negedge clk_ref);
+            @(negedge rig.clk_ref);
             waited = waited + 1;
         end
 

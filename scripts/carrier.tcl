@@ -16,6 +16,23 @@ namespace eval ::siecar::carrier {
     variable settle_time 3e-6
 }
 
+# BENCH SOURCES
+# Supply ramp, reference through 100 ohm, bias current with its shunt, and the
+# code's bits as flip-flop outputs through 1 kohm.
+namespace eval ::siecar::carrier {
+    variable code_pins {d7 d6 d5 d4 d3 d2 d1 d0}
+}
+
+proc ::siecar::carrier::supplies {code vdd} {
+    set lines [list "Vsupply supply 0 PWL(0 0 1u $vdd)" "Rsupply supply vdd 0.2" \
+        "Vlogic logic 0 PWL(0 0 1u $vdd)" "Vref ref_src 0 0.5" "Rref ref_src vref 100" \
+        "Ibias 0 ibias 10u" "Rshunt ibias 0 100Meg"]
+    for {set bit 7} {$bit >= 0} {incr bit -1} {
+        lappend lines "Rd$bit [expr {($code >> $bit) & 1 ? "logic" : "0"}] d$bit 1k"
+    }
+    return $lines
+}
+
 # CODE RUNS
 # One loaded core a run: a deck that held several would step every ring at the
 # edges of all of them.
@@ -23,16 +40,9 @@ proc ::siecar::carrier::frequency_at {code name} {
     set vdd [::siecar::spice::vdd]
     set body {}
     lappend body [::siecar::spice::include benches/loaded_core.sp]
-    lappend body "Vsupply supply 0 PWL(0 0 1u $vdd)" "Rsupply supply vdd 0.2" \
-        "Vlogic logic 0 PWL(0 0 1u $vdd)" "Vref ref_src 0 0.5" "Rref ref_src vref 100" \
-        "Ibias 0 ibias 10u" "Rshunt ibias 0 100Meg"
-    set pins {}
-    for {set bit 7} {$bit >= 0} {incr bit -1} {
-        lappend body "Rd$bit [expr {($code >> $bit) & 1 ? "logic" : "0"}] d$bit 1k"
-        lappend pins d$bit
-    }
+    lappend body {*}[supplies $code $vdd]
     set stop 3.5e-6
-    lappend body "Xcore vdd 0 vref ibias [join $pins] car loaded_core" \
+    lappend body "Xcore vdd 0 vref ibias $::siecar::carrier::code_pins car loaded_core" \
         ".tran 1n $stop" ".control" "set wr_singlescale" "set wr_vecnames" "run" "wrdata $name.dat v(car)" ".endc"
     ::siecar::spice::run $name [join $body \n]
     set table [::siecar::measure::read_table [file join [::siecar::spice::folder] $name.dat]]
@@ -182,18 +192,11 @@ proc ::siecar::carrier::whole {code bits name} {
     set stop [expr {$data_start + ([llength $bits] + 0.2) * $bit_time}]
     set body {}
     lappend body [::siecar::spice::include netlists/siecar_top.sp]
-    lappend body "Vsupply supply 0 PWL(0 0 1u $vdd)" "Rsupply supply vdd 0.2" \
-        "Vlogic logic 0 PWL(0 0 1u $vdd)" "Vref ref_src 0 0.5" "Rref ref_src vref 100" \
-        "Ibias 0 ibias 10u" "Rshunt ibias 0 100Meg"
-    set pins {}
-    for {set bit 7} {$bit >= 0} {incr bit -1} {
-        lappend body "Rd$bit [expr {($code >> $bit) & 1 ? "logic" : "0"}] d$bit 1k"
-        lappend pins d$bit
-    }
+    lappend body {*}[supplies $code $vdd]
     lappend body [data_source $bits $data_start $bit_time $vdd] "Rdata data_src data 50"
     lappend body "Lcoil vdd coil 1u" "Rcoil coil tank 8.95" \
         "Xcount car 0 vdd 0 0 vdd vdd count sky130_fd_sc_hd__dfrtp_1" "Ccount count 0 2f" \
-        "Xtop vdd 0 vref ibias [join $pins] data car tank siecar_top"
+        "Xtop vdd 0 vref ibias $::siecar::carrier::code_pins data car tank siecar_top"
     set drain [::siecar::spice::drain_current xtop.xdrive]
     lappend body ".tran 1n [format %.6g $stop]" ".control" "set wr_singlescale" "set wr_vecnames" \
         "save v(car) i(lcoil) i(vsupply) i(vref) $drain" "run" "let drain = $drain" \

@@ -22,6 +22,7 @@ proc run_bench {root build bench figure ran} {
     set sources [list \
         [file join $root rtl siecar_search.sv] \
         [file join $root model siecar_carrier.sv] \
+        [file join $root model siecar_search_rig.sv] \
         [file join $root tb $bench.sv]]
     set image [file join $build $bench.vvp]
 

@@ -2,29 +2,14 @@
 
 module siecar_reset_tb;
 
-    logic        clk_ref = 1'b0;
     logic        rst_n   = 1'b1;
     logic        start   = 1'b0;
     logic [11:0] target  = 12'd1140;
-    wire         car;
     wire  [7:0]  code;
     wire         done;
     wire         miss;
 
-    siecar_carrier carrier (.code(code), .car(car));
-
-    siecar_search dut (
-        .clk_ref(clk_ref),
-        .rst_n  (rst_n),
-        .start  (start),
-        .target (target),
-        .car    (car),
-        .code   (code),
-        .done   (done),
-        .miss   (miss)
-    );
-
-    always #500 clk_ref = ~clk_ref;
+    siecar_search_rig rig (.rst_n(rst_n), .start(start), .target(target), .code(code), .done(done), .miss(miss));
 
     integer unknown_outputs = 0;
     integer checks          = 0;
@@ -47,7 +32,7 @@ module siecar_reset_tb;
         #1;
         check_outputs();
         repeat (4) begin
-            @(negedge clk_ref);
+            @(negedge rig.clk_ref);
             check_outputs();
         end
 
@@ -55,7 +40,7 @@ module siecar_reset_tb;
         #250;
         rst_n = 1'b1;
         repeat (8) begin
-            @(negedge clk_ref);
+            @(negedge rig.clk_ref);
             check_outputs();
         end
 

@@ -8,29 +8,14 @@ module siecar_search_tb;
     localparam integer HOLD_CHECKS  = 20;
     localparam integer COUNT_LIMIT  = 4095;
 
-    logic        clk_ref = 1'b0;
     logic        rst_n   = 1'b0;
     logic        start   = 1'b0;
     logic [11:0] target  = 12'd1140;
-    wire         car;
     wire  [7:0]  code;
     wire         done;
     wire         miss;
 
-    siecar_carrier carrier (.code(code), .car(car));
-
-    siecar_search dut (
-        .clk_ref(clk_ref),
-        .rst_n  (rst_n),
-        .start  (start),
-        .target (target),
-        .car    (car),
-        .code   (code),
-        .done   (done),
-        .miss   (miss)
-    );
-
-    always #500 clk_ref = ~clk_ref;
+    siecar_search_rig rig (.rst_n(rst_n), .start(start), .target(target), .code(code), .done(done), .miss(miss));
 
     integer failures = 0;
     integer cases    = 0;
@@ -153,23 +138,23 @@ module siecar_search_tb;
             d1 = new_d1;
             k  = new_k;
             dead_below = new_dead_below;
-            carrier.configure(p0, p1, p2, d0, d1, k, dead_below);
+            rig.carrier.configure(p0, p1, p2, d0, d1, k, dead_below);
             target = goal;
             cases  = cases + 1;
 
             // reset and start
-            @(negedge clk_ref);
+            @(negedge rig.clk_ref);
             rst_n = 1'b0;
             start = 1'b0;
-            repeat (3) @(negedge clk_ref);
+            repeat (3) @(negedge rig.clk_ref);
             rst_n = 1'b1;
-            repeat (2) @(negedge clk_ref);
+            repeat (2) @(negedge rig.clk_ref);
             reset_ok = code === 8'h80 && done === 1'b0 && miss === 1'b0;
             start = 1'b1;
 
             waited = 0;
             while (done !== 1'b1 && waited < WAIT_CYCLES) begin
-                @(negedge clk_ref);
+                @(negedge rig.clk_ref);
                 waited = waited + 1;
             end
 
@@ -177,7 +162,7 @@ module siecar_search_tb;
             held_code = code;
             changes   = 0;
             repeat (HOLD_CHECKS) begin
-                @(negedge clk_ref);
+                @(negedge rig.clk_ref);
                 if (done !== 1'b1 || code !== held_code)
                     changes = changes + 1;
             end

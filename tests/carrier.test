@@ -37,6 +37,11 @@ test data-source {the data source switches only where the bit changes, with 1 ns
     ::siecar::carrier::data_source {0 1 1 0} 1e-6 1e-7 1.8
 } -result {Vdata data_src 0 PWL(0 0 1.1e-06 0 1.101e-06 1.8 1.3e-06 1.8 1.301e-06 0)}
 
+test supplies-code {code 0x96 drives its ones from the logic supply, MSB first} -body {
+    set lines [::siecar::carrier::supplies 0x96 1.8]
+    lrange $lines end-7 end
+} -result {{Rd7 logic d7 1k} {Rd6 0 d6 1k} {Rd5 0 d5 1k} {Rd4 logic d4 1k} {Rd3 0 d3 1k} {Rd2 logic d2 1k} {Rd1 logic d1 1k} {Rd0 0 d0 1k}}
+
 # STEADY COIL CURRENT
 
 proc two_runs {first second} {
