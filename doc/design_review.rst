@@ -64,7 +64,8 @@ in the README, unless the line says otherwise.
      - Driver on-current of at least 1.15 mA mirrored from IBIAS, restorer
        duty 50 +/- 5%, IBIAS shunt 100 Mohm.
      - coil_current at every corner (5.41 mA at ss_hot), driver bench
-       (on-current 1.19 mA at ss_cold), power at tt (0.752 mA)
+       (on-current 1.19 mA at ss_cold), restorer duty in the whole circuit
+       (48.2 to 50.7%), power at tt (0.752 mA)
    * - R6
      - A chord between fit points 10% either side of the target lay 0.4% below
        the ring, so the transistor carrier reached 1.02%.

@@ -96,24 +96,6 @@ proc ::siecar::measure::average {times values from to} {
     return [expr {[integral $times $values $from $to] / ($to - $from)}]
 }
 
-proc ::siecar::measure::value_at {times values time} {
-    window_check $times $time [expr {$time + 1e-30}]
-    set count [llength $times]
-    for {set i 1} {$i < $count} {incr i} {
-        set t1 [lindex $times $i]
-        if {$t1 >= $time} {
-            set t0 [lindex $times [expr {$i - 1}]]
-            set v0 [lindex $values [expr {$i - 1}]]
-            set v1 [lindex $values $i]
-            if {$t1 == $t0} {
-                return $v1
-            }
-            return [expr {$v0 + ($v1 - $v0) * ($time - $t0) / ($t1 - $t0)}]
-        }
-    }
-    return [lindex $values end]
-}
-
 # Values at ascending grid times, linearly interpolated.
 proc ::siecar::measure::resample {times values grid} {
     window_check $times [lindex $grid 0] [expr {[lindex $grid end] + 1e-30}]

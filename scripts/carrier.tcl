@@ -63,42 +63,23 @@ proc ::siecar::carrier::frequencies {codes name} {
 }
 
 # SEARCH
-# Wide fit, search, then a refit through the two codes that bracket the pick
-# and a second search. A pick outside the bracket is refitted again, at most
-# three times in all.
+# Wide fit, search, then a refit through the two codes that bracket the
+# target next to the pick, and a second search. A pick outside that bracket
+# is refitted again, at most three times in all.
 proc ::siecar::carrier::calibrate {} {
     variable target_hz
     variable target_count
     variable fit_codes
-    set wide [fit_wide_runs]
+    set wide [::siecar::model::fit_wide [frequencies $fit_codes fit]]
     set params $wide
     set work [file join [::siecar::spice::folder] search]
     set pick [::siecar::search::run [dict merge $params [dict create target $target_count]] $work]
     set measured [dict create]
-    for {set round 0} {$round < 3} {incr round} {
+    for {set round 0} {$round < 3 && ![dict get $pick miss]} {incr round} {
         set code [dict get $pick code]
-        if {[dict get $pick miss]} {
-            break
-        }
-        if {![dict exists $measured $code]} {
-            dict set measured $code [frequency_at $code bracket$code]
-        }
-        set wanted [list $code [expr {[dict get $measured $code] < $target_hz ? min($code + 1, 255) : max($code - 1, 0)}]]
-        foreach one $wanted {
-            if {![dict exists $measured $one]} {
-                dict set measured $one [frequency_at $one bracket$one]
-            }
-        }
-        set k [tcl::mathfunc::min {*}$wanted]
-        if {$k == 255} {
-            set k 254
-        }
-        foreach one [list $k [expr {$k + 1}]] {
-            if {![dict exists $measured $one]} {
-                dict set measured $one [frequency_at $one bracket$one]
-            }
-        }
-        set params [::siecar::model::refit_local $wide $k [dict get $measured $k] [dict get $measured [expr {$k + 1}]]]
+        set k [expr {[transistor measured $code] < $target_hz ? $code : $code - 1}]
+        set k [expr {min(max($k, 0), 254)}]
+        set params [::siecar::model::refit_local $wide $k [transistor measured $k] [transistor measured [expr {$k + 1}]]]
         set pick [::siecar::search::run [dict merge $params [dict create target $target_count]] $work]
         if {[dict get $pick code] in [list $k [expr {$k + 1}]]} {
             break
@@ -107,11 +88,13 @@ proc ::siecar::carrier::calibrate {} {
     return [dict create params $params pick $pick measured $measured]
 }
 
-proc ::siecar::carrier::fit_wide_runs {} {
-    variable fit_codes
-    variable wide_points
-    set wide_points [frequencies $fit_codes fit]
-    return [::siecar::model::fit_wide $wide_points]
+# Transistor frequency at a code, simulated once a calibration.
+proc ::siecar::carrier::transistor {name code} {
+    upvar 1 $name measured
+    if {![dict exists $measured $code]} {
+        dict set measured $code [frequency_at $code bracket$code]
+    }
+    return [dict get $measured $code]
 }
 
 # PATTERNS
@@ -251,6 +234,7 @@ proc ::siecar::carrier::judge {table bits code} {
     $say tank_phase_deg [expr {$phase * 180.0 / acos(-1)}]
     $say carrier_mhz [expr {$hertz / 1e6}]
     $say carrier_error_pct [expr {100.0 * ($hertz - $target_hz) / $target_hz}]
+    $say car_duty_pct [expr {100.0 * [::siecar::measure::duty $times $car [expr {0.5 * $vdd}] $settle_time $end]}]
     $say coil_peak_ma [expr {$coil * 1e3}]
     $say supply_ma [expr {$supply * 1e3}]
 }

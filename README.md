@@ -54,6 +54,7 @@ logic. The first model (below) covers code to frequency only.
 | Start-up to 1% of final frequency | at most 5 us | 1.08 us | 1.09 us | ss_hot |
 | Logic bench failures, unknown outputs after reset | 0 | 0, 0 | | Icarus |
 | Driver on-current (project row) | at least 1.15 mA | 1.38 mA | 1.19 mA | ss_cold |
+| Restorer duty at the searched code (project row) | 45 to 55% | 50.0% | 48.2% | ff_hot |
 | Voltage across a 1.8 V device in the driver (project row) | at most 1.98 V | 1.79 V | 1.979 V | ff_cold |
 
 Stretch rows: the calibration error stays inside 0.5% at every corner, and
