@@ -32,8 +32,8 @@ tracks no sheet resistance.
 
 Every figure below comes from the schematic (hand-written netlists with
 estimated wire loads, no layout yet), simulated by
-`signoff run signoff/siecar.toml` in `.ci/run` at commit 7784383 (16.8 minutes
-on 8 cores, the longest single simulation 4.4 minutes). The worst value is taken
+`signoff run signoff/siecar.toml` in `.ci/run` at commit fed4c95 (17.1 minutes
+on 8 cores, the longest single simulation 4.5 minutes). The worst value is taken
 over the five corners of `signoff/corners.toml` (linearity also over 20
 mismatch seeds a corner). Calibration comes from the model with the search
 logic. The first model (below) covers code to frequency only.
