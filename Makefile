@@ -7,7 +7,7 @@ TCLSH := tclsh
 CORNERS := tt,ss_cold,ss_hot,ff_cold,ff_hot
 DECKS := tuning settling stability dnl startup
 
-.PHONY: typ corners cal check test logic clean
+.PHONY: typ corners cal check test logic layout picture crossings clean
 
 # MAIN JOB
 typ:
@@ -22,11 +22,28 @@ cal:
 logic:
 	$(TCLSH) scripts/logic.tcl build/logic
 
+# LAYOUT
+# Magic writes into its working folder, so the core is drawn in a fresh one.
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout:
+	rm -rf build/layout
+	mkdir -p build/layout
+	cd build/layout && $(MAGIC) ../../layout/siecar_core.tcl > magic.log 2>&1 < /dev/null
+	@test -s build/layout/siecar_core.gds || { tail -20 build/layout/magic.log; echo "no siecar_core.gds"; exit 1; }
+
+picture: layout
+	klayout -zz -r scripts/layout_png.py -rd gds=build/layout/siecar_core.gds -rd png=doc/layout.png
+
+# Block benches at the crossings of the specification's ranges, outside CI.
+crossings: layout
+	$(SIGNOFF) sim benches/crossings.toml $(DECKS) driver --corner ss_lowrc_cold,ss_lowrc_hot,ff_highrc_low_hot,ff_highrc_high_cold
+
 # TESTS AND SIGN-OFF
 test:
 	$(TCLSH) tests/all.tcl
 
-check: test
+check: test layout
 	@set -e; for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml|*/corners.toml) continue ;; esac; \
 	  echo "signoff run $$config"; \

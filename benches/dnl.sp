@@ -1,4 +1,4 @@
-* siecar dnl: VRING at all 256 codes, DAC + buffer with the ring as the load (DC point), writes dnl.dat
+* siecar dnl: VRING at all 256 codes, drawn core (DAC, buffer, ring as the load) (DC point), writes dnl.dat
 *
 * A .dc sweep of vcode 0..255 step 1; behavioural sources turn it into bit levels at {vdd} or 0,
 * which drive the D pins through 1 kohm. wrdata (wr_singlescale, wr_vecnames) writes a header line of
@@ -33,9 +33,7 @@ rd2 s2 d2 1k
 rd1 s1 d1 1k
 rd0 s0 d0 1k
 
-xdac vdd 0 vref d7 d6 d5 d4 d3 d2 d1 d0 vdac siecar_dac
-xbuf vdd 0 ibias vref vdac vring vbn siecar_buf
-xring vring 0 ro ro_b siecar_ring
+xcore vdd 0 vref ibias d7 d6 d5 d4 d3 d2 d1 d0 vring vbn ro ro_b siecar_core
 cro ro 0 5f
 crob ro_b 0 5f
 

@@ -1,7 +1,8 @@
 * siecar stability: buffer loop gain (Tian/Middlebrook) with the DAC and the ring as its load, codes 0, 128, 255
 *
 * The whole loop closes inside siecar_buf (pass device -> VRING -> divider -> inverting input), so the
-* probe sits on the divider's last top resistor XRA9 (xbuf.fa8 -> xbuf.fb). A poly resistor is a pure
+* probe sits on the divider's last top resistor XRA9 (xcore.xbuf.fa8 -> xcore.xbuf.fb). Both nets are
+* labelled in the drawn core's top cell, so the extracted netlist keeps them. A poly resistor is a pure
 * series resistance with its parasitic capacitance at its two ends, so a voltage source V in series
 * with it equals a current V/R across it (Norton). Run 1: 1 A across XRA9 = voltage injection of R volts
 * at its fa8 end. Run 2: 1 A into xbuf.fa8 = current injection at the same point. R comes from a replica
@@ -18,10 +19,9 @@
 .param b1={floor((code+0.5)/2)-2*floor((code+0.5)/4)}
 .param b0={floor((code+0.5)/1)-2*floor((code+0.5)/2)}
 
-* supply (DC for .op/.ac), with 0 V sensors per block
+* supply (DC for .op/.ac), with a 0 V sensor
 vsup vdd 0 dc {vdd}
-vsb vdd vdd_buf dc 0
-vsd vdd vdd_dac dc 0
+vsc vdd vdd_core dc 0
 * reference 0.5 V through 100 ohm (corner-independent)
 vrefs vrefs 0 dc 0.5
 rref vrefs vref 100
@@ -47,17 +47,14 @@ rd2 s2 d2 1k
 rd1 s1 d1 1k
 rd0 s0 d0 1k
 
-xdac vdd_dac 0 vref d7 d6 d5 d4 d3 d2 d1 d0 vdac siecar_dac
-xbuf vdd_buf 0 ibias vref vdac vring vbn siecar_buf
-* ring as the load, its current sensed; restorer inputs stand as 5 fF
-vsr vring vring_r dc 0
-xring vring_r 0 ro ro_b siecar_ring
+* drawn core with the ring as the buffer's load; restorer inputs stand as 5 fF
+xcore vdd_core 0 vref ibias d7 d6 d5 d4 d3 d2 d1 d0 vring vbn ro ro_b siecar_core
 cro ro 0 5f
 crob ro_b 0 5f
 
 * loop probe (see above)
-iinjv xbuf.fa8 xbuf.fb dc 0 ac {ka}
-iinji 0 xbuf.fa8 dc 0 ac {kb}
+iinjv xcore.xbuf.fa8 xcore.xbuf.fb dc 0 ac {ka}
+iinji 0 xcore.xbuf.fa8 dc 0 ac {kb}
 * replica of XRA9 for its resistance
 vrep rep 0 dc 1
 xrrep rep 0 0 sky130_fd_pr__res_high_po w=1.41 l=68.2
@@ -72,13 +69,12 @@ foreach c 0 128 255
   op
   set p0 = "$curplot"
   let rr = -1/i(vrep)
-  let ibuf = i(vsb)
-  let iring = i(vsr)
+  let icore = i(vsc)
   let vr = v(vring)
   echo "code $c"
-  print vr ibuf iring
+  print vr icore
   ac dec 50 1k 2g
-  let vy1 = v(xbuf.fa8)
+  let vy1 = v(xcore.xbuf.fa8)
   set p1 = "$curplot"
   alterparam ka=0
   alterparam kb=1
@@ -86,7 +82,7 @@ foreach c 0 128 255
   ac dec 50 1k 2g
   let rrv = {$p0}.rr
   let tv = -{$p1}.vy1/({$p1}.vy1+rrv)
-  let ix = (v(xbuf.fa8)-v(xbuf.fb))/rrv
+  let ix = (v(xcore.xbuf.fa8)-v(xcore.xbuf.fb))/rrv
   let ti = (1-ix)/ix
   let tl = (tv*ti-1)/(tv+ti+2)
   let tdb = db(tl)

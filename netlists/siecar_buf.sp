@@ -54,25 +54,4 @@ XRB5 fb4 VSS VSS sky130_fd_pr__res_high_po w=1.41 l=65.15 ; shortened unit sets 
 * VREF adds 0.72 V at the output as a ratio, not a current.
 XROFF VDAC VREF VSS sky130_fd_pr__res_high_po w=1.41 l=404.3 ; 0.934 of the ladder unit
 
-* WIRE LOADS
-CW_VBP VBP VSS 5f ; wire
-CW_tail tail VSS 4f ; wire
-CW_na na VSS 3f ; wire
-CW_nb nb VSS 3f ; wire
-CW_nc nc VSS 3f ; wire
-CW_out1 out1 VSS 6f ; wire
-CW_cz cz VSS 2f ; wire
-CW_FB FB VSS 4f ; wire
-CW_fa1 fa1 VSS 2f ; wire
-CW_fa2 fa2 VSS 2f ; wire
-CW_fa3 fa3 VSS 2f ; wire
-CW_fa4 fa4 VSS 2f ; wire
-CW_fa5 fa5 VSS 2f ; wire
-CW_fa6 fa6 VSS 2f ; wire
-CW_fa7 fa7 VSS 2f ; wire
-CW_fa8 fa8 VSS 2f ; wire
-CW_fb1 fb1 VSS 2f ; wire
-CW_fb2 fb2 VSS 2f ; wire
-CW_fb3 fb3 VSS 2f ; wire
-CW_fb4 fb4 VSS 2f ; wire
 .ends siecar_buf

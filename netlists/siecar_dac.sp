@@ -92,45 +92,4 @@ XIBN7 dp7 db7 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.
 XIBP7 dp7 db7 VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; as in bit 0
 
 * WIRE LOADS
-CW_n0 n0 VSS 8f ; wire
-CW_n1 n1 VSS 8f ; wire
-CW_n2 n2 VSS 8f ; wire
-CW_n3 n3 VSS 8f ; wire
-CW_n4 n4 VSS 8f ; wire
-CW_n5 n5 VSS 8f ; wire
-CW_n6 n6 VSS 8f ; wire
-CW_m0 m0 VSS 4f ; wire
-CW_m1 m1 VSS 4f ; wire
-CW_m2 m2 VSS 4f ; wire
-CW_m3 m3 VSS 4f ; wire
-CW_m4 m4 VSS 4f ; wire
-CW_m5 m5 VSS 4f ; wire
-CW_m6 m6 VSS 4f ; wire
-CW_m7 m7 VSS 4f ; wire
-CW_mt mt VSS 4f ; wire
-CW_st st VSS 2f ; wire
-CW_s0 s0 VSS 2f ; wire
-CW_s1 s1 VSS 2f ; wire
-CW_s2 s2 VSS 2f ; wire
-CW_s3 s3 VSS 2f ; wire
-CW_s4 s4 VSS 2f ; wire
-CW_s5 s5 VSS 2f ; wire
-CW_s6 s6 VSS 2f ; wire
-CW_s7 s7 VSS 2f ; wire
-CW_db0 db0 VSS 2f ; wire
-CW_db1 db1 VSS 2f ; wire
-CW_db2 db2 VSS 2f ; wire
-CW_db3 db3 VSS 2f ; wire
-CW_db4 db4 VSS 2f ; wire
-CW_db5 db5 VSS 2f ; wire
-CW_db6 db6 VSS 2f ; wire
-CW_db7 db7 VSS 2f ; wire
-CW_dp0 dp0 VSS 2f ; wire
-CW_dp1 dp1 VSS 2f ; wire
-CW_dp2 dp2 VSS 2f ; wire
-CW_dp3 dp3 VSS 2f ; wire
-CW_dp4 dp4 VSS 2f ; wire
-CW_dp5 dp5 VSS 2f ; wire
-CW_dp6 dp6 VSS 2f ; wire
-CW_dp7 dp7 VSS 2f ; wire
 .ends siecar_dac

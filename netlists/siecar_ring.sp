@@ -30,10 +30,4 @@ XP5 RO n5 VRING VRING sky130_fd_pr__pfet_01v8 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=
 XR5 VRING RO VSS sky130_fd_pr__res_high_po w=0.35 l=200 ; same as stage 1
 XC5 RO VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5 ; same as stage 1
 
-* WIRES
-CW_RO RO VSS 5f ; wire
-CW_RO_B RO_B VSS 5f ; wire
-CW_n3 n3 VSS 4f ; wire
-CW_n4 n4 VSS 4f ; wire
-CW_n5 n5 VSS 4f ; wire
 .ends siecar_ring

@@ -1,0 +1,123 @@
+# Wire resistance of the drawn ladder, from Magic's resistance extraction of
+# the core. Sign-off extracts capacitance only, so its DC sweep of the
+# extracted core never sees these resistances.
+#   tclsh scripts/wires.tcl
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root measure measure.tcl]
+
+namespace eval ::siecar::wires {
+    variable layout build/layout/siecar_core.gds
+    # inner nets of each leg and the bit nodes, judged terminal to terminal
+    variable legs {n0 n1 n2 n3 n4 n5 n6 VDAC m0 m1 m2 m3 m4 m5 m6 m7 mt
+        s0 s1 s2 s3 s4 s5 s6 s7 st}
+    # buses, judged from the core's pin to each switch
+    variable buses {VREF VSS}
+}
+
+# Diffusion contacts are skipped for the legs: Magic would put each switch's
+# terminal at one point of its contact column and send the whole current
+# along the column, which reads up to about 100 ohm inside a 5 um switch
+# whose current really spreads over its width. A switch terminal then sits on
+# the net's lumped node. The buses are extracted without the skip, because
+# there every switch would land on the pin's node, so their figures include
+# the switches' contact columns and read high.
+proc ::siecar::wires::magic_script {gds nets skip} {
+    set lines [list "gds read $gds" "load siecar_core" "flatten siecar_core_flat" \
+        "load siecar_core_flat" "select top cell" "extract all" "ext2sim labels on" "ext2sim" \
+        "extresist threshold 0"]
+    foreach layer $skip {
+        lappend lines "extresist skip $layer"
+    }
+    foreach net $nets {
+        lappend lines "extresist include $net"
+    }
+    lappend lines "extresist all" "ext2spice extresist on" "ext2spice" "quit -noprompt"
+    return [join $lines \n]
+}
+
+proc ::siecar::wires::extract {gds folder nets skip} {
+    file mkdir $folder
+    set script [file join $folder extract.tcl]
+    set stream [open $script w]
+    puts $stream [magic_script $gds $nets $skip]
+    close $stream
+    set rc [file join $::env(PDK_ROOT) sky130A libs.tech magic sky130A.magicrc]
+    set here [pwd]
+    cd $folder
+    set failed [catch {exec magic -dnull -noconsole -rcfile $rc $script < /dev/null >& extract.log} message]
+    cd $here
+    if {$failed} {
+        error "magic failed in $folder: [string range $message 0 300]; see extract.log"
+    }
+    return [::siecar::measure::read_wires [file join $folder siecar_core_flat.spice]]
+}
+
+# Terminals on a bus that belong to the ladder's switches: the bus end of
+# every MOS whose other diffusion is on a leg's switch node.
+proc ::siecar::wires::switch_terminals {netlist bus} {
+    set stream [open $netlist r]
+    set text [read $stream]
+    close $stream
+    set found {}
+    foreach line [split $text \n] {
+        if {![regexp {^X\S*\s+(\S+)\s+\S+\s+(\S+)\s+\S+\s+sky130_fd_pr__nfet} $line -> drain source]} {
+            continue
+        }
+        foreach {own other} [list $drain $source $source $drain] {
+            if {[::siecar::measure::wire_net $own] eq $bus
+                    && [regexp {^s[0-7t]$} [::siecar::measure::wire_net $other]]} {
+                lappend found $own
+            }
+        }
+    }
+    set found [lsort -unique $found]
+    set expected [dict get {VREF 8 VSS 9} $bus]
+    if {[llength $found] != $expected} {
+        error "found [llength $found] switch terminals on $bus, not $expected"
+    }
+    return $found
+}
+
+proc ::siecar::wires::main {} {
+    variable layout
+    variable legs
+    variable buses
+    set gds [file join $::root $layout]
+    if {![file isfile $gds]} {
+        error "no layout at $layout; run make layout first"
+    }
+    set folder $::env(SIGNOFF_DIR)
+    set worst 0.0
+
+    # LEGS
+    set nets [extract $gds [file join $folder legs] $legs {ndc pdc}]
+    foreach net $legs {
+        if {![dict exists $nets $net]} {
+            error "the extraction holds no wire of net $net"
+        }
+        set resistors [dict get $nets $net]
+        set terminals [lsearch -all -inline -regexp [lsort -unique [concat {*}[lmap r $resistors {lrange $r 0 1}]]] {\.t\d+$}]
+        if {[lsearch -index 0 $resistors $net] >= 0 || [lsearch -index 1 $resistors $net] >= 0} {
+            lappend terminals $net
+        }
+        lassign [::siecar::measure::wire_worst $resistors $folder "" $terminals] ohms
+        puts [format "%s_ohm = %.4g" [string tolower $net] $ohms]
+        set worst [expr {max($worst, $ohms)}]
+    }
+
+    # BUSES
+    set busfolder [file join $folder buses]
+    set nets [extract $gds $busfolder $buses {}]
+    foreach net $buses {
+        set switches [switch_terminals [file join $busfolder siecar_core_flat.spice] $net]
+        lassign [::siecar::measure::wire_worst [dict get $nets $net] $folder $net $switches] ohms
+        puts [format "%s_bus_ohm = %.4g" [string tolower $net] $ohms]
+        set worst [expr {max($worst, $ohms)}]
+    }
+    puts [format "worst_ohm = %.4g" $worst]
+}
+
+if {[catch {::siecar::wires::main} message]} {
+    puts stderr "wire bench failed: $message"
+    exit 1
+}
