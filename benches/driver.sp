@@ -69,6 +69,22 @@ let pair = vecmax(abs(v(xdut.vg) - v(vdd_drv)))
 if pair > stress_v
   let stress_v = pair
 end
+let pair = vecmax(abs(v(xdut.vd) - v(xdut.pg)))
+if pair > stress_v
+  let stress_v = pair
+end
+let pair = vecmax(abs(v(xdut.vd) - v(vdd_drv)))
+if pair > stress_v
+  let stress_v = pair
+end
+let pair = vecmax(abs(v(xdut.vg) - 0))
+if pair > stress_v
+  let stress_v = pair
+end
+let pair = vecmax(abs(v(xdut.vg) - v(vbn)))
+if pair > stress_v
+  let stress_v = pair
+end
 let pair = vecmax(abs(v(xdut.xa) - 0))
 if pair > stress_v
   let stress_v = pair
@@ -102,5 +118,85 @@ if pair > stress_v
   let stress_v = pair
 end
 echo "stress_v = $&stress_v"
+
+* EXCURSION BEYOND THE RAILS
+* The supply ramp is masked because the ideal IBIAS holds VBN near 0.9 V while
+* VDD is still at zero. TANK is left out, since the thick-oxide drain swings
+* above VDD by design.
+let ramp = 10*(time lt 1e-6)
+let excursion_v = 0
+let edge = vecmax(v(mod) - v(vdd_drv) - ramp)
+if edge > excursion_v
+  let excursion_v = edge
+end
+let edge = vecmax(0 - v(mod) - ramp)
+if edge > excursion_v
+  let excursion_v = edge
+end
+let edge = vecmax(v(vbn) - v(vdd_drv) - ramp)
+if edge > excursion_v
+  let excursion_v = edge
+end
+let edge = vecmax(0 - v(vbn) - ramp)
+if edge > excursion_v
+  let excursion_v = edge
+end
+let edge = vecmax(v(xdut.pg) - v(vdd_drv) - ramp)
+if edge > excursion_v
+  let excursion_v = edge
+end
+let edge = vecmax(0 - v(xdut.pg) - ramp)
+if edge > excursion_v
+  let excursion_v = edge
+end
+let edge = vecmax(v(xdut.vd) - v(vdd_drv) - ramp)
+if edge > excursion_v
+  let excursion_v = edge
+end
+let edge = vecmax(0 - v(xdut.vd) - ramp)
+if edge > excursion_v
+  let excursion_v = edge
+end
+let edge = vecmax(v(xdut.vz) - v(vdd_drv) - ramp)
+if edge > excursion_v
+  let excursion_v = edge
+end
+let edge = vecmax(0 - v(xdut.vz) - ramp)
+if edge > excursion_v
+  let excursion_v = edge
+end
+let edge = vecmax(v(xdut.vg) - v(vdd_drv) - ramp)
+if edge > excursion_v
+  let excursion_v = edge
+end
+let edge = vecmax(0 - v(xdut.vg) - ramp)
+if edge > excursion_v
+  let excursion_v = edge
+end
+let edge = vecmax(v(xdut.modin) - v(vdd_drv) - ramp)
+if edge > excursion_v
+  let excursion_v = edge
+end
+let edge = vecmax(0 - v(xdut.modin) - ramp)
+if edge > excursion_v
+  let excursion_v = edge
+end
+let edge = vecmax(v(xdut.xa) - v(vdd_drv) - ramp)
+if edge > excursion_v
+  let excursion_v = edge
+end
+let edge = vecmax(0 - v(xdut.xa) - ramp)
+if edge > excursion_v
+  let excursion_v = edge
+end
+let edge = vecmax(v(xdut.gate) - v(vdd_drv) - ramp)
+if edge > excursion_v
+  let excursion_v = edge
+end
+let edge = vecmax(0 - v(xdut.gate) - ramp)
+if edge > excursion_v
+  let excursion_v = edge
+end
+echo "excursion_v = $&excursion_v"
 .endc
 .end

@@ -1,6 +1,5 @@
 * Core and restorer with the restorer's real loads: the XOR's carrier input
 * and the search counter's clock pin.
-.include ../netlists/siecar_core.sp
 
 .subckt loaded_core VDD VSS VREF IBIAS D7 D6 D5 D4 D3 D2 D1 D0 CAR
 XCORE VDD VSS VREF IBIAS D7 D6 D5 D4 D3 D2 D1 D0 VRING VBN RO RO_B siecar_core

@@ -4,8 +4,10 @@ SIECAR design review
 The plan was read against the specification before any design work, and each
 finding below was worked as a concrete case. The table keeps the failing case,
 its severity, the fix, and the test or run that covers it. R1 to R8 come from
-the first review of the plan; C1 to C3 from a second one. Neither review simulated
-anything; the runs came afterwards. Figures in the last column are from the schematic, in the sign-off run named
+the first review of the plan; C1 to C3 from a second one. D1 to D8 come from a
+third, which read and simulated the first circuit and read the plan for the
+layout, the model and the logic flow. The first two reviews simulated nothing;
+their runs came afterwards. Figures in the last column are from the schematic, in the sign-off run named
 in the README, unless the line says otherwise.
 
 .. list-table::
@@ -107,10 +109,10 @@ in the README, unless the line says otherwise.
        the VRING and ground wires and the well spacing between VDD and VRING
        escape DRC, LVS and extraction.
      - risks every extracted core row
-     - siecar_core places and wires the three cells, and is the netlist the
-       core benches use. It exists as a schematic level now; its layout is
-       not drawn yet.
-     - pending (core_assembly, core_layout)
+     - siecar_core is drawn as one cell that places the three blocks and
+       draws VDAC with its shield, VREF, VRING and the supply rails.
+     - signoff/siecar_core.toml (DRC, LVS, stability after extraction), every
+       core row of signoff/siecar.toml on the extracted core
    * - C3
      - Taking the coil current's peak over the modulated pattern counts the
        beat after each phase flip (about 1.5 times steady) and the driver's
@@ -122,3 +124,70 @@ in the README, unless the line says otherwise.
      - amplitude and coil tests, pattern bench. At ss_hot the peak of the
        coil current over F0A6, read from the same run's waveform, was 8.73 mA
        against a steady amplitude of 5.41 mA, so the case held
+   * - D1
+     - The driver's 50 fingers copied one W = 1 um replica finger; at ss_cold
+       with mismatch one seed in six read 1.099 mA against 1.15 mA, and the
+       driver's gate charge was drawn from the replica node, so the switched
+       on-current sagged 11% and followed the process.
+     - blocks driver_on_current under mismatch
+     - Four replica fingers, each its own instance, interdigitated with the
+       driver. A native follower drives the gate level from VDD, so the
+       level no longer sags (1.109 V switching against 1.104 V idle at tt,
+       scratch run). The driver is 88 fingers of 15 uA.
+     - driver_on_current with 20 seeds at every corner (worst 1.308 mA at
+       ss_cold, seed 17, scratch run of the driver bench); coil_current and
+       its stretch; power
+   * - D2
+     - A ring that stops at code 0 reads 0 MHz and meets tuning_low.
+     - minor
+     - Project row tuning_floor holds code 0 at 3 MHz or more.
+     - tuning_floor at every corner (worst 5.19 MHz at ss_cold, extracted core)
+   * - D3
+     - device_stress at ff_cold passed on a sub-millivolt margin of a filtered
+       node, and MOD (2.012 V) was not measured.
+     - minor
+     - The driver bench prints each 1.8 V node's excursion beyond its rails,
+       MOD included, beside the across-device figure.
+     - rail_excursion row, at most 0.1 V (worst 0.059 V, MOD below VSS at
+       ss_cold); device_stress kept
+   * - D4
+     - Once siecar_core is the drawn cell, benches that placed its children
+       or included its schematic would fail or run on the schematic.
+     - blocks every extracted core row
+     - Every core bench places siecar_core (loop probe at xcore.xbuf.fa8 and
+       xcore.xbuf.fb, labelled xbuf_fa8 and xbuf_fb in the top cell), and no
+       level above the core includes its file.
+     - every core row reported on the extracted netlist by signoff
+   * - D5
+     - Sign-off extracts capacitance only, so the DC sweep of the extracted
+       core sees no wire resistance; 1.57 kohm in the MSB leg is one LSB.
+     - risks linearity
+     - Ladder wiring on metal 1 and above; each leg's and bit node's wiring and
+       the VREF bus, from Magic's resistance extraction of the drawn core,
+       held to 30 ohm.
+     - ladder_wires row (worst 29.1 ohm, bit node n4); wire tests. The VSS bus
+       has no reading of its metal alone and stays pending (vss_bus_wires)
+   * - D6
+     - A linear local correction applied at every code carries a slope error
+       at the bracket across the range (3.5% at code 64).
+     - blocks model_agreement
+     - A correction exact at the bracket that tapers to zero over about 16
+       codes.
+     - not built yet (real_number_model, model_bench on the pending list)
+   * - D7
+     - Fit and agreement codes all had D4 to D0 equal, so a swap of two low
+       bits' switches moved no model figure; a schematic-only patch fails LVS.
+     - blocks fault_model
+     - Agreement at codes 85, 171 and 214; the model fault patches the
+       schematic and the layout script alike.
+     - not built yet (fault_model, model_bench on the pending list)
+   * - D8
+     - The model bench, its fault, the layout fault and serial layout checks
+       would take CI past 30 minutes.
+     - risks the CI aim
+     - Faults aim at short benches, layout checks run once, and an extracted
+       typ run is timed first.
+     - layout fault on the dnl bench; DRC, LVS and extraction once a
+       configuration. The extracted typ transient took 7.3 minutes in the
+       first whole run on the drawn core, with every core busy; the README
+       gives CI's time

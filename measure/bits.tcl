@@ -7,9 +7,12 @@ namespace eval ::siecar::measure {}
 # at the carrier, in radians). A DATA = 0 bit correlates positive.
 #
 # The delay is taken in a known DATA = 0 bit, from a carrier rising edge to the
-# drain current turning on. More than a quarter period means the drain follows
-# the other carrier edge (a swapped polarity); the reference would then turn
-# with the coil current and hide it, so every bit is counted wrong instead.
+# drain current turning on. The turn-on is read where the current first passes
+# a quarter of its swing, because a pulse whose drain swings low sags and then
+# peaks at over twice its turn-on level, so half the swing can fall on the late
+# rise. More than a quarter period means the drain follows the other carrier
+# edge (a swapped polarity); the reference would then turn with the coil
+# current and hide it, so every bit is counted wrong instead.
 
 proc ::siecar::measure::drain_delay {times car drain vdd bits start bit_time frequency} {
     set zero [lsearch -exact $bits 0]
@@ -30,7 +33,7 @@ proc ::siecar::measure::drain_delay {times car drain vdd bits start bit_time fre
     if {$high - $low <= 0} {
         error "the drain current does not switch in bit $zero"
     }
-    set level [expr {0.5 * ($high + $low)}]
+    set level [expr {$low + 0.25 * ($high - $low)}]
     set edges [crossings $times $car [expr {0.5 * $vdd}] rise $from [expr {$to - $period}]]
     if {[llength $edges] == 0} {
         error "no carrier edge in the second half of bit $zero"

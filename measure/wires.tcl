@@ -26,10 +26,18 @@ proc ::siecar::measure::read_wires {file} {
         if {![string is double -strict $ohms] || $ohms < 0} {
             error "line $number: '$ohms' is not a resistance"
         }
-        set net [wire_net $from]
-        if {[wire_net $to] ne $net} {
-            error "line $number joins nets $net and [wire_net $to]"
+        # A net may itself end in .nK (the ladder's bit nodes), so the net is
+        # the name that both ends share once a suffix is taken off either.
+        set common {}
+        foreach name [list $from [wire_net $from]] {
+            if {$name in [list $to [wire_net $to]] && [string length $name] > [string length $common]} {
+                set common $name
+            }
         }
+        if {$common eq ""} {
+            error "line $number joins nets [wire_net $from] and [wire_net $to]"
+        }
+        set net $common
         dict lappend nets $net [list $from $to $ohms]
     }
     if {![dict size $nets]} {

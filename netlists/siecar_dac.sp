@@ -91,5 +91,4 @@ XIAP7 db7 D7 VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2
 XIBN7 dp7 db7 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; as in bit 0
 XIBP7 dp7 db7 VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; as in bit 0
 
-* WIRE LOADS
 .ends siecar_dac

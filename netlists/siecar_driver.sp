@@ -2,32 +2,49 @@
 
 * BIAS
 XMB pg VBN VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; exact copy of the VBN diode, 10 uA
-XPB pg pg VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=1 nf=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; two 2 um fingers
-XPM vg pg VDD VDD sky130_fd_pr__pfet_01v8 W=12 L=1 nf=6 ad=3.48 as=3.48 pd=24.58 ps=24.58 ; six fingers, 30 uA into the replica
-XREP vg vg VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; one finger of the driver
-XCD1 vg VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22 ; 4 pF in all supplies the gate charge
-XCD2 vg VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22 ; same unit
-XCD3 vg VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22 ; same unit
-XCD4 vg VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22 ; same unit
+XPB pg pg VDD VDD sky130_fd_pr__pfet_01v8 W=8 L=2 nf=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; long for matching, four 2 um fingers
+XPM vd pg VDD VDD sky130_fd_pr__pfet_01v8 W=48 L=2 nf=24 ad=13.92 as=13.92 pd=96.58 ps=96.58 ; six times XPB, 60 uA into the replica
+
+* REPLICA
+* The four fingers are interdigitated with the driver's fingers. Each is its
+* own instance so that each takes its own mismatch draw.
+XREP1 vd vg VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; one driver finger, 15 uA
+XREP2 vd vg VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; one driver finger, 15 uA
+XREP3 vd vg VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; one driver finger, 15 uA
+XREP4 vd vg VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; one driver finger, 15 uA
+
+* GATE LEVEL
+* The follower closes the replica's loop and supplies the driver's gate charge
+* from VDD, so vg no longer sags while the driver switches. XRZ and XCZ set the
+* loop's dominant pole and a zero, and XCG only covers the first nanosecond of
+* each edge.
+XFOL VDD vd vg VSS sky130_fd_pr__nfet_03v3_nvt W=10 L=0.5 nf=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; native, so vd stays near vg and inside XPM's headroom at ss
+XSNK vg VBN VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; about 4.5 uA, keeps XFOL on between edges
+XCG vg VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22 ; 1 pF, larger slows the recovery after each edge
+XRZ vd vz VSS sky130_fd_pr__res_high_po w=0.35 l=5 ; about 5 kohm
+XCZ vz VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22 ; 1 pF
 
 * GATE DRIVE
 * The XOR output overshoots VDD by up to 50 mV on its edges. The RC below
 * keeps that spike off the 1.8 V gates, which would otherwise see more than
-* VDD at the fast corners.
+* VDD at the fast corners. The first inverter is sourced from vg so that xa
+* never exceeds it, and its low-threshold devices balance the two edges of
+* the slow modin, which keeps the drain near 50% duty.
 XRIN MOD modin VSS sky130_fd_pr__res_high_po w=0.35 l=40 ; about 40 kohm
 XCIN modin VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5 ; 50 fF, 2 ns with XRIN
-XNA xa modin VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; small, drives only XNB and XPG
-XPA xa modin vg vg sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; sourced from vg so xa never exceeds it
-XNB gate xa VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; turns the driver off in about 1 ns
-XPG gate xa vg vg sky130_fd_pr__pfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; wide because vg leaves it little overdrive
+XNA xa modin VSS VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; turns the driver on by 5.5 ns after the carrier edge at ss_cold
+XPA xa modin vg vg sky130_fd_pr__pfet_01v8_lvt W=2 L=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; minimum length of the lvt device, matches the turn-off to XNA
+XNB gate xa VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; turns the driver off in about 1 ns
+XPG gate xa vg vg sky130_fd_pr__pfet_01v8 W=10 L=0.15 nf=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; wide because vg leaves it little overdrive
 
 * OUTPUT
-XDRV TANK gate VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=50 L=0.5 nf=50 ad=14.5 as=14.5 pd=100.58 ps=100.58 ; 50 replica fingers, at least 1.15 mA while switching at ss
+XDRV TANK gate VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=88 L=0.5 nf=88 ad=25.52 as=25.52 pd=176.58 ps=176.58 ; 22 times the replica, sized for 6 mA in the coil at ss_hot
 
 * WIRES
 CW_pg pg VSS 3f ; wire
+CW_vd vd VSS 3f ; wire
 CW_vg vg VSS 5f ; wire
 CW_modin modin VSS 2f ; wire
 CW_xa xa VSS 2f ; wire
-CW_gate gate VSS 5f ; wire
+CW_gate gate VSS 8f ; wire
 .ends siecar_driver

@@ -1,5 +1,3 @@
-.include siecar_core.sp
-
 .subckt siecar_top VDD VSS VREF IBIAS D7 D6 D5 D4 D3 D2 D1 D0 DATA CAR TANK
 XCORE VDD VSS VREF IBIAS D7 D6 D5 D4 D3 D2 D1 D0 VRING VBN RO RO_B siecar_core
 XRESTORE VDD VSS VRING VBN RO RO_B CAR siecar_restorer

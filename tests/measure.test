@@ -165,6 +165,18 @@ test bits-f0a6 {F0A6 at a resonant tank reads right with full margin} -body {
          [expr {abs([dict get $result delay] - 1.5e-9) < 0.1e-9}] [dict get $result polarity]
 } -result {0 1 1 1}
 
+test bits-sagging {a drain pulse that sags and then peaks at twice its turn-on level still reads its turn-on} -body {
+    lassign [bpsk $f0a6 $carrier 0.2e-6 $bit_time 1.8 1.5e-9 [expr {-acos(-1) / 2}] 0 {} 1] times car drain coil
+    set result [decide $times $coil $car $drain 1.8 $f0a6 0.2e-6 $bit_time $carrier [expr {-acos(-1) / 2}]]
+    list [dict get $result errors] [expr {abs([dict get $result delay] - 1.5e-9) < 0.1e-9}] [dict get $result polarity]
+} -result {0 1 1}
+
+test bits-sagging-swapped {a sagging pulse with a swapped polarity still reads every bit wrong} -body {
+    lassign [bpsk $f0a6 $carrier 0.2e-6 $bit_time 1.8 1.5e-9 [expr {-acos(-1) / 2}] 1 {} 1] times car drain coil
+    set result [decide $times $coil $car $drain 1.8 $f0a6 0.2e-6 $bit_time $carrier [expr {-acos(-1) / 2}]]
+    list [dict get $result errors] [dict get $result polarity]
+} -result {16 0}
+
 test bits-swapped {a swapped polarity reads every bit wrong} -body {
     lassign [bpsk $f0a6 $carrier 0.2e-6 $bit_time 1.8 1.5e-9 [expr {-acos(-1) / 2}] 1] times car drain coil
     set result [decide $times $coil $car $drain 1.8 $f0a6 0.2e-6 $bit_time $carrier [expr {-acos(-1) / 2}]]

@@ -32,7 +32,10 @@ proc chirp {f0 f1 step tau high} {
 # MOD = car xor bit (or its complement when swapped), and a coil current whose
 # fundamental follows the drain's by `phase` radians, plus DC. Extra phase
 # errors for chosen bits are given as a dict {bit radians}.
-proc bpsk {bits frequency start bit_time vdd delay phase {swapped 0} {errors {}}} {
+# A sagging drain pulse (sag 1) holds its turn-on level for a fifth of the
+# pulse, drops to 0.6 of it, then climbs to 2.2 times it by the pulse's end,
+# as a driver does once its drain swings low and back.
+proc bpsk {bits frequency start bit_time vdd delay phase {swapped 0} {errors {}} {sag 0}} {
     set period [expr {1.0 / $frequency}]
     set omega [expr {2.0 * acos(-1) * $frequency}]
     set stop [expr {$start + [llength $bits] * $bit_time}]
@@ -54,7 +57,10 @@ proc bpsk {bits frequency start bit_time vdd delay phase {swapped 0} {errors {}}
         set sign [expr {($bit ^ $swapped) ? -1.0 : 1.0}]
         lappend times $t
         lappend car [expr {$high ? $vdd : 0.0}]
-        lappend drain [expr {$mod ? 1.2e-3 : 0.0}]
+        set within [expr {2.0 * ($later - floor($later))}]
+        set within [expr {$within - floor($within)}]
+        set shape [expr {!$sag || $within < 0.2 ? 1.0 : ($within < 0.5 ? 0.6 : 0.6 + 3.2 * ($within - 0.5))}]
+        lappend drain [expr {$mod ? 1.2e-3 * $shape : 0.0}]
         lappend coil [expr {0.6e-3 + $sign * 5e-3 * sin($omega * ($t - $delay) + $phase + $extra)}]
     }
     return [list $times $car $drain $coil]

@@ -12,7 +12,16 @@ file mkdir $work
 test wires-read {resistors are grouped by net} -body {
     set nets [read_wires [file join $cases wires_known.spice]]
     list [lsort [dict keys $nets]] [llength [dict get $nets m7]] [llength [dict get $nets VREF]]
-} -result {{VREF m7} 3 4}
+} -result {{VREF XDAC.n0 m7} 3 4}
+
+test wires-read-suffix {a net whose own name ends in .n0 keeps it} -body {
+    set nets [read_wires [file join $cases wires_known.spice]]
+    lsort [dict get $nets XDAC.n0]
+} -result {{XDAC.n0 XDAC.n0.n1 3} {XDAC.n0.n1 XDAC.n0.t0 4} {XDAC.n0.n1 XDAC.n0.t1 5}}
+
+test wires-crossed {a resistor between two nets fails} -body {
+    read_wires [file join $cases wires_crossed.spice]
+} -returnCodes error -result {line 2 joins nets m7 and s7}
 
 test wires-missing {a missing netlist fails} -body {
     read_wires [file join $cases no_such.spice]

@@ -9,3 +9,6 @@ R4 VREF.n0 VREF.t0 6
 R5 VREF.n0 VREF.t1 20
 R6 VREF.n0 VREF.t1 20
 C0 m7 VSUBS 2f
+R7 XDAC.n0 XDAC.n0.n1 3
+R8 XDAC.n0.n1 XDAC.n0.t0 4
+R9 XDAC.n0.n1 XDAC.n0.t1 5

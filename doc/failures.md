@@ -1,6 +1,7 @@
 # Design failures
 
-Each failure met while building the first circuit, with its cause and the fix.
+Each failure met while building the circuit and drawing the core, with its
+cause and the fix.
 Figures are from scratch runs of the block at the corner named.
 
 ## Ladder and buffer
@@ -53,13 +54,71 @@ Figures are from scratch runs of the block at the corner named.
 - **Bias copy off by half.** A W = 1, L = 2 copy of the W = 2 VBN diode gave
   4.2 to 4.9 uA, so the on-current spread 1.24 to 1.45 mA. The copy is now
   exact.
-- **Switched on-current 11% under its DC value.** The driver's gate charge is
-  drawn from the replica node, so the current while switching is 1.19 mA at tt
-  against 1.34 mA at DC. With 43 fingers, set on the switched current at tt,
-  the driver bench read 1.048 mA at ss_cold and 1.149 mA at ss_hot against
-  1.15 mA. 50 fingers give 1.185 mA at ss_cold, at the cost of about 50 uA
-  more supply current at tt (0.752 mA in all). The droop itself is still
-  there and makes the on-current follow the process by about 10%.
+- **Switched on-current 11% under its DC value (mended).** The driver's gate
+  charge was drawn from the replica node, so vg sagged while switching (1.2095 V
+  against 1.243 V idle at tt) and the on-current followed the process. The
+  fingers were first raised from 43 to 50 to cover it. A native follower
+  (nfet_03v3_nvt) now closes the replica's loop and drives vg from VDD, so vg
+  sits at 1.109 V switching against 1.104 V idle, and the replica is four
+  interdigitated fingers instead of one.
+- **On-current window on the turn-on edge.** The driver bench reads the
+  on-current from 5.96 ns after the carrier edge, and the old gate crossed
+  0.6 V only at 6.28 ns at ss_cold, so 1.185 mA was partly the edge (1.324 mA
+  later in the pulse). An lvt first inverter (XNA) turns the driver on at
+  about 5.5 ns.
+- **Duty lost to a slow turn-off.** Sizing XNB and XPG for 88 fingers slowed
+  the turn-off to 7.3 ns at tt (62% duty, 821 uA in the driver). An lvt XPA
+  (W=2, L=0.35) brings it to 5.0 ns and 718 uA.
+- **XPA from VDD overstressed XNB.** Sourcing XPA from VDD balanced the duty
+  but put xa 3.6 mV above VDD, 1.985 V across XNB at ff_hot. XPA stays on vg.
+- **Large reservoir on the buffered vg.** 4 pF slowed vg's recovery after each
+  edge and cut the on-current by 4% at tt. It is 1 pF.
+- **Excursion read 0.88 V at power-up.** The bench's bias source lifts VBN while
+  VDD still ramps from 0, so the first microsecond is masked.
+- **84 fingers missed the coil stretch at ss_hot** (5.87 mA). 88 fingers give
+  6.10 mA.
+
+## Layout
+
+Figures in this section are from scratch runs of single drawn blocks with
+`signoff extract` and `signoff run --only drc,lvs`, or from Magic's
+resistance extraction of the drawn core, as each line says.
+
+- **Devices off their intended origin.** `magic::gencell` puts the lower-left
+  corner of the device's box on the box point, not the device's origin. Every
+  device is now made with `magic::gencell_makecell` and placed by its origin
+  with `getcell CELL child 0 0`.
+- **Resistor marker lost after Magic's DRC.** Running Magic's DRC before
+  `gds write` switched the GDS output style, so the resistor marker layer was
+  dropped and LVS saw res_generic_po. The core script writes the GDS before
+  any check, and the checks are signoff's.
+- **Tap strip outside its well.** The ladder's n-tap strip sat 0.18 um short of
+  the n-well's enclosure at the row ends (diff/tap.10). The strip is inset
+  0.3 um.
+- **MIM top-plate via too near metal3.** The ring's via stack to the top plate
+  sat 0.6 um from the capm edge against 1.34 um to other metal3 (capm.11). The
+  stack moved out.
+- **Gate stubs missed their pads.** With `botc 0` the generator shifts a MOS
+  0.155 to 0.18 um down inside its box, so the buffer's gate stubs missed the
+  contact by 0.015 um (met1.2). The stubs now start at W/2 + 0.06.
+- **Bit nodes over 30 ohm.** The first ladder wiring read 28 to 38 ohm head to
+  head on the bit nodes (resistance extraction of the ladder alone). Wider
+  tracks, metal3 doubled on the node tracks and metal2 to metal4 on the long
+  straps of the series units bring them to 25 to 29 ohm in the core.
+- **Switch contacts read as wire.** Magic's resistance extraction puts each
+  MOS terminal at one point of its contact column and sends the whole current
+  along the column, which reads about 100 ohm inside a 5 um switch. The wire
+  bench skips diffusion contacts on the legs (the switch node then reads
+  4.7 ohm). The VSS bus has no such reading yet and stays on the pending list.
+- **Probe labels dropped.** Top-cell labels named XBUF/fa8 never reached the
+  GDS, so the stability deck found no fa8 net after extraction. The labels
+  are now xbuf_fa8 and xbuf_fb, the names that signoff gives the schematic's
+  xbuf.fa8 and xbuf.fb in the flattened core.
+- **Tall offset resistor.** XROFF (404.3 um) would have made the buffer about
+  410 um tall. It is drawn as three pieces in series (134.77, 134.77 and
+  134.76 um), which LVS merges. Each extra piece adds a head of about
+  0.28 kohm in the model, so ROFF is about 0.6% high (roughly 4 mV, one to two
+  codes, at VRING).
 
 ## Benches and tools
 
@@ -73,3 +132,12 @@ Figures are from scratch runs of the block at the corner named.
 - **Command decks wrote to the project's root.** ngspice ran from the root, so
   wrdata's files missed the run folder. The runner now changes to the run
   folder first.
+- **Every bit read wrong at ff after the driver grew.** With 88 fingers the
+  drain swings low at ff, so the drain pulse sags and then peaks at about
+  twice its turn-on level. The drain delay, read at half the pulse's swing,
+  found the late rise (11.98 ns at ff_cold against a quarter period of
+  8.77 ns), and the pattern bench counted all 16 bits wrong at both ff
+  corners. The turn-on is now read at a quarter of the swing (2.49 ns, no
+  error, margin 0.79, from the same run's waveform), and the bits-sagging
+  test holds a pulse of that shape.
+
