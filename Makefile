@@ -37,7 +37,7 @@ picture: layout
 
 # Block benches at the crossings of the specification's ranges, outside CI.
 crossings: layout
-	$(SIGNOFF) sim benches/crossings.toml $(DECKS) driver --corner ss_lowrc_cold,ss_lowrc_hot,ff_highrc_low_hot,ff_highrc_high_cold
+	$(SIGNOFF) sim benches/crossings.toml $(DECKS) driver driver_loop --samples 0 --corner ss_lowrc_cold,ss_lowrc_hot,ff_highrc_low_hot,ff_highrc_high_cold
 
 # TESTS AND SIGN-OFF
 test:

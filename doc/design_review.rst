@@ -135,8 +135,9 @@ in the README, unless the line says otherwise.
        level no longer sags (1.109 V switching against 1.104 V idle at tt,
        scratch run). The driver is 88 fingers of 15 uA.
      - driver_on_current with 20 seeds at every corner (worst 1.308 mA at
-       ss_cold, seed 17, scratch run of the driver bench); coil_current and
-       its stretch; power
+       ss_cold, seed 17, scratch run of the driver bench); the new bias loop's
+       phase margin (driver_loop_stability, 67.3 degrees at ff_hot,
+       schematic); coil_current and its stretch; power
    * - D2
      - A ring that stops at code 0 reads 0 MHz and meets tuning_low.
      - minor

@@ -12,6 +12,19 @@ proc rect {layer x1 y1 x2 y2} {
     }
 }
 
+# Pin rectangles {layer x1 y1 x2 y2} snapped to the 5 nm grid
+proc grid_pins {pins} {
+    set snapped {}
+    dict for {net pin} $pins {
+        set numbers {}
+        foreach value [lrange $pin 1 end] {
+            lappend numbers [expr {round($value * 200.0) / 200.0}]
+        }
+        dict set snapped $net [list [lindex $pin 0] {*}$numbers]
+    }
+    return $snapped
+}
+
 # Label on shapes already drawn under the rectangle
 proc tag {name layer x1 y1 x2 y2} {
     rect {} $x1 $y1 $x2 $y2
@@ -789,13 +802,7 @@ proc draw_buf {} {
         rect metal3 [expr {$x - $half}] [tcl::mathfunc::min {*}$ys] [expr {$x + $half}] [tcl::mathfunc::max {*}$ys]
     }
 
-    set rounded {}
-    dict for {net pin} $pins {
-        set numbers {}
-        foreach value [lrange $pin 1 end] {lappend numbers [expr {round($value * 200.0) / 200.0}]}
-        dict set rounded $net [list [lindex $pin 0] {*}$numbers]
-    }
-    return $rounded
+    return [grid_pins $pins]
 }
 
 # RING FLOORPLAN
@@ -955,13 +962,7 @@ proc draw_ring {} {
     tag VRING metal3 0 $y1 $ring_vring_w $top
     dict set pins VRING [list metal3 0 $y1 $ring_vring_w $top]
 
-    set rounded {}
-    dict for {net pin} $pins {
-        set numbers {}
-        foreach value [lrange $pin 1 end] {lappend numbers [expr {round($value * 200.0) / 200.0}]}
-        dict set rounded $net [list [lindex $pin 0] {*}$numbers]
-    }
-    return $rounded
+    return [grid_pins $pins]
 }
 
 # CORE FLOORPLAN

@@ -18,10 +18,11 @@ XREP4 vd vg VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 nf=1 ad=0.29 as=0.29 
 * from VDD, so vg no longer sags while the driver switches. XRZ and XCZ set the
 * loop's dominant pole and a zero, and XCG only covers the first nanosecond of
 * each edge.
-XFOL VDD vd vg VSS sky130_fd_pr__nfet_03v3_nvt W=10 L=0.5 nf=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; native, so vd stays near vg and inside XPM's headroom at ss
+XFOL VDD vdg vg VSS sky130_fd_pr__nfet_03v3_nvt W=10 L=0.5 nf=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; native, so vd stays near vg and inside XPM's headroom at ss
 XSNK vg VBN VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; about 4.5 uA, keeps XFOL on between edges
 XCG vg VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22 ; 1 pF, larger slows the recovery after each edge
 XRZ vd vz VSS sky130_fd_pr__res_high_po w=0.35 l=5 ; about 5 kohm
+XRG vd vdg VSS sky130_fd_pr__res_high_po w=0.35 l=2 ; short gate link that carries no current, where the loop-gain bench opens the loop
 XCZ vz VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22 ; 1 pF
 
 * GATE DRIVE
@@ -43,6 +44,7 @@ XDRV TANK gate VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=88 L=0.5 nf=88 ad=25.52 as
 * WIRES
 CW_pg pg VSS 3f ; wire
 CW_vd vd VSS 3f ; wire
+CW_vdg vdg VSS 1f ; wire
 CW_vg vg VSS 5f ; wire
 CW_modin modin VSS 2f ; wire
 CW_xa xa VSS 2f ; wire
