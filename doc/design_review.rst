@@ -7,8 +7,10 @@ its severity, the fix, and the test or run that covers it. R1 to R8 come from
 the first review of the plan; C1 to C3 from a second one. D1 to D8 come from a
 third, which read and simulated the first circuit and read the plan for the
 layout, the model and the logic flow. The first two reviews simulated nothing;
-their runs came afterwards. Figures in the last column are from the schematic, in the sign-off run named
-in the README, unless the line says otherwise.
+their runs came afterwards. Figures in the last column of R1 to C3 are from the schematic, in the
+sign-off run on commit fed4c95. Those of D1 to D8 are from the CI run named in the README, on
+the extracted core for core rows and on the schematic for the driver, unless
+the line says otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -133,11 +135,12 @@ in the README, unless the line says otherwise.
      - Four replica fingers, each its own instance, interdigitated with the
        driver. A native follower drives the gate level from VDD, so the
        level no longer sags (1.109 V switching against 1.104 V idle at tt,
-       scratch run). The driver is 88 fingers of 15 uA.
-     - driver_on_current with 20 seeds at every corner (worst 1.308 mA at
-       ss_cold, seed 17, scratch run of the driver bench); the new bias loop's
-       phase margin (driver_loop_stability, 67.3 degrees at ff_hot,
-       schematic); coil_current and its stretch; power
+       in a scratch run of the driver bench). The driver is 88 fingers of
+       15 uA.
+     - driver_on_current with 20 seeds at every corner (worst 1.237 mA at
+       ss_cold, seed 17); the bias loop's phase margin (driver_loop_stability,
+       67.3 degrees at ff_hot); coil_current (6.69 mA at ss_cold, so the 6 mA
+       stretch holds at every corner); power (0.855 mA at tt)
    * - D2
      - A ring that stops at code 0 reads 0 MHz and meets tuning_low.
      - minor
@@ -149,8 +152,8 @@ in the README, unless the line says otherwise.
      - minor
      - The driver bench prints each 1.8 V node's excursion beyond its rails,
        MOD included, beside the across-device figure.
-     - rail_excursion row, at most 0.1 V (worst 0.059 V, MOD below VSS at
-       ss_cold); device_stress kept
+     - rail_excursion row, at most 0.1 V (worst 0.050 V at ss_cold);
+       device_stress kept (1.978 V at ff_cold)
    * - D4
      - Once siecar_core is the drawn cell, benches that placed its children
        or included its schematic would fail or run on the schematic.
@@ -166,8 +169,10 @@ in the README, unless the line says otherwise.
      - Ladder wiring on metal 1 and above; each leg's and bit node's wiring and
        the VREF bus, from Magic's resistance extraction of the drawn core,
        held to 30 ohm.
-     - ladder_wires row (worst 29.1 ohm, bit node n4); wire tests. The VSS bus
-       has no reading of its metal alone and stays pending (vss_bus_wires)
+     - ladder_wires row (worst 29.1 ohm, bit node n4); wire tests; the layout
+       fault short_msb_leg, which DRC and LVS pass and linearity catches. The
+       VSS bus has no reading of its metal alone and stays pending
+       (vss_bus_wires)
    * - D6
      - A linear local correction applied at every code carries a slope error
        at the bracket across the range (3.5% at code 64).
@@ -190,5 +195,5 @@ in the README, unless the line says otherwise.
        typ run is timed first.
      - layout fault on the dnl bench; DRC, LVS and extraction once a
        configuration. The extracted typ transient took 7.3 minutes in the
-       first whole run on the drawn core, with every core busy; the README
-       gives CI's time
+       first whole run on the drawn core and 9.5 minutes in CI, with every
+       core busy. CI took 39.5 minutes, over the 30 minutes aimed at

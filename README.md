@@ -26,7 +26,10 @@ The ladder's 2R legs each end in a pair of NMOS switches (to VREF and to
 VSS) sized for equal on-resistance, and the leg's poly is shortened by that
 resistance, so leg and switch together are exactly 2R at every code. The
 buffer's offset is a resistor ratio of VREF, so VRING = 0.72 + 0.68 code/256 V
-tracks no sheet resistance.
+tracks no sheet resistance. The driver's on-current is copied from IBIAS by a
+replica of four fingers interdigitated with the driver's 88, and a native
+follower supplies the driver's gate charge from VDD, so the gate level holds
+while the driver switches.
 
 ## Ports and operating conditions
 
@@ -79,7 +82,64 @@ LVS. Sign-off extracts its capacitance, and every bench that places the core
 simulates that netlist. The ladder's wire resistance is read separately, by
 Magic's resistance extraction (`scripts/wires.tcl`).
 
-@@RESULTS@@
+## Results
+
+Every figure below comes from `signoff run signoff/siecar.toml` and
+`signoff run signoff/siecar_core.toml`, called by `.ci/run` in a fresh clone
+of commit a06efc2 with an empty HOME (39.5 minutes on 8 cores). The worst value
+is taken over the five corners of `signoff/corners.toml`, and linearity and
+the driver's on-current also over 20 mismatch seeds a corner. The View column
+says what was simulated:
+
+- extracted: the drawn core (ladder, buffer and ring) from its layout, with
+  the extracted capacitance, and the restorer, XOR, driver and tank as
+  schematics;
+- schematic: hand-written netlists with estimated wire loads;
+- model: the code-to-frequency model with the search logic;
+- layout: read from the drawn core by Magic.
+
+| Row | Limit | tt | Worst | At | View |
+|---|---|---|---|---|---|
+| Tuning, code 0 | at most 15 MHz | 6.96 MHz | 9.62 MHz | ff_hot | extracted |
+| Tuning, code 255 | at least 35 MHz | 49.36 MHz | 36.95 MHz | ss_cold | extracted |
+| Calibration (model and search) | within 1% | +0.23% | -0.41% | ff_hot | model |
+| Settling, full-scale step | at most 2 us | 0.26 us | 0.33 us | ss_cold | extracted |
+| Buffer phase margin, ring as load | at least 45 deg | 74.6 deg | 73.7 deg | ss_cold | extracted |
+| Pattern F0A6, bit errors | 0 | 0 | 0 | every corner | extracted |
+| Coil current, steady amplitude | at least 4 mA | 10.15 mA | 6.69 mA | ss_cold | extracted |
+| Linearity, DNL | at most 0.75 LSB | 0.32 LSB | 0.35 LSB | ff_cold, seed 4 | extracted |
+| Supply current, modulating | at most 0.9 mA | 0.855 mA | | tt only | extracted |
+| Main function, 127-bit PRBS from power-up | 0 errors | 0 | | tt only | extracted |
+| Carrier at the searched code | within 1% | +0.25% | -0.42% | ff_hot | extracted |
+| Start-up to 1% of final frequency | at most 5 us | 1.10 us | 1.10 us | ss_cold | extracted |
+| Logic bench failures, unknown outputs after reset | 0 | 0, 0 | | Icarus | RTL |
+| Tuning floor, code 0 (project row) | at least 3 MHz | 6.96 MHz | 5.19 MHz | ss_cold | extracted |
+| Driver on-current (project row) | at least 1.15 mA | 1.43 mA | 1.24 mA | ss_cold, seed 17 | schematic |
+| Driver bias loop phase margin (project row) | at least 45 deg | 72.5 deg | 67.3 deg | ff_hot | schematic |
+| Voltage across a 1.8 V device in the driver (project row) | at most 1.98 V | 1.787 V | 1.978 V | ff_cold | schematic |
+| Excursion of a driver node or MOD beyond its rails (project row) | at most 0.1 V | 0.027 V | 0.050 V | ss_cold | schematic |
+| Restorer duty at the searched code (project row) | 45 to 55% | 49.9% | 47.9% | ff_hot | extracted |
+| Ladder wiring, worst leg, bit node or VREF bus (project row) | at most 30 ohm | 29.1 ohm | | bit node n4 | layout |
+
+The tt column of linearity and the driver's on-current is the worst of the
+20 seeds at tt. Stretch rows: the calibration error stays inside 0.5% at
+every corner, and the steady coil current reaches 6 mA at every corner
+(6.69 mA at ss_cold). The model's agreement with the transistors and the
+search logic's OpenROAD flow are not built yet; `signoff/pending` lists them
+with the rest of the open items, among them the ladder's VSS bus, whose
+resistance has no reading of its metal alone yet. At tt the search picks
+code 190, and the whole circuit then runs at 28.568 MHz with a worst
+normalised bit margin of 0.97.
+
+On its own, `signoff/siecar_core.toml` ends SIGNOFF PASS: no DRC error in
+either deck, an LVS match, 1.74 pF of extracted wiring, and a phase margin of
+73.7 degrees (ss_cold) on the extracted core. The planted faults are both
+caught: xnor_modulator by the pattern row (16 bit errors at every corner)
+and short_msb_leg, a layout slip, by the linearity row (every one of the 100
+runs over 0.75 LSB). The longest single simulation was typ's 49 us
+whole-circuit transient, 9.5 minutes with the other benches running beside
+it.
+
 ## Calibration
 
 The carrier command bench (`scripts/carrier.tcl`) first runs the loaded core
