@@ -125,77 +125,15 @@ echo "stress_v = $&stress_v"
 * above VDD by design.
 let ramp = 10*(time lt 1e-6)
 let excursion_v = 0
-let edge = vecmax(v(mod) - v(vdd_drv) - ramp)
-if edge > excursion_v
-  let excursion_v = edge
-end
-let edge = vecmax(0 - v(mod) - ramp)
-if edge > excursion_v
-  let excursion_v = edge
-end
-let edge = vecmax(v(vbn) - v(vdd_drv) - ramp)
-if edge > excursion_v
-  let excursion_v = edge
-end
-let edge = vecmax(0 - v(vbn) - ramp)
-if edge > excursion_v
-  let excursion_v = edge
-end
-let edge = vecmax(v(xdut.pg) - v(vdd_drv) - ramp)
-if edge > excursion_v
-  let excursion_v = edge
-end
-let edge = vecmax(0 - v(xdut.pg) - ramp)
-if edge > excursion_v
-  let excursion_v = edge
-end
-let edge = vecmax(v(xdut.vd) - v(vdd_drv) - ramp)
-if edge > excursion_v
-  let excursion_v = edge
-end
-let edge = vecmax(0 - v(xdut.vd) - ramp)
-if edge > excursion_v
-  let excursion_v = edge
-end
-let edge = vecmax(v(xdut.vz) - v(vdd_drv) - ramp)
-if edge > excursion_v
-  let excursion_v = edge
-end
-let edge = vecmax(0 - v(xdut.vz) - ramp)
-if edge > excursion_v
-  let excursion_v = edge
-end
-let edge = vecmax(v(xdut.vg) - v(vdd_drv) - ramp)
-if edge > excursion_v
-  let excursion_v = edge
-end
-let edge = vecmax(0 - v(xdut.vg) - ramp)
-if edge > excursion_v
-  let excursion_v = edge
-end
-let edge = vecmax(v(xdut.modin) - v(vdd_drv) - ramp)
-if edge > excursion_v
-  let excursion_v = edge
-end
-let edge = vecmax(0 - v(xdut.modin) - ramp)
-if edge > excursion_v
-  let excursion_v = edge
-end
-let edge = vecmax(v(xdut.xa) - v(vdd_drv) - ramp)
-if edge > excursion_v
-  let excursion_v = edge
-end
-let edge = vecmax(0 - v(xdut.xa) - ramp)
-if edge > excursion_v
-  let excursion_v = edge
-end
-let edge = vecmax(v(xdut.gate) - v(vdd_drv) - ramp)
-if edge > excursion_v
-  let excursion_v = edge
-end
-let edge = vecmax(0 - v(xdut.gate) - ramp)
-if edge > excursion_v
-  let excursion_v = edge
+foreach node mod vbn xdut.pg xdut.vd xdut.vz xdut.vg xdut.modin xdut.xa xdut.gate
+  let edge = vecmax(v($node) - v(vdd_drv) - ramp)
+  if edge > excursion_v
+    let excursion_v = edge
+  end
+  let edge = vecmax(0 - v($node) - ramp)
+  if edge > excursion_v
+    let excursion_v = edge
+  end
 end
 echo "excursion_v = $&excursion_v"
 .endc

@@ -4,13 +4,19 @@ namespace eval ::siecar::measure {}
 # ngspice's wrdata with wr_singlescale and wr_vecnames: one header line of
 # names, then one row of numbers a time point.
 
-proc ::siecar::measure::read_table {path} {
-    if {![file readable $path]} {
-        error "no table at $path"
+# Whole text of a file that a run wrote; what names it in the error.
+proc ::siecar::measure::read_text {path what} {
+    if {![file readable $path] || ![file isfile $path]} {
+        error "no $what at $path"
     }
     set stream [open $path r]
     set text [read $stream]
     close $stream
+    return $text
+}
+
+proc ::siecar::measure::read_table {path} {
+    set text [read_text $path table]
     set lines [split [string trim $text] \n]
     if {[llength $lines] < 2} {
         error "$path holds no data rows"

@@ -5,12 +5,7 @@ namespace eval ::siecar::measure {}
 # between nodes named NET, NET.nK (inner points) and NET.tK (device
 # terminals). Returns a dict from net name to its list of {from to ohms}.
 proc ::siecar::measure::read_wires {file} {
-    if {![file isfile $file]} {
-        error "no netlist at $file"
-    }
-    set stream [open $file r]
-    set text [read $stream]
-    close $stream
+    set text [read_text $file netlist]
     set nets [dict create]
     set number 0
     foreach line [split $text \n] {

@@ -15,12 +15,14 @@ namespace eval ::siecar::wires {
     variable buses {VREF VSS}
 }
 
-# A leg's net is judged between its resistor heads and its lumped node, where
-# the switches sit. Diffusion contacts are skipped for the legs: Magic would put each switch's
+# A leg's net is judged between its resistor heads and its lumped node.
+# Diffusion contacts are skipped for the legs: Magic would put each switch's
 # terminal at one point of its contact column and send the whole current
 # along the column, which reads up to about 100 ohm inside a 5 um switch
-# whose current really spreads over its width. A switch terminal then sits on
-# the net's lumped node. The buses are extracted without the skip, because
+# whose current really spreads over its width. With the skip, Magic joins
+# the switches' terminals to the net's lumped node, whose place on the wire
+# it chooses itself, so a leg's figure holds the metal between the heads and
+# that node rather than to each switch. The buses are extracted without the skip, because
 # there every switch would land on the pin's node, so their figures include
 # the switches' contact columns and read high. The VSS bus reads about
 # 100 ohm that way, almost all inside the 5 um VSS switches, so it is printed
@@ -59,9 +61,7 @@ proc ::siecar::wires::extract {gds folder nets skip} {
 # Terminals on a bus that belong to the ladder's switches: the bus end of
 # every MOS whose other diffusion is on a leg's switch node.
 proc ::siecar::wires::switch_terminals {netlist bus} {
-    set stream [open $netlist r]
-    set text [read $stream]
-    close $stream
+    set text [::siecar::measure::read_text $netlist netlist]
     set found {}
     foreach line [split $text \n] {
         if {![regexp {^X\S*\s+(\S+)\s+\S+\s+(\S+)\s+\S+\s+sky130_fd_pr__nfet} $line -> drain source]} {
@@ -87,9 +87,7 @@ proc ::siecar::wires::switch_terminals {netlist bus} {
 # never into a MOS gate on the same net, and VDAC's run on to the buffer's
 # offset resistor only sets the offset ratio.
 proc ::siecar::wires::resistor_heads {netlist} {
-    set stream [open $netlist r]
-    set text [read $stream]
-    close $stream
+    set text [::siecar::measure::read_text $netlist netlist]
     set heads {}
     foreach line [split $text \n] {
         if {[regexp {^X\S*\s+(\S+)\s+(\S+)\s+\S+\s+sky130_fd_pr__res_high_po\S*\s+l=(\S+)} $line -> a b length]

@@ -116,9 +116,11 @@ resistance extraction of the drawn core, as each line says.
   xbuf.fa8 and xbuf.fb in the flattened core.
 - **Tall offset resistor.** XROFF (404.3 um) would have made the buffer about
   410 um tall. It is drawn as three pieces in series (134.77, 134.77 and
-  134.76 um), which LVS merges. Each extra piece adds a head of about
-  0.28 kohm in the model, so ROFF is about 0.6% high (roughly 4 mV, one to two
-  codes, at VRING).
+  134.76 um), which LVS merges. Each extra piece adds a head to the model's
+  resistance, so ROFF reads a little high. At tt, code 0 gives VRING =
+  0.7169 V on the extracted core (stability bench, CI run on a06efc2) against
+  0.7196 V on the schematic (dnl bench, scratch run), 2.7 mV or about one
+  code, which also holds every other extraction effect.
 
 ## Benches and tools
 
