@@ -141,14 +141,6 @@ set dac_bar {19.2 19.8}
 set dac_vss_bus 20.5
 set dac_vref_bus 23.5
 
-proc dac_rect {layer x1 y1 x2 y2} {
-    set rect [list $layer]
-    foreach value [list $x1 $y1 $x2 $y2] {
-        lappend rect [expr {round($value * 200.0) / 200.0}]
-    }
-    return $rect
-}
-
 # Minimum via1 with its metal1 pad, centred on (x, y)
 proc dac_via1 {x y} {
     rect metal1 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
@@ -331,7 +323,7 @@ proc draw_dac {} {
     lassign $track_y(VDAC) t1 t2
     rect metal2 $vdac_x 8.0 [expr {$vdac_x + 1.0}] $t2
     rect metal2 $vdac_x 8.0 $cell_x2 10.0
-    dict set pins VDAC [dac_rect metal2 [expr {$cell_x2 - 1.0}] 8.0 $cell_x2 10.0]
+    dict set pins VDAC [list metal2 [expr {$cell_x2 - 1.0}] 8.0 $cell_x2 10.0]
 
     # SWITCH BLOCKS
     # One block a leg under its B unit (under XRT2 for the termination):
@@ -434,7 +426,7 @@ proc draw_dac {} {
         rect metal1 [expr {$xa - 0.61}] [expr {$stub_y - 0.16}] $xa [expr {$stub_y + 0.16}]
         dac_via1 [expr {$xa - 0.45}] $stub_y
         rect metal2 [expr {$xa - 0.6}] 0.0 [expr {$xa - 0.3}] [expr {$stub_y + 0.16}]
-        dict set pins D$bit [dac_rect metal2 [expr {$xa - 0.6}] 0.0 [expr {$xa - 0.3}] 1.0]
+        dict set pins D$bit [list metal2 [expr {$xa - 0.6}] 0.0 [expr {$xa - 0.3}] 1.0]
     }
 
     # Rails and tap rows
@@ -464,7 +456,7 @@ proc draw_dac {} {
     # VDD riser and pin
     rect metal2 $power_x 0.0 [expr {$power_x + 1.0}] $v2
     rect via1 [expr {$power_x + 0.1}] [expr {$v1 + 0.2}] [expr {$power_x + 0.9}] [expr {$v2 - 0.2}]
-    dict set pins VDD [dac_rect metal2 $power_x 0.0 [expr {$power_x + 1.0}] 1.0]
+    dict set pins VDD [list metal2 $power_x 0.0 [expr {$power_x + 1.0}] 1.0]
 
     # VSS bus, riser and pin; the riser also takes both rails
     rect metal3 $block_x1 $dac_vss_bus $vss_x2 [expr {$dac_vss_bus + $dac_bus_height}]
@@ -475,14 +467,14 @@ proc draw_dac {} {
     rect metal2 $vss_x1 [expr {$p1 + 0.05}] $vss_x2 [expr {$p2 - 0.05}]
     rect via1 [expr {$vss_x1 + 0.3}] [expr {$p1 + 0.2}] [expr {$vss_x2 - 0.3}] [expr {$p2 - 0.2}]
     rect via2 [expr {$vss_x1 + 0.3}] [expr {$p1 + 0.2}] [expr {$vss_x2 - 0.3}] [expr {$p2 - 0.2}]
-    dict set pins VSS [dac_rect metal2 $vss_x1 0.0 $vss_x2 1.0]
+    dict set pins VSS [list metal2 $vss_x1 0.0 $vss_x2 1.0]
 
     # VREF bus, riser and pin
     rect metal3 $block_x1 $dac_vref_bus $vref_x2 [expr {$dac_vref_bus + $dac_bus_height}]
     rect metal3 $vref_x1 0.0 $vref_x2 [expr {$dac_vref_bus + $dac_bus_height}]
     rect metal2 $vref_x1 0.0 $vref_x2 $r2
     rect via2 [expr {$vref_x1 + 0.3}] 0.3 [expr {$vref_x2 - 0.3}] [expr {$r2 - 0.2}]
-    dict set pins VREF [dac_rect metal2 $vref_x1 0.0 $vref_x2 1.0]
+    dict set pins VREF [list metal2 $vref_x1 0.0 $vref_x2 1.0]
 
     # Tap ring down to the VSS rail
     rect metal1 [lindex $metal_right 0] $r1 [lindex $metal_right 1] $ring_y1
@@ -490,6 +482,7 @@ proc draw_dac {} {
     # PORTS
     set order {VDD VSS VREF D7 D6 D5 D4 D3 D2 D1 D0 VDAC}
     set index 1
+    set pins [grid_pins $pins]
     foreach port $order {
         lassign [dict get $pins $port] layer x1 y1 x2 y2
         tag $port $layer $x1 $y1 $x2 $y2
@@ -1036,8 +1029,9 @@ proc draw_core {} {
     core_drop [core_pin $buf VDD $buf_x] [lindex $core_vdd_rail 0] $core_vdd_rail
 
     # VDAC AND ITS SHIELD
-    # VDAC (about 44 kohm) is the most sensitive node, so it crosses the gap
-    # once on metal2 with a grounded strip beside it, away from the ring.
+    # VDAC (about 48 kohm, the ladder's R beside XROFF) is the most sensitive
+    # node, so it crosses the gap once on metal2 with a grounded strip beside
+    # it, away from the ring.
     lassign [core_pin $dac VDAC 0.0] layer dx1 dy1 dx2 dy2
     lassign [core_pin $buf VDAC $buf_x] layer bx1 by1 bx2 by2
     set jog [expr {$dac_width + 3.0}]

@@ -73,7 +73,7 @@ made from that GDS by `make picture`. From left to right:
 - The ring's five stages are identical columns in the folded order 3 4 2 5 1,
   so that every node has the same length of track. Its n-well is on VRING.
 - VDAC crosses the gap to the buffer once, on metal 2, beside a grounded
-  strip. VRING runs to the ring on a 5.5 um metal 3 strap, and the supply
+  strip. VRING runs to the ring on a metal 3 strap 34 um wide, and the supply
   rails and the port stubs run under the blocks.
 
 The cell is 241 um wide and 534 um tall (128,800 um2 in signoff's count). It
