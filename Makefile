@@ -7,24 +7,44 @@ TCLSH := tclsh
 CORNERS := tt,ss_cold,ss_hot,ff_cold,ff_hot
 DECKS := tuning settling stability dnl startup
 
-.PHONY: typ corners cal check test logic layout picture crossings clean
+.PHONY: typ corners model cal sweeps logic flow layout picture crossings datasheet check test clean
+
+GDS := build/layout/siecar_core.gds
 
 # MAIN JOB
-typ:
+typ: $(GDS)
 	$(SIGNOFF) sim $(CONFIG) typ --corner tt
 
-corners:
+corners: $(GDS)
 	$(SIGNOFF) sim $(CONFIG) $(DECKS) pattern --corner $(CORNERS)
 
-cal:
+# MODEL
+model: $(GDS)
+	$(SIGNOFF) sim $(CONFIG) model --corner $(CORNERS)
+
+cal: $(GDS)
 	$(SIGNOFF) sim $(CONFIG) cal --corner $(CORNERS)
 
+# Every corner's table is kept under results/sweeps, a failed run's too,
+# before the target reports the failure.
+sweeps: $(GDS)
+	@status=0; $(SIGNOFF) sim benches/sweeps.toml sweeps --corner $(CORNERS) || status=$$?; \
+	$(TCLSH) scripts/sweeps.tcl collect build/signoff/sweeps.sim.sweeps/spec/sweeps results/sweeps \
+	  "make sweeps (signoff sim benches/sweeps.toml sweeps --corner $(CORNERS))" && exit $$status
+
+# LOGIC
 logic:
 	$(TCLSH) scripts/logic.tcl build/logic
+
+flow:
+	$(TCLSH) flow/run.tcl build/flow
 
 # LAYOUT
 # Magic writes into its working folder, so the core is drawn in a fresh one.
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+$(GDS): layout/siecar_core.tcl
+	$(MAKE) layout
 
 layout:
 	rm -rf build/layout
@@ -38,6 +58,16 @@ picture: layout
 # Block benches at the crossings of the specification's ranges, outside CI.
 crossings: layout
 	$(SIGNOFF) sim benches/crossings.toml $(DECKS) driver driver_loop --samples 0 --corner ss_lowrc_cold,ss_lowrc_hot,ff_highrc_low_hot,ff_highrc_high_cold
+
+# DATASHEET
+# Written from the last sign-off run of both configurations, which a fresh
+# tree makes first.
+datasheet: build/signoff/siecar/report.json build/signoff/siecar_core/report.json
+	@command -v gnuplot >/dev/null || { apt-get update && apt-get install -y --no-install-recommends gnuplot-nox; }
+	$(TCLSH) scripts/datasheet.tcl
+
+build/signoff/%/report.json: | $(GDS)
+	-$(SIGNOFF) run signoff/$*.toml
 
 # TESTS AND SIGN-OFF
 test:

@@ -6,42 +6,32 @@ SIECAR tuning: restorer output at codes 0 and 255
 * SUPPLY AND REFERENCES
 Vsupply supply 0 PWL(0 0 1u {vdd})
 Rsupply supply vdd 0.2
-Vlogic logic 0 PWL(0 0 1u {vdd})
 Vref ref_src 0 0.5
-Rref0 ref_src vref0 100
-Rref255 ref_src vref255 100
-Ibias0 0 ibias0 10u
-Rshunt0 ibias0 0 100Meg
-Ibias255 0 ibias255 10u
-Rshunt255 ibias255 0 100Meg
+Rref ref_src vref 100
+Ibias 0 ibias 10u
+Rshunt ibias 0 100Meg
 
-* CODE 0
-Rl0_7 0 l0_7 1k
-Rl0_6 0 l0_6 1k
-Rl0_5 0 l0_5 1k
-Rl0_4 0 l0_4 1k
-Rl0_3 0 l0_3 1k
-Rl0_2 0 l0_2 1k
-Rl0_1 0 l0_1 1k
-Rl0_0 0 l0_0 1k
-Xlow vdd 0 vref0 ibias0 l0_7 l0_6 l0_5 l0_4 l0_3 l0_2 l0_1 l0_0 car0 loaded_core
+* CODE
+* Code 0 from the supply ramp, counted from 3 to 5 us, then code 255 from
+* 5 us, counted from 6 to 7 us. One core steps rather than two running side
+* by side, because two rings in one deck make each other's time steps.
+Vcode code 0 PWL(0 0 5u 0 5.001u {vdd})
+R7 code d7 1k
+R6 code d6 1k
+R5 code d5 1k
+R4 code d4 1k
+R3 code d3 1k
+R2 code d2 1k
+R1 code d1 1k
+R0 code d0 1k
+Xcore vdd 0 vref ibias d7 d6 d5 d4 d3 d2 d1 d0 car loaded_core
 
-* CODE 255
-Rh_7 logic h_7 1k
-Rh_6 logic h_6 1k
-Rh_5 logic h_5 1k
-Rh_4 logic h_4 1k
-Rh_3 logic h_3 1k
-Rh_2 logic h_2 1k
-Rh_1 logic h_1 1k
-Rh_0 logic h_0 1k
-Xhigh vdd 0 vref255 ibias255 h_7 h_6 h_5 h_4 h_3 h_2 h_1 h_0 car255 loaded_core
-
-.tran 1n 5u
+.tran 1n 7u
 .control
 set wr_singlescale
 set wr_vecnames
+save v(car)
 run
-wrdata tuning.dat v(car0) v(car255)
+wrdata tuning.dat v(car)
 .endc
 .end

@@ -6,8 +6,12 @@ finding below was worked as a concrete case. The table keeps the failing case,
 its severity, the fix, and the test or run that covers it. R1 to R8 come from
 the first review of the plan; C1 to C3 from a second one. D1 to D8 come from a
 third, which read and simulated the first circuit and read the plan for the
-layout, the model and the logic flow. The first two reviews simulated nothing;
-their runs came afterwards. Figures in the last column of R1 to C3 are from the schematic, in the
+layout, the model and the logic flow. E1 to E4 come from a fourth review, of
+the change that replaced the planned quadratic code-to-frequency map
+(doc/model.md), moved the tuning and settling decks to one stepped core, and
+set the model's other parameters; it read the change and the code and worked
+its cases by arithmetic. The first two reviews and the fourth simulated
+nothing; their runs came afterwards. Figures in the last column of R1 to C3 are from the schematic, in the
 sign-off run on commit fed4c95. Those of D1 to D8 are from the CI run named in the README, on
 the extracted core for core rows and on the schematic for the driver, unless
 the line says otherwise.

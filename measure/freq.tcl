@@ -46,7 +46,10 @@ proc ::siecar::measure::frequency {times values level from to} {
 
 # One {end frequency} pair a cycle, rising edge to rising edge.
 proc ::siecar::measure::cycles {times values level from to} {
-    set edges [crossings $times $values $level rise $from $to]
+    return [periods [crossings $times $values $level rise $from $to]]
+}
+
+proc ::siecar::measure::periods {edges} {
     set found {}
     foreach start [lrange $edges 0 end-1] end [lrange $edges 1 end] {
         lappend found [list $end [expr {1.0 / ($end - $start)}]]

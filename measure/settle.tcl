@@ -6,7 +6,11 @@ namespace eval ::siecar::measure {}
 # settling time runs from the step to the start of the first cycle after the
 # last one outside the band.
 proc ::siecar::measure::settling {times values level step to {band 0.01} {tail 10}} {
-    set all [cycles $times $values $level $step $to]
+    return [settled [cycles $times $values $level $step $to] $step $band $tail]
+}
+
+# The same from {end frequency} cycles that start after the step.
+proc ::siecar::measure::settled {all step {band 0.01} {tail 10}} {
     if {[llength $all] < $tail + 2} {
         error "only [llength $all] cycles after the step, too few to settle"
     }

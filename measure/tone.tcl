@@ -13,3 +13,4 @@ proc ::siecar::measure::amplitude {times values frequency end {count 5}} {
     set imaginary [integral $times $values $from $end [list ::apply {{omega t} {expr {sin($omega * $t)}}} $omega]]
     return [expr {2.0 * hypot($real, $imaginary) / ($end - $from)}]
 }
+

@@ -1,87 +1,119 @@
 namespace eval ::siecar::model {
-    namespace export fit_wide refit_local frequency
+    namespace export wide refit_local frequency
+    variable fit_codes {0 32 64 96 128 160 192 224 255}
+    variable span 16.0
 }
 
 # CODE TO FREQUENCY
-#   f(code) = p0 + p1*code + p2*code^2 + d0 + d1*(code - k)
-# p0..p2 come from a least-squares fit over the whole range. d0 and d1 make
-# the model exact at codes k and k+1, the two that bracket the first pick.
+#   f(code) = H(code) + d0 + d1*(code - k)    for k <= code <= k+1
+#   f(code) = H(code) + w * d0                below k
+#   f(code) = H(code) + w * (d0 + d1)         above k+1
+# H is the monotone cubic through the transistor frequencies at the fit
+# codes, with Fritsch-Carlson slopes. d0 and d1 make the model exact at codes
+# k and k+1, the two that bracket the first pick, and w falls from 1 there to
+# 0 at `span` codes away. Only the end values are carried out of the bracket:
+# d1 holds the step between k and k+1, so the ladder's local DNL there, and
+# a tapered slope would carry it several times over to the codes beyond.
+# model/siecar_carrier.sv holds the same map; tests/model.test compares them.
+#
+# Every fit code has D4 to D0 equal, so a slip between the low bits moves no
+# fit point and shows only where the model is compared at other codes.
+
+proc ::siecar::model::slopes {table} {
+    variable fit_codes
+    set count [llength $fit_codes]
+    set found {}
+    for {set i 0} {$i < $count} {incr i} {
+        if {$i == 0 || $i == $count - 1} {
+            set a [expr {$i == 0 ? 0 : $i - 1}]
+            lappend found [expr {([lindex $table [expr {$a + 1}]] - [lindex $table $a]) \
+                / double([lindex $fit_codes [expr {$a + 1}]] - [lindex $fit_codes $a])}]
+            continue
+        }
+        set h_before [expr {double([lindex $fit_codes $i] - [lindex $fit_codes [expr {$i - 1}]])}]
+        set h_after [expr {double([lindex $fit_codes [expr {$i + 1}]] - [lindex $fit_codes $i])}]
+        set before [expr {([lindex $table $i] - [lindex $table [expr {$i - 1}]]) / $h_before}]
+        set after [expr {([lindex $table [expr {$i + 1}]] - [lindex $table $i]) / $h_after}]
+        if {$before * $after <= 0} {
+            lappend found 0.0
+        } else {
+            set w_before [expr {2 * $h_after + $h_before}]
+            set w_after [expr {$h_after + 2 * $h_before}]
+            lappend found [expr {($w_before + $w_after) / ($w_before / $before + $w_after / $after)}]
+        }
+    }
+    return $found
+}
+
+proc ::siecar::model::taper {distance} {
+    variable span
+    return [expr {$distance >= $span ? 0.0 : 1.0 - $distance / $span}]
+}
 
 proc ::siecar::model::frequency {params code} {
-    set p0 [dict get $params p0]
-    set p1 [dict get $params p1]
-    set p2 [dict get $params p2]
+    variable fit_codes
+    set table [dict get $params table]
+    set slope [slopes $table]
+    set i 0
+    while {$i < [llength $fit_codes] - 2 && $code > [lindex $fit_codes [expr {$i + 1}]]} {
+        incr i
+    }
+    set x0 [lindex $fit_codes $i]
+    set h [expr {double([lindex $fit_codes [expr {$i + 1}]] - $x0)}]
+    set t [expr {($code - $x0) / $h}]
+    set y0 [lindex $table $i]
+    set y1 [lindex $table [expr {$i + 1}]]
+    set m0 [lindex $slope $i]
+    set m1 [lindex $slope [expr {$i + 1}]]
+    set wide [expr {(2*$t*$t*$t - 3*$t*$t + 1) * $y0 + ($t*$t*$t - 2*$t*$t + $t) * $h * $m0 \
+        + (3*$t*$t - 2*$t*$t*$t) * $y1 + ($t*$t*$t - $t*$t) * $h * $m1}]
+
     set d0 [expr {[dict exists $params d0] ? [dict get $params d0] : 0.0}]
     set d1 [expr {[dict exists $params d1] ? [dict get $params d1] : 0.0}]
     set k [expr {[dict exists $params k] ? [dict get $params k] : 0}]
-    return [expr {$p0 + $p1 * $code + $p2 * $code * $code + $d0 + $d1 * ($code - $k)}]
+    if {$code < $k} {
+        set correction [expr {[taper [expr {$k - $code}]] * $d0}]
+    } elseif {$code > $k + 1} {
+        set correction [expr {[taper [expr {$code - $k - 1}]] * ($d0 + $d1)}]
+    } else {
+        set correction [expr {$d0 + $d1 * ($code - $k)}]
+    }
+    return [expr {$wide + $correction}]
 }
 
-# Least squares through {code frequency} pairs, from the normal equations.
-proc ::siecar::model::fit_wide {points} {
-    if {[llength $points] < 3} {
-        error "a quadratic fit needs three points or more, got [llength $points]"
-    }
-    set s [lrepeat 5 0.0]
-    set t [lrepeat 3 0.0]
+# The map through {code frequency} points, one at each fit code.
+proc ::siecar::model::wide {points} {
+    variable fit_codes
+    set given [dict create]
     foreach point $points {
         if {[llength $point] != 2} {
             error "a fit point is {code frequency}, not '$point'"
         }
         lassign $point code hertz
-        if {![string is double -strict $code] || ![string is double -strict $hertz]} {
+        if {![string is integer -strict $code] || ![string is double -strict $hertz]} {
             error "fit point '$point' is not numeric"
         }
-        for {set n 0} {$n < 5} {incr n} {
-            lset s $n [expr {[lindex $s $n] + pow($code, $n)}]
+        if {$hertz <= 0} {
+            error "the carrier does not run at fit code $code"
         }
-        for {set n 0} {$n < 3} {incr n} {
-            lset t $n [expr {[lindex $t $n] + $hertz * pow($code, $n)}]
-        }
+        dict set given $code $hertz
     }
-    set matrix {}
-    for {set row 0} {$row < 3} {incr row} {
-        lappend matrix [list [lindex $s $row] [lindex $s [expr {$row + 1}]] [lindex $s [expr {$row + 2}]] [lindex $t $row]]
-    }
-    lassign [solve3 $matrix] p0 p1 p2
-    return [dict create p0 $p0 p1 $p1 p2 $p2]
-}
-
-# Gaussian elimination with partial pivoting on a 3 x 4 augmented matrix.
-proc ::siecar::model::solve3 {matrix} {
-    for {set column 0} {$column < 3} {incr column} {
-        set pivot $column
-        for {set row [expr {$column + 1}]} {$row < 3} {incr row} {
-            if {abs([lindex $matrix $row $column]) > abs([lindex $matrix $pivot $column])} {
-                set pivot $row
-            }
+    set table {}
+    foreach code $fit_codes {
+        if {![dict exists $given $code]} {
+            error "no fit point at code $code"
         }
-        if {abs([lindex $matrix $pivot $column]) < 1e-300} {
-            error "the fit points do not fix a quadratic"
-        }
-        set swap [lindex $matrix $column]
-        lset matrix $column [lindex $matrix $pivot]
-        lset matrix $pivot $swap
-        for {set row 0} {$row < 3} {incr row} {
-            if {$row == $column} {
-                continue
-            }
-            set factor [expr {[lindex $matrix $row $column] / [lindex $matrix $column $column]}]
-            for {set n $column} {$n < 4} {incr n} {
-                lset matrix $row $n [expr {[lindex $matrix $row $n] - $factor * [lindex $matrix $column $n]}]
-            }
-        }
+        lappend table [dict get $given $code]
     }
-    set answer {}
-    for {set row 0} {$row < 3} {incr row} {
-        lappend answer [expr {[lindex $matrix $row 3] / [lindex $matrix $row $row]}]
+    if {[dict size $given] != [llength $fit_codes]} {
+        error "fit points at codes other than the fit codes: [lsort -integer [dict keys $given]]"
     }
-    return $answer
+    return [dict create table $table]
 }
 
 # Local correction through the transistor frequencies at k and k+1.
 proc ::siecar::model::refit_local {params k low high} {
-    set wide [dict create p0 [dict get $params p0] p1 [dict get $params p1] p2 [dict get $params p2]]
+    set wide [dict create table [dict get $params table]]
     set d0 [expr {$low - [frequency $wide $k]}]
     set d1 [expr {$high - [frequency $wide [expr {$k + 1}]] - $d0}]
     return [dict merge $wide [dict create d0 $d0 d1 $d1 k $k]]

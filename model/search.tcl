@@ -1,8 +1,9 @@
 namespace eval ::siecar::search {
     variable root [file dirname [file dirname [file normalize [info script]]]]
-    variable required {p0 p1 p2}
+    variable required {table}
     variable optional {d0 0 d1 0 k 0 target 1140}
 }
+source [file join [file dirname [file normalize [info script]]] fit.tcl]
 
 proc ::siecar::search::sources {} {
     variable root
@@ -14,14 +15,17 @@ proc ::siecar::search::sources {} {
 }
 
 # BUILD
-# The bench is compiled once for each working directory and rebuilt only
+# A bench is compiled once for each working directory and rebuilt only
 # when a source is newer than the image.
-proc ::siecar::search::build {workdir} {
+proc ::siecar::search::build {workdir {top siecar_search_top} {files {}}} {
+    if {![llength $files]} {
+        set files [sources]
+    }
     file mkdir $workdir
-    set image [file join $workdir siecar_search_top.vvp]
+    set image [file join $workdir $top.vvp]
 
     set stale [expr {![file exists $image]}]
-    foreach source [sources] {
+    foreach source $files {
         if {!$stale && [file mtime $source] > [file mtime $image]} {
             set stale 1
         }
@@ -32,9 +36,9 @@ proc ::siecar::search::build {workdir} {
 
     # Compile beside the image and rename, so a concurrent run never loads a partial file.
     set partial $image.[pid]
-    if {[catch {exec iverilog -g2012 -o $partial {*}[sources] 2>@1} message]} {
+    if {[catch {exec iverilog -g2012 -s $top -o $partial {*}$files 2>@1} message]} {
         file delete -force $partial
-        error "siecar search bench does not compile: $message"
+        error "$top does not compile: $message"
     }
     file rename -force $partial $image
     return $image
@@ -69,6 +73,8 @@ proc ::siecar::search::plusargs {params} {
                 error "target must be a count from 0 to 4095, not '$value'"
             }
             lappend arguments +target=[scan $value %d]
+        } elseif {$key eq "table"} {
+            lappend arguments {*}[table_arguments $value]
         } else {
             if {![string is double -strict $value]
                     || [catch {expr {abs(double($value)) < 1e15}} finite] || !$finite} {
@@ -76,6 +82,22 @@ proc ::siecar::search::plusargs {params} {
             }
             lappend arguments +$key=[format %.17g $value]
         }
+    }
+    return $arguments
+}
+
+# One +fCODE=HZ argument a fit code, as model/siecar_carrier.sv reads them.
+proc ::siecar::search::table_arguments {table} {
+    set codes $::siecar::model::fit_codes
+    if {[llength $table] != [llength $codes]} {
+        error "the map's table holds [llength $table] frequencies, not [llength $codes]"
+    }
+    set arguments {}
+    foreach code $codes hertz $table {
+        if {![string is double -strict $hertz] || $hertz <= 0 || $hertz >= 1e12} {
+            error "the map's frequency at code $code must be a positive number, not '$hertz'"
+        }
+        lappend arguments +f$code=[format %.17g $hertz]
     }
     return $arguments
 }
@@ -105,11 +127,11 @@ proc ::siecar::search::main {arguments} {
     set workdir [file join $root build search]
 
     if {[llength $arguments] % 2} {
-        error "usage: tclsh model/search.tcl -p0 HZ -p1 HZ -p2 HZ ?-d0 HZ -d1 HZ -k CODE? ?-target N? ?-workdir DIR?"
+        error "usage: tclsh model/search.tcl -table {HZ at codes 0 32 ... 224 255} ?-d0 HZ -d1 HZ -k CODE? ?-target N? ?-workdir DIR?"
     }
     foreach {option value} $arguments {
         switch -- $option {
-            -p0 - -p1 - -p2 - -d0 - -d1 - -k - -target {
+            -table - -d0 - -d1 - -k - -target {
                 dict set params [string range $option 1 end] $value
             }
             -workdir {

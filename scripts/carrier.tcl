@@ -11,7 +11,6 @@ namespace eval ::siecar::carrier {
     variable target_hz 28.5e6
     variable target_count 1140
     variable bit_rate 2.85e6
-    variable fit_codes {0 96 192 255}
     variable data_start 4e-6
     variable settle_time 3e-6
 }
@@ -23,43 +22,94 @@ namespace eval ::siecar::carrier {
     variable code_pins {d7 d6 d5 d4 d3 d2 d1 d0}
 }
 
-proc ::siecar::carrier::supplies {code vdd} {
-    set lines [list "Vsupply supply 0 PWL(0 0 1u $vdd)" "Rsupply supply vdd 0.2" \
+proc ::siecar::carrier::power {vdd} {
+    return [list "Vsupply supply 0 PWL(0 0 1u $vdd)" "Rsupply supply vdd 0.2" \
         "Vlogic logic 0 PWL(0 0 1u $vdd)" "Vref ref_src 0 0.5" "Rref ref_src vref 100" \
         "Ibias 0 ibias 10u" "Rshunt ibias 0 100Meg"]
+}
+
+proc ::siecar::carrier::supplies {code vdd} {
+    set lines [power $vdd]
     for {set bit 7} {$bit >= 0} {incr bit -1} {
         lappend lines "Rd$bit [expr {($code >> $bit) & 1 ? "logic" : "0"}] d$bit 1k"
     }
     return $lines
 }
 
-# CODE RUNS
-# One loaded core a run: a deck that held several would step every ring at the
-# edges of all of them.
-proc ::siecar::carrier::frequency_at {code name} {
-    set vdd [::siecar::spice::vdd]
-    set body {}
-    lappend body [::siecar::spice::include benches/loaded_core.sp]
-    lappend body {*}[supplies $code $vdd]
-    set stop 3.5e-6
-    lappend body "Xcore vdd 0 vref ibias $::siecar::carrier::code_pins car loaded_core" \
-        ".tran 1n $stop" ".control" "set wr_singlescale" "set wr_vecnames" "run" "wrdata $name.dat v(car)" ".endc"
-    ::siecar::spice::run $name [join $body \n]
-    set table [::siecar::measure::read_table [file join [::siecar::spice::folder] $name.dat]]
-    set hertz [::siecar::measure::frequency [::siecar::measure::column $table time] \
-        [::siecar::measure::column $table v(car)] [expr {0.5 * $vdd}] 2.5e-6 $stop]
-    if {$hertz <= 0} {
-        error "the carrier does not run at code $code"
+# The same with the code stepping through {time code} pairs, each bit a
+# source with 1 ns edges. The first code rises with the supply.
+proc ::siecar::carrier::stepped_supplies {schedule vdd} {
+    set lines [power $vdd]
+    for {set bit 7} {$bit >= 0} {incr bit -1} {
+        set level [expr {([lindex $schedule 0 1] >> $bit) & 1 ? $vdd : 0}]
+        set points [list 0 0 1e-6 $level]
+        foreach step [lrange $schedule 1 end] {
+            lassign $step time code
+            set next [expr {($code >> $bit) & 1 ? $vdd : 0}]
+            if {$next != $level} {
+                lappend points [format %.6g $time] $level [format %.6g [expr {$time + 1e-9}]] $next
+                set level $next
+            }
+        }
+        lappend lines "Vd$bit b$bit 0 PWL([join $points])" "Rd$bit b$bit d$bit 1k"
     }
-    return $hertz
+    return $lines
+}
+
+# CODE RUNS
+# One loaded core a run, stepped through its codes: a deck that held several
+# cores would step every ring at the edges of all of them. The first code
+# gets the start-up time and every later one a settling time (0.01% of
+# frequency), then each is counted over its window. Codes up to 32 may run
+# near the 3 MHz floor at ss_cold, so their window holds four periods there;
+# the counter needs three edges.
+namespace eval ::siecar::carrier {
+    variable startup 1.9e-6
+    variable settle 0.6e-6
+    variable window 0.6e-6
+    variable slow_window 1.4e-6
+    variable slow_codes 32
 }
 
 proc ::siecar::carrier::frequencies {codes name} {
-    set found {}
+    variable startup
+    variable settle
+    variable window
+    variable slow_window
+    variable slow_codes
+    set vdd [::siecar::spice::vdd]
+    set schedule {}
+    set windows {}
+    set time 0.0
     foreach code $codes {
-        lappend found [list $code [frequency_at $code $name$code]]
+        lappend schedule [list $time $code]
+        set span [expr {$code <= $slow_codes ? $slow_window : $window}]
+        set time [format %.6g [expr {$time + ($time == 0.0 ? $startup : $settle) + $span}]]
+        lappend windows [list [format %.6g [expr {$time - $span}]] $time]
+    }
+    set body {}
+    lappend body [::siecar::spice::include benches/loaded_core.sp]
+    lappend body {*}[stepped_supplies $schedule $vdd]
+    lappend body "Xcore vdd 0 vref ibias $::siecar::carrier::code_pins car loaded_core" \
+        ".tran 1n $time" ".control" "set wr_singlescale" "set wr_vecnames" "save v(car)" \
+        "run" "wrdata $name.dat v(car)" ".endc"
+    ::siecar::spice::run $name [join $body \n]
+    set table [::siecar::measure::read_table [file join [::siecar::spice::folder] $name.dat]]
+    set times [::siecar::measure::column $table time]
+    set car [::siecar::measure::column $table v(car)]
+    set found {}
+    foreach code $codes span $windows {
+        set hertz [::siecar::measure::frequency $times $car [expr {0.5 * $vdd}] {*}$span]
+        if {$hertz <= 0} {
+            error "the carrier does not run at code $code"
+        }
+        lappend found [list $code $hertz]
     }
     return $found
+}
+
+proc ::siecar::carrier::frequency_at {code name} {
+    return [lindex [frequencies [list $code] $name] 0 1]
 }
 
 # SEARCH
@@ -69,8 +119,8 @@ proc ::siecar::carrier::frequencies {codes name} {
 proc ::siecar::carrier::calibrate {} {
     variable target_hz
     variable target_count
-    variable fit_codes
-    set wide [::siecar::model::fit_wide [frequencies $fit_codes fit]]
+    set fitted [frequencies $::siecar::model::fit_codes fit]
+    set wide [::siecar::model::wide $fitted]
     set params $wide
     set work [file join [::siecar::spice::folder] search]
     set pick [::siecar::search::run [dict merge $params [dict create target $target_count]] $work]
@@ -85,7 +135,7 @@ proc ::siecar::carrier::calibrate {} {
             break
         }
     }
-    return [dict create params $params pick $pick measured $measured]
+    return [dict create params $params pick $pick fitted $fitted measured $measured]
 }
 
 # Transistor frequency at a code, simulated once a calibration.

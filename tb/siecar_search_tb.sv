@@ -21,12 +21,14 @@ module siecar_search_tb;
     integer cases    = 0;
 
     // MODEL OF THE CASE
+    // Each case is a polynomial, loaded into the carrier's map at its fit
+    // codes; the counts are predicted from the map itself.
     real    p0, p1, p2, d0, d1, k;
-    integer dead_below;
+    integer dead_below, fit_code;
 
     function real model_frequency(input integer c);
         begin
-            model_frequency = p0 + p1 * c + p2 * c * c + d0 + d1 * (c - k);
+            model_frequency = rig.carrier.frequency(c);
         end
     endfunction
 
@@ -138,7 +140,11 @@ module siecar_search_tb;
             d1 = new_d1;
             k  = new_k;
             dead_below = new_dead_below;
-            rig.carrier.configure(p0, p1, p2, d0, d1, k, dead_below);
+            for (int i = 0; i < 9; i++) begin
+                fit_code = (i == 8) ? 255 : 32 * i;
+                rig.carrier.load_point(i, p0 + p1 * fit_code + p2 * fit_code * fit_code);
+            end
+            rig.carrier.configure(d0, d1, k, dead_below);
             target = goal;
             cases  = cases + 1;
 

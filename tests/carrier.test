@@ -42,6 +42,11 @@ test supplies-code {code 0x96 drives its ones from the logic supply, MSB first} 
     lrange $lines end-7 end
 } -result {{Rd7 logic d7 1k} {Rd6 0 d6 1k} {Rd5 0 d5 1k} {Rd4 logic d4 1k} {Rd3 0 d3 1k} {Rd2 logic d2 1k} {Rd1 logic d1 1k} {Rd0 0 d0 1k}}
 
+test stepped-supplies {each bit's source rises with the supply and switches only where its bit changes} -body {
+    set lines [::siecar::carrier::stepped_supplies {{0 0} {2.5e-6 96} {3.7e-6 64}} 1.8]
+    lsearch -all -inline -glob $lines {Vd[765]*}
+} -result {{Vd7 b7 0 PWL(0 0 1e-6 0)} {Vd6 b6 0 PWL(0 0 1e-6 0 2.5e-06 0 2.501e-06 1.8)} {Vd5 b5 0 PWL(0 0 1e-6 0 2.5e-06 0 2.501e-06 1.8 3.7e-06 1.8 3.701e-06 0)}}
+
 # STEADY COIL CURRENT
 
 proc two_runs {first second} {
@@ -71,12 +76,11 @@ test coil-no-run {a pattern without four equal bits fails} -body {
 
 proc settling_run {up_tau down_tau} {
     set folder [makeDirectory settling_[string map {. _} $up_tau$down_tau]]
-    lassign [sampled 0 7e-6 0.5e-9 [chirp 10e6 40e6 3e-6 $up_tau 1.8]] times up
-    lassign [sampled 0 7e-6 0.5e-9 [chirp 40e6 10e6 3e-6 $down_tau 1.8]] times down
+    lassign [sampled 0 11e-6 0.5e-9 [two_steps 40e6 10e6 $down_tau $up_tau]] times car
     set stream [open [file join $folder settling.dat] w]
-    puts $stream " time v(car_up) v(car_down)"
-    foreach t $times a $up b $down {
-        puts $stream " $t $a $b"
+    puts $stream " time v(car)"
+    foreach t $times value $car {
+        puts $stream " $t $value"
     }
     close $stream
     set ::env(SIGNOFF_DIR) $folder
@@ -90,13 +94,13 @@ proc figure {text name} {
 }
 
 test settling-worst-up {a slow step up sets the figure} -body {
-    set text [settling_run 0.3e-6 0.1e-6]
-    expr {abs([figure $text t_settle_us] - [figure $text t_settle_up_us]) < 1e-9 && [figure $text t_settle_us] > 0.8}
+    set text [settling_run 0.12e-6 0.03e-6]
+    expr {abs([figure $text t_settle_us] - [figure $text t_settle_up_us]) < 1e-9 && [figure $text t_settle_us] > 0.4}
 } -result 1
 
 test settling-worst-down {a slow step down sets the figure} -body {
-    set text [settling_run 0.1e-6 0.3e-6]
-    expr {abs([figure $text t_settle_us] - [figure $text t_settle_down_us]) < 1e-9 && [figure $text t_settle_us] > 0.8}
+    set text [settling_run 0.03e-6 0.12e-6]
+    expr {abs([figure $text t_settle_us] - [figure $text t_settle_down_us]) < 1e-9 && [figure $text t_settle_us] > 0.4}
 } -result 1
 
 test settling-missing {a run folder without its table fails} -body {

@@ -1,0 +1,195 @@
+package require json
+
+namespace eval ::siecar::flow {
+    variable root [file dirname [file dirname [file normalize [info script]]]]
+    variable corners {slow fast}
+}
+
+# READING
+
+# The worst setup and hold slack over both corners and the logic area, from
+# the lines that flow/final_sta.tcl prints.
+proc ::siecar::flow::read_timing {text} {
+    variable corners
+    set found {}
+    foreach line [split $text \n] {
+        if {![regexp {^siecar (\S+) (.*)$} [string trim $line] -> name rest]} {
+            continue
+        }
+        if {$name eq "area"} {
+            set key area
+            set value [string trim $rest]
+        } elseif {$name in {setup hold} && [regexp {^(\S+) (\S+)$} $rest -> corner value]} {
+            if {$corner ni $corners} {
+                error "slack for an unknown corner '$corner'"
+            }
+            set key [list $name $corner]
+        } else {
+            error "unreadable line '$line'"
+        }
+        if {[dict exists $found $key]} {
+            error "'$key' was printed twice"
+        }
+        if {![regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $value]} {
+            error "'$key' is '$value', not a number"
+        }
+        # OpenSTA gives an infinite slack where no path was timed.
+        if {abs($value) >= 1e20} {
+            error "'$key' found no timed path"
+        }
+        dict set found $key $value
+    }
+
+    set figures {}
+    foreach check {setup hold} {
+        set slacks {}
+        foreach corner $corners {
+            if {![dict exists $found [list $check $corner]]} {
+                error "no $check slack at the $corner corner"
+            }
+            lappend slacks [dict get $found [list $check $corner]]
+        }
+        dict set figures $check [tcl::mathfunc::min {*}$slacks]
+    }
+    if {![dict exists $found area]} {
+        error "no area"
+    }
+    if {[dict get $found area] <= 0} {
+        error "an area of [dict get $found area]"
+    }
+    dict set figures area [dict get $found area]
+    return $figures
+}
+
+# Detailed-route violations from the route step's metrics, which must agree
+# with the violations listed in its report.
+proc ::siecar::flow::read_violations {metrics report} {
+    foreach file [list $metrics $report] {
+        if {![file isfile $file]} {
+            error "no [file tail $file]"
+        }
+    }
+    set stream [open $metrics]
+    set text [read $stream]
+    close $stream
+    if {[catch {::json::json2dict $text} values]} {
+        error "[file tail $metrics] is not JSON"
+    }
+    set key detailedroute__route__drc_errors
+    if {![dict exists $values $key]} {
+        error "[file tail $metrics] has no $key"
+    }
+    set count [dict get $values $key]
+    if {![string is digit -strict $count]} {
+        error "$key is '$count'"
+    }
+
+    set stream [open $report]
+    set listed [regexp -all -line {^\s*violation type:} [read $stream]]
+    close $stream
+    if {$listed != $count} {
+        error "[file tail $report] lists $listed violations and the metrics $count"
+    }
+    return $count
+}
+
+# RUNNING
+
+proc ::siecar::flow::need {} {
+    foreach tool {make openroad yosys klayout} {
+        if {[auto_execok $tool] eq ""} {
+            error "$tool is not installed"
+        }
+    }
+    foreach name {FLOW_HOME PDK_ROOT} {
+        if {![info exists ::env($name)]} {
+            error "$name is not set"
+        }
+    }
+    if {![file isfile [file join $::env(FLOW_HOME) Makefile]]} {
+        error "no ORFS Makefile under FLOW_HOME"
+    }
+}
+
+# make on the stock Makefile, run from the work folder so that nothing is
+# written under FLOW_HOME.
+proc ::siecar::flow::run_make {work log targets} {
+    variable root
+    set command [list make -f [file join $::env(FLOW_HOME) Makefile] \
+        DESIGN_CONFIG=[file join $root flow config.mk] \
+        FLOW_HOME=$::env(FLOW_HOME) WORK_HOME=$work NUM_CORES=2 \
+        OPENROAD_EXE=[lindex [auto_execok openroad] 0] \
+        YOSYS_EXE=[lindex [auto_execok yosys] 0] {*}$targets]
+    set here [pwd]
+    cd $work
+    set failed [catch {exec {*}$command >& $log} message]
+    cd $here
+    if {$failed} {
+        set stream [open $log]
+        set lines [lrange [split [string trimright [read $stream]] \n] end-25 end]
+        close $stream
+        puts stderr [join $lines \n]
+        error "the flow failed ($message); see $log"
+    }
+}
+
+proc ::siecar::flow::variables {work names} {
+    set log [file join $work variables.log]
+    run_make $work $log [lmap name $names {string cat print- $name}]
+    set stream [open $log]
+    set text [read $stream]
+    close $stream
+    set values {}
+    foreach name $names {
+        if {![regexp -line "^$name: (.*)\$" $text -> value] || [string trim $value] eq ""} {
+            error "the flow does not name $name"
+        }
+        dict set values $name [string trim $value]
+    }
+    return $values
+}
+
+proc ::siecar::flow::main {build} {
+    variable root
+    need
+    set work [file join [file normalize $build] orfs]
+    file delete -force $work
+    file mkdir $work
+
+    set started [clock seconds]
+    run_make $work [file join $work flow.log] finish
+    puts stderr "flow: ORFS took [expr {[clock seconds] - $started}] s"
+
+    set folders [variables $work {RESULTS_DIR LOG_DIR REPORTS_DIR SLOW_LIB_FILES FAST_LIB_FILES}]
+    set violations [read_violations \
+        [file join [dict get $folders LOG_DIR] 5_2_route.json] \
+        [file join [dict get $folders REPORTS_DIR] 5_route_drc.rpt]]
+
+    set ::env(SIECAR_RESULTS) [dict get $folders RESULTS_DIR]
+    set ::env(SIECAR_SDC) [file join $root flow siecar_search.sdc]
+    set ::env(SIECAR_SLOW_LIB) [dict get $folders SLOW_LIB_FILES]
+    set ::env(SIECAR_FAST_LIB) [dict get $folders FAST_LIB_FILES]
+    set script [file join $root flow final_sta.tcl]
+    if {[catch {exec openroad -exit -no_init -threads 1 $script 2>@1} output]} {
+        puts stderr $output
+        error "the final timing run failed"
+    }
+    set figures [read_timing $output]
+
+    puts "setup_slack_ns = [format %.4f [dict get $figures setup]]"
+    puts "hold_slack_ns = [format %.4f [dict get $figures hold]]"
+    puts "route_violations = $violations"
+    puts "area_um2 = [format %.1f [dict get $figures area]]"
+    puts stderr "flow: [expr {[clock seconds] - $started}] s in all"
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {$argc != 1} {
+        puts stderr "usage: tclsh flow/run.tcl BUILD-FOLDER"
+        exit 2
+    }
+    if {[catch {::siecar::flow::main [lindex $argv 0]} message]} {
+        puts stderr "flow: $message"
+        exit 1
+    }
+}

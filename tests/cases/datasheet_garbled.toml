@@ -1,0 +1,3 @@
+[[spec]]
+name = "tuning_low"
+max 15

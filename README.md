@@ -140,16 +140,26 @@ runs over 0.75 LSB). The longest single simulation was typ's 49 us
 whole-circuit transient, 9.5 minutes with the other benches running beside
 it.
 
-## Calibration
+## Model and calibration
 
-The carrier command bench (`scripts/carrier.tcl`) first runs the loaded core
-(core, restorer, XOR input and a flip-flop clock pin) at codes 0, 96, 192 and
-255 and fits f(code) = p0 + p1 code + p2 code^2 by least squares. The search
-logic then runs on that model in Icarus (`model/search.tcl`). The two codes
-that bracket its pick are simulated on transistors, and a linear correction
-d0 + d1 (code - k) makes the model exact at both before the search runs again.
-Near 28.5 MHz one code moves the carrier by about 1.1%, so the search's half
-step dominates the calibration error.
+The real-number model (doc/model.md) is SystemVerilog run by Icarus. Its map
+from code to frequency is a monotone cubic through the transistor
+frequencies at nine fit codes (0, 32, ..., 224, 255), taken in one stepped
+transient of the loaded core (core, restorer, XOR input and a flip-flop clock
+pin), plus a correction that is exact at the two codes that bracket the
+search's first pick and tapers to zero 16 codes away. The carrier settles
+after a code step as a slewed part and a first-order lag, and the coil current
+follows a second-order tank driven by the switched on-current, with the
+drain's knee. Every parameter comes from block runs at the same corner in the
+same bench.
+
+The carrier command bench (`scripts/carrier.tcl`) runs the search logic on
+that map in Icarus (`model/search.tcl`) for the cal, pattern and typ benches.
+The model bench (`scripts/model.tcl`) compares the map with the transistors
+at codes 85, 171 and 214, which no fit uses and which mix the low bits, and
+prints the model's settling time and coil amplitude beside the transistors'
+own. Near 28.5 MHz one code moves the carrier by about 1.1%, so the search's
+half step dominates the calibration error.
 
 ## Bit decisions
 
@@ -169,11 +179,30 @@ The coil current figure is the carrier-frequency amplitude, DC removed, over
 the last five carrier cycles of each run of four or more equal bits, and the
 smallest of them is reported.
 
+## Search logic flow
+
+`flow/run.tcl` (`make flow`) takes siecar_search through the stock
+OpenROAD flow on sky130hd with `flow/config.mk` and `flow/siecar_search.sdc`:
+CLK_REF at 1 us and CAR at 10 ns (code 255 runs the carrier at up to 78 MHz
+at ff_hot), the two clocks asynchronous because every crossing is
+synchronised, the slow and fast Liberty corners, and a 5% derate. The flow
+bench reads the setup and hold slack over both corners from an OpenSTA run on
+the routed database, and the route violations from the router's report. The
+flow's own LVS is not used.
+
+## Datasheet
+
+`make datasheet` writes doc/datasheet.md and its plots (doc/datasheet/) from
+the last sign-off run of both configurations, which it runs first when the
+tree has none. `scripts/datasheet.tcl` generates them with gnuplot, and each
+table and plot names the run and commit that made it.
+
 ## Set-up
 
 On a fresh machine of this project's kind (ngspice, Icarus Verilog, Magic,
-KLayout, tclsh with tcllib and the SKY130 PDK under `$PDK_ROOT`), two commands
-do everything:
+KLayout, OpenROAD with Yosys and OpenROAD-flow-scripts under `$FLOW_HOME`,
+tclsh with tcllib and the SKY130 PDK under `$PDK_ROOT`), two commands do
+everything:
 
 ```
 make typ      # the whole circuit at tt: block runs, model, search, 127-bit PRBS
@@ -182,10 +211,12 @@ make check    # tcltest, the core's layout, then signoff run on each configurati
 
 `make layout` draws the core, `make picture` draws doc/layout.png from it,
 `make corners` runs every deck and the pattern bench at all five corners,
-`make cal` the search on the model at each corner, `make logic` the search
-logic's Icarus benches, and `make crossings` the block benches at the
-crossings of the specification's ranges (doc/crossings.md). CI (`.ci/run`)
-installs what is missing and calls `make check`.
+`make model` the model bench and `make cal` the search on the model at each
+corner, `make sweeps` the long code sweeps (results/sweeps), `make logic` the
+search logic's Icarus benches, `make flow` its OpenROAD flow, `make datasheet`
+the datasheet, and `make crossings` the block benches at the crossings of the
+specification's ranges (doc/crossings.md). CI (`.ci/run`) installs what is
+missing and calls `make check`.
 
 The project needs the `signoff` command, which is installed on the machine
 and not part of this repository. It runs every bench at every corner and
@@ -204,10 +235,12 @@ and `signoff/siecar.toml` every row of the specification.
 | layout/ | siecar_core.tcl, the Magic script that draws the core |
 | rtl/ | siecar_search.sv, the search logic |
 | tb/ | the search logic's self-checking bench and reset test (Icarus) |
-| model/ | the code-to-frequency model: fit (Tcl), carrier (SystemVerilog) and the search runner |
-| benches/ | ngspice decks: tuning, settling, stability, dnl, startup, driver; crossings.toml, the corners of the crossing runs |
-| scripts/ | the carrier command bench (pattern, typ, cal), the ladder wire bench, the logic runner and the layout picture |
-| measure/ | measurements in Tcl: frequency from counted edges, settling, DNL, carrier amplitude, bit decisions, wire resistance |
+| model/ | the real-number model (siecar_carrier, siecar_bpsk), its testbench, the map's fit and the Icarus runners of the model and the search |
+| flow/ | the search logic's OpenROAD flow: config.mk, SDC, the flow script and its timing script |
+| benches/ | ngspice decks: tuning, settling, stability, dnl, startup, driver, driver_loop; crossings.toml and sweeps.toml, the configurations of the runs outside CI |
+| scripts/ | the carrier command bench (pattern, typ, cal), the model bench, the sweeps, the ladder wire bench, the logic runner, the datasheet generator and the layout picture |
+| measure/ | measurements in Tcl: frequency from counted edges, settling, step response, DNL, carrier amplitude, bit decisions, wire resistance |
 | tests/ | tcltest files, test inputs in tests/cases, planted faults in tests/faults |
 | signoff/ | the two configurations, the locked limits and corners, and the pending list |
-| doc/ | design review table, design failures, crossing runs and the layout picture |
+| results/ | the tables of the last `make sweeps`, one a corner |
+| doc/ | the datasheet (generated), the model, design review table, design failures, crossing runs and the layout picture |

@@ -143,3 +143,36 @@ resistance extraction of the drawn core, as each line says.
   error, margin 0.79, from the same run's waveform), and the bits-sagging
   test holds a pulse of that shape.
 
+- **Two cores side by side in the tuning and settling decks.** The same
+  effect as above: at tt the two decks took 174 s and 246 s a corner in CI.
+  Each is now one core stepped through its codes (tuning: code 0 to 5 us,
+  then 255; settling: 255, then 0 at 3 us and 255 at 8.5 us). In a scratch
+  run at tt of the first version (settling back to 255 at 6 us) the two took
+  41 s together, with code 0 at 6.9603 MHz against 6.9607, code 255 at
+  49.355 against 49.363 MHz, and the slower step at 0.258 us as before. That
+  version held code 0 for only 3 us, which reads a settling time of at most
+  about 1 us at ss_cold before the ten final cycles run out, so each code now
+  holds for the 2 us limit and ten cycles at the 3 MHz floor.
+
+## Model
+
+Figures are from scratch runs of the model bench at tt on the extracted core.
+
+- **A quadratic cannot follow the ring.** The first model fitted
+  p0 + p1 code + p2 code^2 at codes 0, 96, 192 and 255 and missed the
+  transistors by -5.2% at code 85 and +2.9% at code 171, against a 2% limit.
+  The ring's frequency rises by 32 kHz a code near code 0 and by 320 kHz a
+  code near 255, with most of the bend between codes 96 and 160, which no
+  three-term polynomial through those four codes follows (a cubic in log f
+  still missed code 85 by 2.8%). The map is now a monotone cubic through nine
+  fit codes 32 apart, all taken in one stepped transient, which gives 0.18%,
+  0.12% and 0.21% at the three agreement codes. The quadratic also turned
+  down below code 25.
+- **Model coil current 60% high.** With a plain switched current into the
+  tank, the model gave 16.5 mA at tt against 10.1 mA in the block run,
+  because at that swing the drain falls into triode for part of each
+  on-phase. The drain now carries the lesser of ion and g_on times its
+  voltage, with v_tank read across the coil, and the model gives 10.5 mA.
+- **Stepped run ended short of its last window.** The dwell times were summed
+  in floating point, so the last window ended 3e-21 s after the transient and
+  was refused. The times are now rounded to six digits for both.
