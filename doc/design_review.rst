@@ -181,23 +181,56 @@ the line says otherwise.
      - A linear local correction applied at every code carries a slope error
        at the bracket across the range (3.5% at code 64).
      - blocks model_agreement
-     - A correction exact at the bracket that tapers to zero over about 16
-       codes.
-     - not built yet (real_number_model, model_bench on the pending list)
+     - A correction exact at the bracket that tapers to zero over 16 codes
+       (its end values only, after E4).
+     - model_agreement at every corner (worst @AGREE@); refit-tapered,
+       refit-step and curve-taper tests
    * - D7
      - Fit and agreement codes all had D4 to D0 equal, so a swap of two low
        bits' switches moved no model figure; a schematic-only patch fails LVS.
      - blocks fault_model
      - Agreement at codes 85, 171 and 214; the model fault patches the
        schematic and the layout script alike.
-     - not built yet (fault_model, model_bench on the pending list)
+     - planted fault swap_low_bits (schematic and layout's pin table), caught
+       by model_agreement @SWAP@; LVS of the patched core matches
    * - D8
      - The model bench, its fault, the layout fault and serial layout checks
        would take CI past 30 minutes.
      - risks the CI aim
      - Faults aim at short benches, layout checks run once, and an extracted
        typ run is timed first.
-     - layout fault on the dnl bench; DRC, LVS and extraction once a
-       configuration. The extracted typ transient took 7.3 minutes in the
-       first whole run on the drawn core and 9.5 minutes in CI, with every
-       core busy. CI took 39.5 minutes, over the 30 minutes aimed at
+     - the layout fault moved from linearity (100 runs) to linearity_nominal
+       (5 runs); tuning and settling step one core; the fit codes share one
+       run. @CITIME@
+   * - E1
+     - The fit counted each code over 0.6 us, and the counter needs three
+       edges, which only 5 MHz guarantees. Code 0 runs at 5.19 MHz at
+       ss_cold, and at the 3 MHz floor every calibration would stop with a
+       dead-carrier error.
+     - risks every command row at ss
+     - Codes 0 and 32 are counted over 1.4 us (four periods at 3 MHz).
+     - fit at every corner (code 0 at ss_cold @CODE0@)
+   * - E2
+     - With code 0 held 3 us and code 255 1 us, the settling deck could read
+       a settling time of at most about 1 us down and 0.7 us up, against a
+       2 us limit, and a slow tail could read a false final frequency.
+     - risks settling
+     - Each code holds for the 2 us limit and ten cycles at the 3 MHz floor:
+       0 at 3 us, 255 at 8.5 us, end at 11 us.
+     - settling at every corner (@SETTLE@); the model bench's step run uses
+       the same times
+   * - E3
+     - The model bench's step run held code 0 for 2.5 us, so at ss_cold a
+       settling time over about 0.57 us would crash the bench and with it
+       model_agreement.
+     - risks model_agreement
+     - The step run uses the settling deck's times (E2).
+     - model bench at every corner
+   * - E4
+     - The tapered correction carried d1, which holds the ladder's DNL
+       between k and k+1, up to 4.5 times over to codes 7 to 8 away. By
+       arithmetic, a 0.7 LSB step at k = 223 put code 214 2.35% low.
+     - risks model_agreement
+     - Only the end values leave the bracket: w d0 below k, w (d0 + d1)
+       above k+1.
+     - refit-step test; model_agreement (@E4@)

@@ -30,6 +30,20 @@ namespace eval ::siecar::datasheet {
     }
 }
 
+# The routed logic's cell area, as the flow bench printed it, or "" where
+# the run has no flow bench. A log without the figure is garbled.
+proc ::siecar::datasheet::flow_area {run} {
+    set log [file join $run spec flow tt command.log]
+    if {![file exists $log]} {
+        return ""
+    }
+    set text [::siecar::measure::read_text $log "the flow bench log"]
+    if {![regexp -line {^area_um2 = (\S+)$} $text -> area] || ![string is double -strict $area] || $area <= 0} {
+        error "the flow bench log $log has no area_um2"
+    }
+    return $area
+}
+
 # GAPS
 # A plot or row that the run cannot give is written down where it belongs and
 # collected here, so that the generator fails unless -partial is given.
@@ -693,6 +707,7 @@ proc ::siecar::datasheet::read_points {path} {
 }
 
 # model/CORNER/flip.dat, timed from the DATA edge that flips the phase.
+# {time_us block_run_ma model_ma} rows of the model bench's flip.
 proc ::siecar::datasheet::read_flip {path} {
     set table [::siecar::measure::read_table $path]
     expect_names $table {time_s transistor_ma model_ma} $path
@@ -701,8 +716,8 @@ proc ::siecar::datasheet::read_flip {path} {
         error "$path must run through its flip at time 0, not from [lindex $times 0] to [lindex $times end] s"
     }
     set points {}
-    foreach time $times current [dict get $table model_ma] {
-        lappend points [list [expr {$time * 1e6}] $current]
+    foreach time $times block [dict get $table transistor_ma] current [dict get $table model_ma] {
+        lappend points [list [expr {$time * 1e6}] $block $current]
     }
     return $points
 }
@@ -876,13 +891,14 @@ proc ::siecar::datasheet::coil_plot {run config} {
     set caption [format "Coil current at tt through the first phase flip of the pattern, timed from the DATA edge at %.4g us." [expr {$flip * 1e6}]]
     set model [file join $run spec model tt flip.dat]
     if {[file exists $model]} {
-        append data "\n\n# model\n"
+        append data "\n\n# block run and model\n"
         foreach point [read_flip $model] {
-            append data [format "%.6g %.6g\n" {*}$point]
+            append data [format "%.6g %.6g %.6g\n" {*}$point]
         }
-        lappend lines "'@DATA@' index 1 using 1:2 with lines lw 0.5 lc rgb '#d62728' title 'model'"
-        append caption " The model's flip from the same edge is drawn over it."
-        dict append plot views " The red curve is the model."
+        lappend lines "'@DATA@' index 1 using 1:2 with lines lw 0.5 lc rgb '#2ca02c' title 'block run'" \
+            "'@DATA@' index 1 using 1:3 with lines lw 0.5 lc rgb '#d62728' title 'model'"
+        append caption " The model bench's block run (XOR, driver, tank and coil driven from a source at the searched code's frequency) and the model, run on the same carrier, are drawn over it, each from its own DATA edge; their carrier phase against DATA need not be the whole circuit's."
+        dict append plot views " The green curve is the block run, the same schematic blocks driven by a source, and the red curve the model."
     } else {
         append caption " The model's flip (spec/model/tt/flip.dat) is not in this run."
     }
@@ -1207,12 +1223,11 @@ proc ::siecar::datasheet::main {arguments} {
     } else {
         set area_lines [list "| siecar_core (ladder, buffer and ring) | drawn layout | [gap {The core run has no figure siecar_core.area_um2.}] |"]
     }
-    set figures [dict get $report figures]
-    if {[dict exists $figures flow.area_um2]} {
-        set area [dict get $figures flow.area_um2]
+    set area [flow_area $run]
+    if {$area ne ""} {
         lappend area_lines [format "| siecar_search | routed | %s um2 (%.4f mm2) |" [grouped $area] [expr {$area / 1e6}]]
     } else {
-        lappend area_lines "| siecar_search | routed | not in this run, which has no figure flow.area_um2 |"
+        lappend area_lines "| siecar_search | routed | not in this run, which has no flow bench log |"
     }
 
     # PLOTS

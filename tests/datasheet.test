@@ -68,6 +68,7 @@ proc make_run {name {model 1}} {
         set waves [list $times $car]
     }
     write_wave [file join $spec settling tt settling.dat] {time v(car)} $waves
+    write_text [file join $spec flow tt command.log] "setup_slack_ns = 3.645\nhold_slack_ns = 0.2019\nroute_violations = 0\narea_um2 = 5982.0\n"
     set flip 5.40401e-6
     lassign [sampled 4.3e-6 6.5e-6 2e-9 "expr {0.8e-3 + 10e-3 * (\$t < $flip ? 1 : -1) * sin(2.0 * acos(-1) * 28.5e6 * \$t)}"] times coil
     write_wave [file join $spec pattern tt pattern.dat] {time i(lcoil)} [list $times $coil]
@@ -275,7 +276,13 @@ test datasheet-whole {a whole run gives the datasheet and four plots from gnuplo
         [regexp {\| Model against transistors \| at most 2 \|  \|  \|  \| % \| model and extracted \| \*\*not measured\*\*, pending \|} $text] \
         [string match "*worst run at tt (tt sample 2, 0.25 LSB)*" $text] \
         [string match "*Run of `tests/cases/datasheet_config/siecar.toml`, SIGNOFF OPEN, written * UTC, commit *" $text] \
-        [string match "*128,802 um2*" $text]
-} -result {{1 1 1 1} 1 1 1 1 1 1 1}
+        [string match "*128,802 um2*" $text] [string match "*| siecar_search | routed | 5,982 um2*" $text]
+} -result {{1 1 1 1} 1 1 1 1 1 1 1 1}
+
+test datasheet-flow-garbled {a flow log without its area fails} -body {
+    set run [make_run flow_garbled]
+    write_text [file join $run spec flow tt command.log] "setup_slack_ns = 3.6\n"
+    generate $run {}
+} -returnCodes error -match glob -result {*has no area_um2*}
 
 cleanupTests
