@@ -12,7 +12,7 @@ the change that replaced the planned quadratic code-to-frequency map
 set the model's other parameters; it read the change and the code and worked
 its cases by arithmetic. The first two reviews and the fourth simulated
 nothing; their runs came afterwards. Figures in the last column of R1 to C3 are from the schematic, in the
-sign-off run on commit fed4c95. Those of D1 to D8 are from the CI run named in the README, on
+sign-off run on commit fed4c95. Those of D1 to E4 are from the CI run named in the README, on
 the extracted core for core rows and on the schematic for the driver, unless
 the line says otherwise.
 
@@ -183,7 +183,7 @@ the line says otherwise.
      - blocks model_agreement
      - A correction exact at the bracket that tapers to zero over 16 codes
        (its end values only, after E4).
-     - model_agreement at every corner (worst @AGREE@); refit-tapered,
+     - model_agreement at every corner (worst 0.55% at ff_hot); refit-tapered,
        refit-step and curve-taper tests
    * - D7
      - Fit and agreement codes all had D4 to D0 equal, so a swap of two low
@@ -192,7 +192,7 @@ the line says otherwise.
      - Agreement at codes 85, 171 and 214; the model fault patches the
        schematic and the layout script alike.
      - planted fault swap_low_bits (schematic and layout's pin table), caught
-       by model_agreement @SWAP@; LVS of the patched core matches
+       by model_agreement at every corner (7.4 to 10.9%); LVS of the patched core matches
    * - D8
      - The model bench, its fault, the layout fault and serial layout checks
        would take CI past 30 minutes.
@@ -201,7 +201,7 @@ the line says otherwise.
        typ run is timed first.
      - the layout fault moved from linearity (100 runs) to linearity_nominal
        (5 runs); tuning and settling step one core; the fit codes share one
-       run. @CITIME@
+       run. CI took 25.9 minutes on commit d10c66d (sign-off spec 1002 s, faults 523 s), and the extracted typ transient 6.8 minutes
    * - E1
      - The fit counted each code over 0.6 us, and the counter needs three
        edges, which only 5 MHz guarantees. Code 0 runs at 5.19 MHz at
@@ -209,7 +209,7 @@ the line says otherwise.
        dead-carrier error.
      - risks every command row at ss
      - Codes 0 and 32 are counted over 1.4 us (four periods at 3 MHz).
-     - fit at every corner (code 0 at ss_cold @CODE0@)
+     - fit at every corner (code 0 at ss_cold 5.19 MHz)
    * - E2
      - With code 0 held 3 us and code 255 1 us, the settling deck could read
        a settling time of at most about 1 us down and 0.7 us up, against a
@@ -217,7 +217,7 @@ the line says otherwise.
      - risks settling
      - Each code holds for the 2 us limit and ten cycles at the 3 MHz floor:
        0 at 3 us, 255 at 8.5 us, end at 11 us.
-     - settling at every corner (@SETTLE@); the model bench's step run uses
+     - settling at every corner (worst 0.33 us at ss_cold); the model bench's step run uses
        the same times
    * - E3
      - The model bench's step run held code 0 for 2.5 us, so at ss_cold a
@@ -233,4 +233,4 @@ the line says otherwise.
      - risks model_agreement
      - Only the end values leave the bracket: w d0 below k, w (d0 + d1)
        above k+1.
-     - refit-step test; model_agreement (@E4@)
+     - refit-step test; model_agreement (worst 0.55% at ff_hot)

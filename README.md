@@ -86,23 +86,24 @@ Magic's resistance extraction (`scripts/wires.tcl`).
 
 Every figure below comes from `signoff run signoff/siecar.toml` and
 `signoff run signoff/siecar_core.toml`, called by `.ci/run` in a fresh clone
-of commit a06efc2 with an empty HOME (39.5 minutes on 8 cores). The worst value
-is taken over the five corners of `signoff/corners.toml`, and linearity and
-the driver's on-current also over 20 mismatch seeds a corner. The View column
-says what was simulated:
+of commit d10c66d with an empty HOME (25.9 minutes on 8 cores). The worst
+value is taken over the five corners of `signoff/corners.toml`, and linearity
+and the driver's on-current also over 20 mismatch seeds a corner. The View
+column says what was simulated:
 
 - extracted: the drawn core (ladder, buffer and ring) from its layout, with
   the extracted capacitance, and the restorer, XOR, driver and tank as
   schematics;
 - schematic: hand-written netlists with estimated wire loads;
-- model: the code-to-frequency model with the search logic;
+- model: the real-number model with the search logic;
+- RTL and routed: the search logic in Icarus and after the OpenROAD flow;
 - layout: read from the drawn core by Magic.
 
 | Row | Limit | tt | Worst | At | View |
 |---|---|---|---|---|---|
 | Tuning, code 0 | at most 15 MHz | 6.96 MHz | 9.62 MHz | ff_hot | extracted |
-| Tuning, code 255 | at least 35 MHz | 49.36 MHz | 36.95 MHz | ss_cold | extracted |
-| Calibration (model and search) | within 1% | +0.23% | -0.41% | ff_hot | model |
+| Tuning, code 255 | at least 35 MHz | 49.35 MHz | 36.96 MHz | ss_cold | extracted |
+| Calibration (model and search) | within 1% | +0.26% | -0.41% | ff_hot | model |
 | Settling, full-scale step | at most 2 us | 0.26 us | 0.33 us | ss_cold | extracted |
 | Buffer phase margin, ring as load | at least 45 deg | 74.6 deg | 73.7 deg | ss_cold | extracted |
 | Pattern F0A6, bit errors | 0 | 0 | 0 | every corner | extracted |
@@ -112,8 +113,12 @@ says what was simulated:
 | Main function, 127-bit PRBS from power-up | 0 errors | 0 | | tt only | extracted |
 | Carrier at the searched code | within 1% | +0.25% | -0.42% | ff_hot | extracted |
 | Start-up to 1% of final frequency | at most 5 us | 1.10 us | 1.10 us | ss_cold | extracted |
+| Model against transistors, codes 85, 171, 214 | at most 2% | 0.21% | 0.55% | ff_hot | model and extracted |
 | Logic bench failures, unknown outputs after reset | 0 | 0, 0 | | Icarus | RTL |
+| Setup and hold slack, slow and fast, 5% derate | at least 0 ns | 3.645 ns, 0.202 ns | | flow | routed |
+| Detailed-route violations | 0 | 0 | | flow | routed |
 | Tuning floor, code 0 (project row) | at least 3 MHz | 6.96 MHz | 5.19 MHz | ss_cold | extracted |
+| Linearity without mismatch (project row) | at most 0.75 LSB | 0.16 LSB | 0.19 LSB | ff_cold | extracted |
 | Driver on-current (project row) | at least 1.15 mA | 1.43 mA | 1.24 mA | ss_cold, seed 17 | schematic |
 | Driver bias loop phase margin (project row) | at least 45 deg | 72.5 deg | 67.3 deg | ff_hot | schematic |
 | Voltage across a 1.8 V device in the driver (project row) | at most 1.98 V | 1.787 V | 1.978 V | ff_cold | schematic |
@@ -124,21 +129,41 @@ says what was simulated:
 The tt column of linearity and the driver's on-current is the worst of the
 20 seeds at tt. Stretch rows: the calibration error stays inside 0.5% at
 every corner, and the steady coil current reaches 6 mA at every corner
-(6.69 mA at ss_cold). The model's agreement with the transistors and the
-search logic's OpenROAD flow are not built yet; `signoff/pending` lists them
-with the rest of the open items, among them the ladder's VSS bus, whose
-resistance has no reading of its metal alone yet. At tt the search picks
-code 190, and the whole circuit then runs at 28.568 MHz with a worst
-normalised bit margin of 0.97.
+(6.69 mA at ss_cold). At tt the search picks code 190, and the whole circuit
+then runs at 28.568 MHz with a worst normalised bit margin of 0.97.
+`signoff/siecar.toml` ends SIGNOFF PASS. One item of the project's own stays
+open in `signoff/pending`, which CI prints at its end: the ladder's VSS bus,
+whose resistance has no reading of its metal alone yet.
+
+The model bench's other figures, at tt and at the corner where they differ
+most from the transistors:
+
+| Figure | tt, model / transistors | Worst |
+|---|---|---|
+| Settling time, full-scale step | 0.33 / 0.26 us | 0.39 / 0.24 us (ss_hot) |
+| Steady coil amplitude (block run) | 10.55 / 10.05 mA | 7.04 / 6.25 mA (ss_cold) |
+
+The model settles more slowly than the transistors because it takes one time
+constant, the mean of the two steps', and its coil current is up to 13% high
+at ss, where the block run's drain spends longer in its knee than the model's
+straight-line knee allows. Neither figure has a limit.
 
 On its own, `signoff/siecar_core.toml` ends SIGNOFF PASS: no DRC error in
 either deck, an LVS match, 1.74 pF of extracted wiring, and a phase margin of
-73.7 degrees (ss_cold) on the extracted core. The planted faults are both
-caught: xnor_modulator by the pattern row (16 bit errors at every corner)
-and short_msb_leg, a layout slip, by the linearity row (every one of the 100
-runs over 0.75 LSB). The longest single simulation was typ's 49 us
-whole-circuit transient, 9.5 minutes with the other benches running beside
-it.
+73.7 degrees (ss_cold) on the extracted core. The core is 128,800 um2, and the
+routed search logic 5,982 um2 of cells.
+The four planted faults are caught:
+
+| Fault | Slip | Caught by |
+|---|---|---|
+| xnor_modulator | an XNOR for the modulator's XOR | pattern, 16 bit errors at every corner |
+| short_msb_leg | the MSB leg drawn 7 um short (layout) | linearity_nominal, 1.13 to 1.20 LSB |
+| swap_low_bits | the switch pairs of bits 3 and 4 swapped, in schematic and layout | model_agreement, 7.4 to 10.9% |
+| tie_keeps_upper | the search's tie rule keeps the upper code | logic_bench, 1 failure |
+
+Sign-off's spec check took 1002 s and its faults 523 s. The flow bench
+took about 160 s, and the longest single simulation was typ's 49 us
+whole-circuit transient, 6.8 minutes with the other benches running beside it.
 
 ## Model and calibration
 
