@@ -9,7 +9,8 @@ DECKS := tuning settling stability dnl startup
 
 .PHONY: typ corners model cal sweeps logic flow layout picture crossings datasheet check test clean
 
-GDS := build/layout/siecar_core.gds
+CELLS := $(patsubst layout/%.tcl,%,$(wildcard layout/siecar_*.tcl))
+GDS := $(CELLS:%=build/layout/%.gds)
 
 # MAIN JOB
 typ: $(GDS)
@@ -40,29 +41,36 @@ flow:
 	$(TCLSH) flow/run.tcl build/flow
 
 # LAYOUT
-# Magic writes into its working folder, so the core is drawn in a fresh one.
+# Each block is drawn by its own script in a fresh folder, because Magic
+# writes into its working folder.
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-$(GDS): layout/siecar_core.tcl
-	$(MAKE) layout
+build/layout/%.gds: layout/%.tcl layout/draw.tcl
+	rm -rf build/layout/$*
+	mkdir -p build/layout/$*
+	cd build/layout/$* && $(MAGIC) ../../../layout/$*.tcl > magic.log 2>&1 < /dev/null
+	@test -s build/layout/$*/$*.gds || { tail -20 build/layout/$*/magic.log; echo "no $*.gds"; exit 1; }
+	cp build/layout/$*/$*.gds $@
 
 layout:
-	rm -rf build/layout
-	mkdir -p build/layout
-	cd build/layout && $(MAGIC) ../../layout/siecar_core.tcl > magic.log 2>&1 < /dev/null
-	@test -s build/layout/siecar_core.gds || { tail -20 build/layout/magic.log; echo "no siecar_core.gds"; exit 1; }
+	rm -f $(GDS)
+	$(MAKE) $(GDS)
 
 picture: layout
-	klayout -zz -r scripts/layout_png.py -rd gds=build/layout/siecar_core.gds -rd png=doc/layout.png
+	@for cell in $(CELLS); do \
+	  klayout -zz -r scripts/layout_png.py -rd gds=build/layout/$$cell.gds -rd png=doc/layout/$$cell.png || exit 1; \
+	done
 
 # Block benches at the crossings of the specification's ranges, outside CI.
 crossings: layout
 	$(SIGNOFF) sim benches/crossings.toml $(DECKS) driver driver_loop --samples 0 --corner ss_lowrc_cold,ss_lowrc_hot,ff_highrc_low_hot,ff_highrc_high_cold
 
 # DATASHEET
-# Written from the last sign-off run of both configurations, which a fresh
-# tree makes first.
-datasheet: build/signoff/siecar/report.json build/signoff/siecar_core/report.json
+# Written from the last sign-off run of every configuration, which a fresh
+# tree makes first. The datasheet also writes the README's results table.
+RUNS := $(patsubst signoff/%.toml,build/signoff/%/report.json,$(filter-out %.limits.toml signoff/corners.toml,$(wildcard signoff/*.toml)))
+
+datasheet: $(RUNS)
 	@command -v gnuplot >/dev/null || { apt-get update && apt-get install -y --no-install-recommends gnuplot-nox; }
 	$(TCLSH) scripts/datasheet.tcl
 

@@ -5,6 +5,10 @@
 * names, then two columns: code, VRING (V), 256 rows, code ascending.
 * No mismatch is asked for here: signoff's samples switch the models to the mismatch sections.
 
+* Tight tolerances, because with ngspice's default reltol a sweep point may
+* stop up to 1 mV (0.4 LSB) from its true value at an isolated code.
+.option reltol=1e-5 vntol=1e-7
+
 * supply (DC for .dc)
 vsup vdd 0 dc {vdd}
 * reference 0.5 V through 100 ohm (corner-independent)

@@ -1,4 +1,5 @@
 SIECAR driver bench: class-B drive of the 1 uH tank at 28.5 MHz
+.include tank_pad.sp
 
 * SUPPLY AND BIAS
 Vsup vsup 0 PWL(0 0 1u {vdd})
@@ -20,7 +21,7 @@ XDUT vdd_drv 0 vbn mod tank siecar_driver
 XTANK vdd tank siecar_tank
 Lcoil vdd coil 1u
 Rcoil coil tank 8.95
-Cpad tank 0 1p ; pad estimate
+XPAD tank 0 siecar_tank_pad
 
 * ON-CURRENT COPY
 * A second driver gets the same MOD with its drain held at VDD, so its
@@ -33,13 +34,21 @@ Rion vdd drain_ion 10
 run
 
 * CURRENTS
-* The window lies in the on-phase of the carrier pulse that starts at 3.65614 us.
+* The on-current window is the middle 8 ns of the on-pulse that starts near
+* 3.656 us, centred between the copy's gate crossings at 0.5 V, because the
+* drawn gate drive rises later than a fixed window allows at ss.
+meas tran gate_up when v(xion.gate)=0.5 rise=1 td=3.64u
+meas tran gate_down when v(xion.gate)=0.5 fall=1 td=$&gate_up
+let open_at = 0.5*(gate_up + gate_down) - 4n
+let close_at = open_at + 8n
 let ion_drain = (v(vdd) - v(drain_ion))*100
-meas tran ion_ma avg ion_drain from=3.6621u to=3.6701u
+meas tran ion_ma avg ion_drain from=$&open_at to=$&close_at
 let idd_total = (i(Vdrv) + i(Lcoil))*1e6
 meas tran idd_ua avg idd_total from=3.0u to=3.8596491u
 meas tran coil_max max i(Lcoil) from=3.5u to=4u
 meas tran coil_min min i(Lcoil) from=3.5u to=4u
+meas tran tank_peak_v max v(tank) from=3.5u to=4u
+meas tran tank_trough_v min v(tank) from=3.5u to=4u
 let coil_ma = (coil_max - coil_min)*500
 echo "coil_ma = $&coil_ma"
 

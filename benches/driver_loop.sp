@@ -1,4 +1,5 @@
 SIECAR driver bias loop: loop gain of the follower around the replica, driver off and on
+.include tank_pad.sp
 * The loop runs from the replica's drain vd through XRG to the follower's gate
 * vdg, then through vg back to the replica's gates. XRG carries no current, so a
 * voltage in series with it equals a current of V/R across it. Run 1 drives
@@ -25,7 +26,7 @@ XDUT vdd 0 vbn mod tank siecar_driver
 XTANK vdd tank siecar_tank
 Lcoil vdd coil 1u
 Rcoil coil tank 8.95
-Cpad tank 0 1p
+XPAD tank 0 siecar_tank_pad
 
 * LOOP PROBE
 iinjv xdut.vd xdut.vdg dc 0 ac {ka}

@@ -1,5 +1,6 @@
 SIECAR start-up: whole circuit from the supply ramp at the reset code 1000_0000
 .include ../netlists/siecar_top.sp
+.include tank_pad.sp
 
 .param vdd=1.8
 
@@ -26,6 +27,7 @@ Rdata 0 data 50
 * COIL AND COUNTER LOAD
 Lcoil vdd coil 1u
 Rcoil coil tank 8.95
+Xpad tank 0 siecar_tank_pad
 Xcount car 0 vdd 0 0 vdd vdd count sky130_fd_sc_hd__dfrtp_1
 Ccount count 0 2f
 

@@ -12,9 +12,12 @@ the change that replaced the planned quadratic code-to-frequency map
 set the model's other parameters; it read the change and the code and worked
 its cases by arithmetic. The first two reviews and the fourth simulated
 nothing; their runs came afterwards. Figures in the last column of R1 to C3 are from the schematic, in the
-sign-off run on commit fed4c95. Those of D1 to E4 are from the CI run named in the README, on
+sign-off run on commit fed4c95. Those of D1 to E4 are from the CI run on commit d10c66d, on
 the extracted core for core rows and on the schematic for the driver, unless
-the line says otherwise.
+the line says otherwise. G1 to G5 come from a fifth review, which read the
+whole built IP and checked each finding against CI runs or scratch runs. Their
+figures are from the scratch runs named in the line, and the rows that cover
+them are reported in the README's results, from the CI run named there.
 
 .. list-table::
    :header-rows: 1
@@ -234,3 +237,52 @@ the line says otherwise.
      - Only the end values leave the bracket: w d0 below k, w (d0 + d1)
        above k+1.
      - refit-step test; model_agreement (worst 0.55% at ff_hot)
+   * - G1
+     - The buffer's random offset (VRING sigma 13 to 14 mV) moved code 255
+       at ss_cold from 35.2 to 42.5 MHz over 20 seeds, and the mean less
+       three sigma read 32.6 MHz. No tuning row ran seeds.
+     - risks tuning_high and tuning_floor in silicon
+     - The input pair grew to 32/1 and its mirrors, tail and bias diode to
+       16/2 (four times the area), and the ring's stage loads shrank from
+       50 to 40 fF for margin at the top. Pair and mirrors alone gave 32.5 MHz
+       (doc/failures.md).
+     - tuning_high_seeds and tuning_high_3sigma (ss_cold, ss_hot),
+       tuning_low_seeds (ff_hot), tuning_floor_seeds and settling_seeds
+       (ss_cold), each over 20 seeds; stability at every corner. Scratch run
+       at ss_cold on the extracted core: code 255 from 39.3 to 44.0 MHz, mean
+       less three sigma 37.3 MHz; phase margin 53.8 degrees or more
+   * - G2
+     - TANK swings to about twice VDD, while every bench modelled its pad as
+       1 pF to VSS. A pad diode to VDD or to a 3.3 V rail would clamp it.
+     - risks coil_current and power at integration
+     - The pad is the kit's analog pad without supply diodes, with a
+       grounded-gate esd_nfet_g5v0d10v5 clamp and a pw2nd diode to VSS
+       (benches/tank_pad.sp), placed on TANK in every bench that holds the
+       tank. Its devices pass picoamperes up to 6 V and conduct from about
+       -0.4 V.
+     - tank_peak and tank_trough on the pattern bench, tank_peak_driver on
+       the driver bench; pattern, coil and power rows with the pad in place
+   * - G3
+     - The ladder's series units carried a metal 2 to 4 strap over their
+       whole length, the legs, termination and dummies none, so metal over
+       res_high_po shifted the series units alone.
+     - risks linearity, unseen by simulation
+     - Every unit, dummies included, carries the same metal 2 to 4 strap,
+       joined to its own top head (layout/siecar_core.tcl, dac_strap).
+     - DRC and LVS of the core; linearity rows unchanged
+   * - G4
+     - Every whole-circuit row read "met on the schematic", because the
+       restorer, driver, tank and the kit's XOR and flip-flop had no layout.
+     - every whole-circuit row signed on a schematic
+     - The restorer, driver and tank are drawn, each with a configuration of
+       its own, and the kit cells are simulated from the kit's GDS. The
+       README's View column follows sign-off's status word.
+     - sign-off's table of signoff/siecar.toml; signoff/siecar_restorer.toml,
+       siecar_driver.toml and siecar_tank.toml
+   * - G5
+     - The VSS bus was listed as not held while ladder_wires said it was.
+     - minor
+     - ladder_wires now says that it holds the legs, bit nodes and the VREF
+       bus and prints the VSS bus. Reading the VSS bus metal without the
+       switches' diffusion stays open.
+     - ladder_wires; vss_bus_wires in signoff/pending with its attempts

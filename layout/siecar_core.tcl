@@ -1,50 +1,4 @@
-# SHARED HELPERS
-proc um {value} {
-    return [format "%.3fum" [expr {round($value * 200.0) / 200.0}]]
-}
-
-# Paints layer over a rectangle in um; an empty layer only sets the box
-proc rect {layer x1 y1 x2 y2} {
-    box [um [expr {min($x1, $x2)}]] [um [expr {min($y1, $y2)}]] \
-        [um [expr {max($x1, $x2)}]] [um [expr {max($y1, $y2)}]]
-    if {$layer ne ""} {
-        paint $layer
-    }
-}
-
-# Pin rectangles {layer x1 y1 x2 y2} snapped to the 5 nm grid
-proc grid_pins {pins} {
-    set snapped {}
-    dict for {net pin} $pins {
-        set numbers {}
-        foreach value [lrange $pin 1 end] {
-            lappend numbers [expr {round($value * 200.0) / 200.0}]
-        }
-        dict set snapped $net [list [lindex $pin 0] {*}$numbers]
-    }
-    return $snapped
-}
-
-# Label on shapes already drawn under the rectangle
-proc tag {name layer x1 y1 x2 y2} {
-    rect {} $x1 $y1 $x2 $y2
-    label $name FreeSans 0.4um 0 0 0 c $layer
-}
-
-proc pin_label {name layer x1 y1 x2 y2} {
-    rect $layer $x1 $y1 $x2 $y2
-    label $name FreeSans 0.4um 0 0 0 c $layer
-}
-
-# Kit device with its origin at (x, y). gencell would put the device's
-# lower-left corner there instead, so the cell is made first and placed by
-# its origin.
-proc device {device name x y args} {
-    set cell [magic::gencell_makecell sky130::sky130_fd_pr__$device {*}$args]
-    box [um $x] [um $y] [um $x] [um $y]
-    getcell $cell child 0 0
-    identify $name
-}
+source [file join [file dirname [info script]] draw.tcl]
 
 # ARRAY
 
@@ -141,18 +95,22 @@ set dac_bar {19.2 19.8}
 set dac_vss_bus 20.5
 set dac_vref_bus 23.5
 
-# Minimum via1 with its metal1 pad, centred on (x, y)
-proc dac_via1 {x y} {
-    rect metal1 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
-    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
-}
-
-# P-tap strip with its contacts and li1
-proc dac_ptap {x1 x2 y1 y2} {
-    rect psubdiff $x1 $y1 $x2 $y2
-    rect locali $x1 [expr {$y1 - 0.05}] $x2 [expr {$y2 + 0.05}]
-    rect psubdiffcont [expr {$x1 + 0.125}] [expr {$y1 + 0.125}] \
-        [expr {$x2 - 0.125}] [expr {$y2 - 0.125}]
+# Metal2 to metal4 strap over a unit's whole body, from below its bottom
+# head to its top head, joined to the top head
+proc dac_strap {x head1 y_low} {
+    global dac_run_width
+    set head2 [expr {$head1 + 1.99}]
+    set x1 [expr {$x - $dac_run_width / 2}]
+    set x2 [expr {$x + $dac_run_width / 2}]
+    foreach metal {metal2 metal3 metal4} {
+        rect $metal $x1 $y_low $x2 [expr {$head2 + 0.06}]
+    }
+    foreach via {via1 via2 via3} {
+        rect $via [expr {$x - 0.6}] $head1 [expr {$x + 0.6}] $head2
+    }
+    foreach via {via2 via3} {
+        rect $via [expr {$x1 + 0.3}] [expr {$y_low + 0.3}] [expr {$x2 - 0.3}] [expr {$y_low + 2.0}]
+    }
 }
 
 # LADDER
@@ -193,8 +151,8 @@ proc draw_dac {} {
     set ring_x2 [expr {$last + 0.705 + $dac_ring_gap + 0.5}]
     set ring_y1 [expr {$head_low - 0.03 - $dac_ring_gap - 0.5}]
     set ring_y2 [expr {$top_y + 0.03 + $dac_ring_gap + 0.5}]
-    dac_ptap $ring_x1 $ring_x2 $ring_y1 [expr {$ring_y1 + 0.5}]
-    dac_ptap $ring_x1 $ring_x2 [expr {$ring_y2 - 0.5}] $ring_y2
+    ptap $ring_x1 $ring_x2 $ring_y1 [expr {$ring_y1 + 0.5}]
+    ptap $ring_x1 $ring_x2 [expr {$ring_y2 - 0.5}] $ring_y2
     foreach {x1 x2} [list $ring_x1 [expr {$ring_x1 + 0.5}] [expr {$ring_x2 - 0.5}] $ring_x2] {
         rect psubdiff $x1 $ring_y1 $x2 $ring_y2
         rect psubdiffcont [expr {$x1 + 0.125}] [expr {$ring_y1 + 0.125}] \
@@ -274,6 +232,7 @@ proc draw_dac {} {
         }
     }
     set index 0
+    set strapped {}
     foreach net $nodes {
         set t1 [expr {$dac_track_y + $index * $dac_track_pitch}]
         set t2 [expr {$t1 + $dac_track_width}]
@@ -300,23 +259,24 @@ proc draw_dac {} {
                 rect via1 [expr {$x - $dac_node_drop / 2 + 0.2}] [expr {$t1 + 0.3}] \
                     [expr {$x + $dac_node_drop / 2 - 0.2}] [expr {$t2 - 0.3}]
             } else {
-                set head1 [expr {$y0 + [dict get $dac_length $unit]}]
-                set head2 [expr {$head1 + 1.99}]
+                dac_strap $x [expr {$y0 + [dict get $dac_length $unit]}] $ring_y1
                 set x1 [expr {$x - $dac_run_width / 2}]
                 set x2 [expr {$x + $dac_run_width / 2}]
-                rect metal2 $x1 $ring_y1 $x2 [expr {$head2 + 0.06}]
-                rect metal3 $x1 $ring_y1 $x2 [expr {$head2 + 0.06}]
-                rect metal4 $x1 $t1 $x2 [expr {$head2 + 0.06}]
-                foreach via {via1 via2 via3} {
-                    rect $via [expr {$x - 0.6}] $head1 [expr {$x + 0.6}] $head2
-                }
-                foreach via {via2 via3} {
-                    rect $via [expr {$x1 + 0.3}] [expr {$ring_y1 + 0.3}] [expr {$x2 - 0.3}] [expr {$ring_y1 + 2.0}]
-                }
+                rect metal4 $x1 $t1 $x2 $ring_y1
                 rect via3 [expr {$x1 + 0.3}] [expr {$t1 + 0.3}] [expr {$x2 - 0.3}] [expr {$t2 - 0.3}]
+                lappend strapped $unit
             }
         }
         incr index
+    }
+
+    # Every other unit carries the same strap, tied to its own top head,
+    # because metal over res_high_po shifts its sheet resistance and the
+    # legs must see what the series units see.
+    foreach unit $dac_order {
+        if {$unit ni $strapped} {
+            dac_strap $column($unit) [expr {$y0 + [dict get $dac_length $unit]}] $ring_y1
+        }
     }
 
     # VDAC riser and pin on the right edge
@@ -375,12 +335,12 @@ proc draw_dac {} {
         rect via2 [expr {$x_vss - 0.49}] [expr {$vss_stack - 0.35}] [expr {$x_vss - 0.12}] [expr {$vss_stack + 0.35}]
         set gate_y [expr {$dac_switch_top - 5.0 - 0.53}]
         rect metal1 [expr {$x_vss - 0.16}] [expr {$gate_y - 0.16}] [expr {$x_vss + 0.16}] [expr {$gate_y + 0.33}]
-        dac_via1 $x_vss $gate_y
+        via via1 $x_vss $gate_y 0.32
 
         if {$bit eq "T"} {
             # Always on: gate straight down to the VDD rail
             rect metal2 [expr {$x_vss - 0.15}] [expr {$v1 + 0.4}] [expr {$x_vss + 0.15}] [expr {$gate_y + 0.17}]
-            dac_via1 $x_vss [expr {$v1 + 0.6}]
+            via via1 $x_vss [expr {$v1 + 0.6}] 0.32
             continue
         }
 
@@ -394,7 +354,7 @@ proc draw_dac {} {
         rect via2 [expr {$x_vref + 0.12}] [expr {$vref_stack - 0.35}] [expr {$x_vref + 0.49}] [expr {$vref_stack + 0.35}]
         set gate_y [expr {$dac_switch_top - 8.1 - 0.53}]
         rect metal1 [expr {$x_vref - 0.16}] [expr {$gate_y - 0.16}] [expr {$x_vref + 0.16}] [expr {$gate_y + 0.33}]
-        dac_via1 $x_vref $gate_y
+        via via1 $x_vref $gate_y 0.32
 
         # Inverters: A (D to db) under XMG, B (db to dp) under XMR
         set xa [expr {$center - 0.75}]
@@ -408,9 +368,9 @@ proc draw_dac {} {
             # drains to the output riser
             rect metal1 [expr {$x + 0.105}] [expr {$r2 + 0.2}] [expr {$x + 0.335}] [expr {$dac_nmos_y - 0.21}]
             rect metal1 [expr {$x + 0.105}] [expr {$r2 + 0.2}] [expr {$x + 0.71}] [expr {$r2 + 0.52}]
-            dac_via1 [expr {$x + 0.55}] [expr {$r2 + 0.36}]
+            via via1 [expr {$x + 0.55}] [expr {$r2 + 0.36}] 0.32
             rect metal1 [expr {$x + 0.105}] [expr {$dac_pmos_y + 0.42}] [expr {$x + 0.71}] [expr {$dac_pmos_y + 0.84}]
-            dac_via1 [expr {$x + 0.55}] [expr {$dac_pmos_y + 0.68}]
+            via via1 [expr {$x + 0.55}] [expr {$dac_pmos_y + 0.68}] 0.32
             # gate link between the two pads
             rect metal1 [expr {$x - 0.145}] [expr {$dac_nmos_y + 0.37}] [expr {$x + 0.145}] [expr {$dac_pmos_y - 0.58}]
         }
@@ -421,10 +381,10 @@ proc draw_dac {} {
         tag dp$bit metal2 [expr {$xb + 0.4}] [expr {$r2 + 0.2}] [expr {$xb + 0.7}] [expr {$r2 + 0.5}]
         # db into inverter B
         rect metal1 [expr {$xa + 0.39}] [expr {$stub_y - 0.16}] $xb [expr {$stub_y + 0.16}]
-        dac_via1 [expr {$xa + 0.55}] $stub_y
+        via via1 [expr {$xa + 0.55}] $stub_y 0.32
         # D from the pin into inverter A
         rect metal1 [expr {$xa - 0.61}] [expr {$stub_y - 0.16}] $xa [expr {$stub_y + 0.16}]
-        dac_via1 [expr {$xa - 0.45}] $stub_y
+        via via1 [expr {$xa - 0.45}] $stub_y 0.32
         rect metal2 [expr {$xa - 0.6}] 0.0 [expr {$xa - 0.3}] [expr {$stub_y + 0.16}]
         dict set pins D$bit [list metal2 [expr {$xa - 0.6}] 0.0 [expr {$xa - 0.3}] 1.0]
     }
@@ -437,7 +397,7 @@ proc draw_dac {} {
     set vref_x2 [expr {$vref_x1 + $dac_column_width}]
 
     rect metal1 $block_x1 $r1 [lindex $metal_right 1] $r2
-    dac_ptap $block_x1 $inverter_x2 [expr {$r1 + 0.35}] [expr {$r1 + 0.85}]
+    ptap $block_x1 $inverter_x2 [expr {$r1 + 0.35}] [expr {$r1 + 0.85}]
     rect mcon [expr {$block_x1 + 0.3}] [expr {$r1 + 0.5}] [expr {$inverter_x2 - 0.3}] [expr {$r1 + 0.7}]
 
     rect metal1 $block_x1 $v1 [expr {$power_x + 1.0}] $v2
@@ -448,10 +408,10 @@ proc draw_dac {} {
     rect mcon [expr {$block_x1 + 0.6}] [expr {$v1 + 0.5}] [expr {$inverter_x2 - 0.6}] [expr {$v1 + 0.7}]
 
     rect metal1 $block_x1 $p1 $vss_x2 $p2
-    dac_ptap $block_x1 $block_x2 [expr {$p1 + 0.25}] [expr {$p1 + 0.75}]
+    ptap $block_x1 $block_x2 [expr {$p1 + 0.25}] [expr {$p1 + 0.75}]
     rect mcon [expr {$block_x1 + 0.3}] [expr {$p1 + 0.4}] [expr {$block_x2 - 0.3}] [expr {$p1 + 0.6}]
 
-    dac_ptap $block_x1 $block_x2 $dac_top_tap [expr {$dac_top_tap + 0.5}]
+    ptap $block_x1 $block_x2 $dac_top_tap [expr {$dac_top_tap + 0.5}]
 
     # VDD riser and pin
     rect metal2 $power_x 0.0 [expr {$power_x + 1.0}] $v2
@@ -504,7 +464,6 @@ set buf_trunk_x {
 }
 set buf_row_x 25.2
 set buf_row_gap 1.0
-set buf_bus_gap 0.4
 set buf_bus_w {VDD 1.6 VRING 1.6 VSS 0.6}   ;# others 0.4; the pass current runs on VDD and VRING
 set buf_res_pitch 1.89                       ;# the kit's pitch for high_po 1.41
 set buf_roff_l {134.77 134.77 134.76}        ;# XROFF in three series pieces, about +0.6% from the two extra heads
@@ -515,15 +474,6 @@ set buf_rz_x 66.0
 set buf_vring_x 68.0
 set buf_vring_w 5.5
 
-proc buf_via {via x y {pad 0.6}} {
-    set metals [dict get {via1 {metal1 metal2} via2 {metal2 metal3} via3 {metal3 metal4}} $via]
-    set half [expr {$pad / 2.0}]
-    foreach metal $metals {
-        rect $metal [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
-    }
-    set cut [expr {$via eq "via1" ? 0.13 : 0.2}]
-    rect $via [expr {$x - $cut}] [expr {$y - $cut}] [expr {$x + $cut}] [expr {$y + $cut}]
-}
 
 proc buf_bus_half {net} {
     global buf_bus_w
@@ -531,64 +481,17 @@ proc buf_bus_half {net} {
     return 0.2
 }
 
-# One row of single-finger devices whose guard rings abut, so neighbours
-# share a tap. Sources, drains and ring sides drop on metal1 to buses below
-# the row, gates rise to buses above. Buses are recorded for the trunks.
+# One transistor row of the buffer on the shared row helper, with its buses
+# recorded for the trunks
 proc buf_row {bottom device w l body fingers below above} {
-    global buf_row_x buf_bus_gap buf_taps
-    set pitch [expr {$l + 1.43}]
-    set a [expr {$l / 2.0}]
-    set b [expr {$w / 2.0}]
-
-    set depth [expr {$b + 1.2}]
-    foreach net $below {
-        set half [buf_bus_half $net]
-        dict set ybelow $net [expr {$depth + $half}]
-        set depth [expr {$depth + 2.0 * $half + $buf_bus_gap}]
-    }
-    set height [expr {$b + 1.2}]
-    foreach net $above {
-        set half [buf_bus_half $net]
-        dict set yabove $net [expr {$height + $half}]
-        set height [expr {$height + 2.0 * $half + $buf_bus_gap}]
-    }
-    set y0 [expr {$bottom + $depth - $buf_bus_gap}]
-    set x1 $buf_row_x
-    set x2 [expr {$x1 + [llength $fingers] * $pitch}]
-
-    set index 0
-    foreach finger $fingers {
-        lassign $finger name drain gate source
-        set c [expr {$x1 + ($index + 0.5) * $pitch}]
-        incr index
-        device $device $name $c $y0 w $w l $l nf 1 guard 1 viagl 100 viagr 100 topc 1 botc 0
-
-        set drops [list $source [expr {$c - $a - 0.145}] $drain [expr {$c + $a + 0.145}] \
-                       $body [expr {$c - $a - 0.715}] $body [expr {$c + $a + 0.715}]]
-        foreach {net x} $drops {
-            set y [expr {$y0 - [dict get $ybelow $net]}]
-            rect metal1 [expr {$x - 0.115}] $y [expr {$x + 0.115}] $y0
-            buf_via via1 $x $y 0.38
-        }
-        set y [expr {$y0 + [dict get $yabove $gate]}]
-        rect metal1 [expr {$c - 0.15}] [expr {$y0 + $b + 0.06}] [expr {$c + 0.15}] $y
-        buf_via via1 $c $y 0.38
-    }
-
-    set buses {}
-    foreach {net offset} $ybelow {
-        dict set buses $net [expr {$y0 - $offset}]
-    }
-    foreach {net offset} $yabove {
-        dict set buses "$net+" [expr {$y0 + $offset}]
-    }
+    global buf_row_x buf_bus_w buf_taps
+    lassign [device_row $buf_row_x $bottom $device $w $l $body $fingers $below $above $buf_bus_w] \
+        top buses y0 x2
     dict for {key y} $buses {
         set net [string trimright $key +]
-        set half [buf_bus_half $net]
-        rect metal2 $x1 [expr {$y - $half}] $x2 [expr {$y + $half}]
-        lappend buf_taps [list $net $y $half $x1]
+        lappend buf_taps [list $net $y [buf_bus_half $net] $buf_row_x]
     }
-    return [list $y0 [expr {$y0 + $height - $buf_bus_gap}] $x2 $buses]
+    return [list $y0 $top $x2 $buses]
 }
 
 proc draw_buf {} {
@@ -607,11 +510,11 @@ proc draw_buf {} {
             {XMB1 VBP VBN VSS}
             {XML2b VRING VBN VSS} {XML1b VRING VBN VSS} {XMB0b IBIAS VBN VSS} {XDN1b VSS VSS VSS}
         } {VSS IBIAS VBP VRING} {VBN VSS}
-        R2 nfet_01v8_lvt 2 2 VSS {
+        R2 nfet_01v8_lvt 8 2 VSS {
             {XDN2a VSS VSS VSS} {XMD1a na na VSS} {XMD2a nb nb VSS} {XMM1a nc na VSS} {XMM2a out1 nb VSS}
             {XMM2b out1 nb VSS} {XMM1b nc na VSS} {XMD2b nb nb VSS} {XMD1b na na VSS} {XDN2b VSS VSS VSS}
         } {VSS na nb nc out1} {na nb VSS}
-        R4 pfet_01v8_lvt 2 2 VDD {
+        R4 pfet_01v8_lvt 8 2 VDD {
             {XDP4a VDD VDD VDD} {XMP1a nc nc VDD} {XMP2a out1 nc VDD} {XMP2b out1 nc VDD} {XMP1b nc nc VDD}
             {XMT1a tail VBP VDD} {XMT2a tail VBP VDD} {XMB2a VBP VBP VDD}
             {XMB2b VBP VBP VDD} {XMT2b tail VBP VDD} {XMT1b tail VBP VDD} {XDP4b VDD VDD VDD}
@@ -620,7 +523,7 @@ proc draw_buf {} {
             {XMPSa VRING out1 VDD} {XMPSb VRING out1 VDD} {XMPSc VRING out1 VDD} {XMPSd VRING out1 VDD}
             {XMPSe VRING out1 VDD} {XMPSf VRING out1 VDD} {XMPSg VRING out1 VDD} {XMPSh VRING out1 VDD}
         } {VDD VRING} {out1}
-        R3 pfet_01v8_lvt 4 1 tail {
+        R3 pfet_01v8_lvt 16 1 tail {
             {XDP3a tail tail tail} {XMI1a na VDAC tail} {XMI2a nb FB tail}
             {XMI2b nb FB tail} {XMI1b na VDAC tail} {XDP3b tail tail tail}
         } {tail na nb} {tail VDAC FB}
@@ -640,8 +543,8 @@ proc draw_buf {} {
     set yv [dict get $buses1 VBN+]
     rect metal2 $end1 [expr {$yi - 0.2}] [expr {$xb + 0.3}] [expr {$yi + 0.2}]
     rect metal2 $end1 [expr {$yv - 0.2}] [expr {$xb + 0.3}] [expr {$yv + 0.2}]
-    buf_via via1 $xb $yi
-    buf_via via1 $xb [expr {$y1 + 2.6}]
+    via via1 $xb $yi
+    via via1 $xb [expr {$y1 + 2.6}]
     rect metal2 [expr {$xb - 0.3}] $yv [expr {$xb + 0.3}] [expr {$y1 + 2.6}]
 
     # PASS DEVICE, MILLER CAPACITOR AND XRZ
@@ -655,15 +558,15 @@ proc draw_buf {} {
     set yo [dict get $buses5 out1+]
     set xo [expr {$buf_cap_x - 10.5}]
     rect metal2 $end5 [expr {$yo - 0.2}] $xo [expr {$yo + 0.2}]
-    foreach via {via2 via3} {buf_via $via $xo $yo}
+    foreach via {via2 via3} {via $via $xo $yo}
     rect metal4 [expr {$xo - 0.3}] [expr {$yo - 0.5}] [expr {$buf_cap_x - 7.5}] [expr {$yo + 0.5}]
 
     set yz [expr {$bottom5 + 17.6}]
     device res_high_po_1p41 XRZ $buf_rz_x $yz l 30 guard 0
     set ycz [expr {$yz - 15.4}]
     rect metal3 [expr {$buf_cap_x + 8.0}] [expr {$ycz - 0.3}] [expr {$buf_rz_x + 0.3}] [expr {$yc - 7.0}]
-    buf_via via2 $buf_rz_x $ycz
-    buf_via via1 $buf_rz_x $ycz
+    via via2 $buf_rz_x $ycz
+    via via1 $buf_rz_x $ycz
 
     # VRING strip on the right edge
     set yr [dict get $buses5 VRING]
@@ -671,7 +574,7 @@ proc draw_buf {} {
     set xe [expr {$buf_vring_x + $buf_vring_w}]
     set hr [buf_bus_half VRING]
     rect metal2 $end5 [expr {$yr - $hr}] $xe [expr {$yr + $hr}]
-    buf_via via1 $buf_rz_x $yztop
+    via via1 $buf_rz_x $yztop
     rect metal2 $buf_rz_x [expr {$yztop - 0.5}] $xe [expr {$yztop + 0.5}]
     set ys1 [expr {$yr - $hr}]
     set ys2 [expr {$yztop + 0.5}]
@@ -715,21 +618,21 @@ proc draw_buf {} {
     lassign [dict get $junctions 9] layer fx1 fy1 fx2 fy2
     set xf [expr {0.5 * ($fx1 + $fx2)}]
     set yf [dict get $buses3 FB+]
-    buf_via via1 $xf [expr {$fy1 + 0.6}]
+    via via1 $xf [expr {$fy1 + 0.6}]
     rect metal2 $end3 [expr {$yf - 0.2}] [expr {$xf + 0.3}] [expr {$yf + 0.2}]
     rect metal2 [expr {$xf - 0.3}] $yf [expr {$xf + 0.3}] [expr {$fy1 + 0.6}]
 
     # VRING into XRA1, VSS into XRB5 and both dummies
     lassign [dict get $heads 1] x h1 h2 h3 h4
     set yv [expr {0.5 * ($h3 + $h4)}]
-    buf_via via1 $x $yv
+    via via1 $x $yv
     rect metal2 [dict get $buf_trunk_x VRING] [expr {$yv - 0.3}] $x [expr {$yv + 0.3}]
     lappend buf_taps [list VRING $yv 0.3 0]
     set ys [expr {$h4 + 1.2}]
     foreach position {0 14 15} {
         lassign [dict get $heads $position] x h1 h2 h3 h4
         rect metal1 [expr {$x - 0.3}] $h3 [expr {$x + 0.3}] $ys
-        buf_via via1 $x $ys
+        via via1 $x $ys
         if {$position != 14} {
             rect metal1 [expr {$x - 0.3}] $h1 [expr {$x + 0.3}] $h4
         }
@@ -755,7 +658,7 @@ proc draw_buf {} {
 
     # VDAC leaves from the bottom of piece A, VREF from the top of piece C
     set yv 3.3
-    buf_via via1 $xa $yv
+    via via1 $xa $yv
     rect metal2 0 [expr {$yv - 0.3}] [dict get $buf_trunk_x VDAC] [expr {$yv + 0.3}]
     lappend buf_taps [list VDAC $yv 0.3 0]
     pin_label VDAC metal2 0 [expr {$yv - 0.3}] 1.0 [expr {$yv + 0.3}]
@@ -763,11 +666,11 @@ proc draw_buf {} {
 
     set yt [expr {0.5 * ($c3 + $c4)}]
     set yp 9.0
-    buf_via via1 $xc $yt
-    buf_via via2 $xc $yt
+    via via1 $xc $yt
+    via via2 $xc $yt
     rect metal3 0 [expr {$yt - 0.3}] $xc [expr {$yt + 0.3}]
     rect metal3 0 $yp 0.6 [expr {$yt + 0.3}]
-    buf_via via2 0.4 $yp
+    via via2 0.4 $yp
     pin_label VREF metal2 0 [expr {$yp - 0.3}] 1.0 [expr {$yp + 0.3}]
     dict set pins VREF [list metal2 0 [expr {$yp - 0.3}] 1.0 [expr {$yp + 0.3}]]
 
@@ -782,11 +685,11 @@ proc draw_buf {} {
             if {$start > $x} {
                 rect metal2 [expr {$x - 0.3}] [expr {$y - $half}] $start [expr {$y + $half}]
             }
-            buf_via via2 $x $y
+            via via2 $x $y
         }
         if {[dict exists $pin_nets $net]} {
             lassign [dict get $pin_nets $net] px1 px2
-            buf_via via2 $x 0.75
+            via via2 $x 0.75
             lappend ys 0.75
             pin_label $net metal2 $px1 0 $px2 1.5
             dict set pins $net [list metal2 $px1 0 $px2 1.5]
@@ -810,6 +713,7 @@ set ring_track_w 0.4
 set ring_nfet_y 11.0
 set ring_pfet_y 15.0
 set ring_cap_y 21.0
+set ring_cap_side 4.5       ;# stage load, as in the netlist
 set ring_res_y 112.0        ;# puts the lower head of the 200 um pull-up beside the nfet
 set ring_res_l 200
 set ring_vring_w 4.5        ;# left strip, carries the whole ring current
@@ -818,18 +722,9 @@ set ring_vss_h 3.5          ;# bottom bus
 # Tracks from the bottom up. The ports RO and RO_B drop from the lowest two.
 set ring_tracks {RO RO_B n3 n4 n5}
 
-# Single cut between two metals, centred on x y
-proc ring_via {via x y} {
-    set metals [dict get {via1 {metal1 metal2} via2 {metal2 metal3} via3 {metal3 metal4}} $via]
-    foreach metal $metals {
-        rect $metal [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]
-    }
-    rect $via [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
-}
-
 proc draw_ring {} {
     global ring_order ring_pitch ring_left ring_track_y0 ring_track_pitch ring_track_w
-    global ring_nfet_y ring_pfet_y ring_cap_y ring_res_y ring_res_l ring_vring_w ring_vss_h
+    global ring_nfet_y ring_pfet_y ring_cap_y ring_cap_side ring_res_y ring_res_l ring_vring_w ring_vss_h
     global ring_tracks
 
     load siecar_ring -force
@@ -860,41 +755,42 @@ proc draw_ring {} {
         device nfet_01v8_lvt XN$stage $xc $ring_nfet_y w 1 l 0.5 nf 1 guard 1 viagl 100
         device pfet_01v8 XP$stage $xc $ring_pfet_y w 2 l 0.5 nf 1 guard 1 viagl 100
         device res_high_po_0p35 XR$stage $xr $ring_res_y l $ring_res_l guard 0
-        device cap_mim_m3_1 XC$stage [expr {$x0 + 3.8}] $ring_cap_y w 5 l 5
+        device cap_mim_m3_1 XC$stage [expr {$x0 + 3.8}] $ring_cap_y w $ring_cap_side l $ring_cap_side
 
         # VSS strip, nfet source and tap, capacitor bottom plate
-        set cap_low [expr {$ring_cap_y - 2.7}]
+        set cap_half [expr {$ring_cap_side / 2.0}]
+        set cap_low [expr {$ring_cap_y - $cap_half - 0.2}]
         rect metal1 [expr {$x0 + 0.3}] 0 [expr {$x0 + 0.9}] [expr {$cap_low - 0.4}]
         rect metal1 [expr {$x0 + 0.3}] [expr {$ring_nfet_y - 0.25}] [expr {$xc - 0.28}] [expr {$ring_nfet_y + 0.25}]
         rect metal3 [expr {$x0 + 0.37}] [expr {$cap_low - 1.3}] [expr {$x0 + 1.1}] $cap_low
-        ring_via via1 [expr {$x0 + 0.7}] [expr {$cap_low - 0.7}]
-        ring_via via2 [expr {$x0 + 0.7}] [expr {$cap_low - 0.7}]
+        via via1 [expr {$x0 + 0.7}] [expr {$cap_low - 0.7}] 0.6 0.2
+        via via2 [expr {$x0 + 0.7}] [expr {$cap_low - 0.7}]
 
         # pfet source and n-well tap onto the VRING strip of the row
         rect metal1 [expr {$xc - 1.08}] [expr {$ring_pfet_y - 0.3}] [expr {$xc - 0.28}] [expr {$ring_pfet_y + 0.3}]
-        ring_via via1 [expr {$xc - 0.9}] $ring_pfet_y
+        via via1 [expr {$xc - 0.9}] $ring_pfet_y 0.6 0.2
 
         # Gates
         rect metal1 [expr {$xc - 0.15}] [expr {$ring_nfet_y + 0.66}] [expr {$xc + 0.15}] [expr {$ring_pfet_y - 1.205}]
         set yin [dict get $track_y [dict get $in $stage]]
         rect metal1 [expr {$xc - 0.15}] $yin [expr {$xc + 0.15}] [expr {$ring_nfet_y - 0.66}]
-        ring_via via1 $xc $yin
+        via via1 $xc $yin 0.6 0.2
 
         # Output strip from its track up past the capacitor
         set yout [dict get $track_y [dict get $out $stage]]
         # Plate via clear of capm by its 1.34 um to other metal3
-        set ytop [expr {$ring_cap_y + 4.3}]
+        set ytop [expr {$ring_cap_y + $cap_half + 1.8}]
         rect metal1 [expr {$xo - 0.25}] $yout [expr {$xo + 0.25}] [expr {$ytop + 0.3}]
-        ring_via via1 $xo $yout
+        via via1 $xo $yout 0.6 0.2
         rect metal1 [expr {$xc + 0.28}] [expr {$ring_nfet_y - 0.25}] $xo [expr {$ring_nfet_y + 0.25}]
         rect metal1 [expr {$xc + 0.28}] [expr {$ring_pfet_y - 0.25}] $xo [expr {$ring_pfet_y + 0.25}]
         rect metal1 $xo [expr {$ring_nfet_y - 0.25}] [expr {$xr + 0.125}] [expr {$ring_nfet_y + 0.25}]
-        rect metal4 [expr {$xo - 0.5}] [expr {$ring_cap_y + 2.0}] [expr {$xo + 0.5}] [expr {$ytop + 0.3}]
-        foreach via {via1 via2 via3} {ring_via $via $xo $ytop}
+        rect metal4 [expr {$xo - 0.5}] [expr {$ring_cap_y + $cap_half - 0.5}] [expr {$xo + 0.5}] [expr {$ytop + 0.3}]
+        foreach via {via1 via2 via3} {via $via $xo $ytop 0.6 0.2}
 
         # Upper resistor head to the VRING bus
         set yhead [expr {$ring_res_y + $ring_res_l / 2.0 + 1.0}]
-        ring_via via1 $xr $yhead
+        via via1 $xr $yhead 0.6 0.2
         rect metal2 [expr {$xr - 0.3}] $yhead [expr {$xr + 0.3}] [expr {$top - 4.0}]
     }
 
@@ -923,9 +819,9 @@ proc draw_ring {} {
 
         # RO and RO_B leave at the far end of their tracks
         if {$net in {RO RO_B}} {
-            ring_via via2 $x2 $y
+            via via2 $x2 $y
             rect metal3 [expr {$x2 - 0.3}] 0.6 [expr {$x2 + 0.3}] $y
-            ring_via via2 $x2 0.6
+            via via2 $x2 0.6
             set pin [list metal2 [expr {$x2 - 0.4}] 0 [expr {$x2 + 0.4}] 1.0]
             rect {*}$pin
             tag $net {*}$pin
@@ -968,25 +864,6 @@ set core_vdd_rail {-14.0 -10.0}
 set core_vref_track {-19.0 -17.0}
 set core_port_y -23.0       ;# bottom of every signal stub, where its label sits
 
-# Cut array between two metals over a rectangle, with the metals around it
-proc core_via {via x1 y1 x2 y2} {
-    foreach metal [dict get {via1 {metal1 metal2} via2 {metal2 metal3}} $via] {
-        rect $metal $x1 $y1 $x2 $y2
-    }
-    rect $via [expr {$x1 + 0.2}] [expr {$y1 + 0.2}] [expr {$x2 - 0.2}] [expr {$y2 - 0.2}]
-}
-
-# Places a drawn block with its lower-left corner at x and returns its width
-proc core_place {cell instance x} {
-    box [um $x] 0um [um $x] 0um
-    getcell $cell
-    identify $instance
-    select cell $instance
-    lassign [box values] x1 y1 x2 y2
-    select clear
-    return [expr {0.005 * ($x2 - $x1)}]
-}
-
 # Moves a block's pin rectangle by dx
 proc core_pin {pins name dx} {
     lassign [dict get $pins $name] layer x1 y1 x2 y2
@@ -1000,7 +877,7 @@ proc core_drop {pin y {rail ""}} {
     rect metal2 $x1 $y $x2 $y2
     if {$rail ne ""} {
         lassign $rail r1 r2
-        core_via via2 $x1 $r1 $x2 $r2
+        via_array via2 $x1 $r1 $x2 $r2
     }
 }
 
@@ -1012,11 +889,11 @@ proc draw_core {} {
     set ring [draw_ring]
 
     load siecar_core -force
-    set dac_width [core_place siecar_dac XDAC 0.0]
+    set dac_width [lindex [place siecar_dac XDAC 0.0] 0]
     set buf_x [expr {$dac_width + $core_gap_dac}]
-    set buf_width [core_place siecar_buf XBUF $buf_x]
+    set buf_width [lindex [place siecar_buf XBUF $buf_x] 0]
     set ring_x [expr {$buf_x + $buf_width + $core_gap_ring}]
-    set ring_width [core_place siecar_ring XRING $ring_x]
+    set ring_width [lindex [place siecar_ring XRING $ring_x] 0]
     set right [expr {$ring_x + $ring_width}]
 
     # SUPPLY RAILS
@@ -1042,7 +919,7 @@ proc draw_core {} {
     set drop [expr {$dac_width + 1.0}]
     rect metal2 $drop [expr {$shield_y - 0.5}] [expr {$buf_x - 0.3}] $shield_y
     rect metal2 $drop [lindex $core_vss_rail 0] [expr {$drop + 0.8}] $shield_y
-    core_via via2 $drop [lindex $core_vss_rail 0] [expr {$drop + 0.8}] [lindex $core_vss_rail 1]
+    via_array via2 $drop [lindex $core_vss_rail 0] [expr {$drop + 0.8}] [lindex $core_vss_rail 1]
 
     # VREF
     # The ladder's pin drops to a metal3 track under the rails; a metal1
@@ -1053,11 +930,11 @@ proc draw_core {} {
     core_drop $vref $t1 $core_vref_track
     set riser [expr {$buf_x - 2.5}]
     pin_label VREF metal3 $vx1 $t1 [expr {$riser + 1.0}] $t2
-    core_via via2 $riser $t1 [expr {$riser + 1.0}] $t2
-    core_via via1 $riser $t1 [expr {$riser + 1.0}] $t2
+    via_array via2 $riser $t1 [expr {$riser + 1.0}] $t2
+    via_array via1 $riser $t1 [expr {$riser + 1.0}] $t2
     lassign [core_pin $buf VREF $buf_x] layer rx1 ry1 rx2 ry2
     rect metal1 $riser $t1 [expr {$riser + 1.0}] $ry2
-    core_via via1 $riser [expr {$ry1 - 0.2}] [expr {$riser + 1.0}] [expr {$ry2 + 0.2}]
+    via_array via1 $riser [expr {$ry1 - 0.2}] [expr {$riser + 1.0}] [expr {$ry2 + 0.2}]
     rect metal2 $riser $ry1 $rx2 $ry2
 
     # VRING STRAP

@@ -102,6 +102,31 @@ proc ::siecar::measure::average {times values from to} {
     return [expr {[integral $times $values $from $to] / ($to - $from)}]
 }
 
+# Lowest and highest sample within [from, to]
+proc ::siecar::measure::extremes {times values from to} {
+    window_check $times $from $to
+    set low {}
+    set high {}
+    foreach time $times value $values {
+        if {$time < $from || $time > $to} {
+            continue
+        }
+        if {![string is double -strict $value]} {
+            error "value '$value' at $time is not a number"
+        }
+        if {$low eq "" || $value < $low} {
+            set low $value
+        }
+        if {$high eq "" || $value > $high} {
+            set high $value
+        }
+    }
+    if {$low eq ""} {
+        error "no sample between $from and $to"
+    }
+    return [list $low $high]
+}
+
 # Values at ascending grid times, linearly interpolated.
 proc ::siecar::measure::resample {times values grid} {
     window_check $times [lindex $grid 0] [expr {[lindex $grid end] + 1e-30}]

@@ -3,27 +3,27 @@
 XMB0 IBIAS VBN VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; reference diode for every VBN mirror, 10 uA per 2 um
 XRBN IBIAS VBN VSS sky130_fd_pr__res_high_po w=1.41 l=4 ; short poly link, so IBIAS and VBN stay two nets
 XMB1 VBP VBN VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 5 uA into the PMOS diode
-XMB2 VBP VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; lvt keeps the tail in saturation at 1.62 V
+XMB2 VBP VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt W=16 L=2 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; lvt keeps the tail in saturation at 1.62 V, drawn in the mirrors' row
 
 * INPUT STAGE
-XMT1 tail VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; tail, two copies of the diode for 10 uA
-XMT2 tail VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; second copy
-XMI1 na VDAC tail tail sky130_fd_pr__pfet_01v8_lvt W=8 L=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; lvt with its body on the tail, input near 0.25 V; W=16 L=2 lost 8 degrees
-XMI2 nb FB tail tail sky130_fd_pr__pfet_01v8_lvt W=8 L=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; matches XMI1
-XMD1 na na VSS VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; L=2 for low systematic offset
-XMD2 nb nb VSS VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; matches XMD1
+XMT1 tail VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt W=16 L=2 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; tail, two copies of the diode for 10 uA
+XMT2 tail VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt W=16 L=2 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; second copy
+XMI1 na VDAC tail tail sky130_fd_pr__pfet_01v8_lvt W=32 L=1 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58 ; lvt with its body on the tail, input near 0.25 V; four times the area of 8/1 to cut the VRING offset, W=16 L=2 lost 8 degrees
+XMI2 nb FB tail tail sky130_fd_pr__pfet_01v8_lvt W=32 L=1 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58 ; matches XMI1
+XMD1 na na VSS VSS sky130_fd_pr__nfet_01v8_lvt W=16 L=2 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; L=2 for low systematic offset, area for a low random one
+XMD2 nb nb VSS VSS sky130_fd_pr__nfet_01v8_lvt W=16 L=2 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; matches XMD1
 
 * MIRRORS TO OUT1
 * A current-mirror OTA, because a simple mirror-load pair cannot lift its
 * output above about 0.95 V at this input level and the pass gate needs 1.6 V.
-XMM1 nc na VSS VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 1:1 copy of XMD1
-XMP1 nc nc VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; lvt for headroom at 1.62 V
-XMP2 out1 nc VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; matches XMP1
-XMM2 out1 nb VSS VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; matches XMM1
+XMM1 nc na VSS VSS sky130_fd_pr__nfet_01v8_lvt W=16 L=2 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; 1:1 copy of XMD1
+XMP1 nc nc VDD VDD sky130_fd_pr__pfet_01v8_lvt W=16 L=2 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; lvt for headroom at 1.62 V
+XMP2 out1 nc VDD VDD sky130_fd_pr__pfet_01v8_lvt W=16 L=2 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; matches XMP1
+XMM2 out1 nb VSS VSS sky130_fd_pr__nfet_01v8_lvt W=16 L=2 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; matches XMM1
 
 * PASS DEVICE AND COMPENSATION
 XMPS VRING out1 VDD VDD sky130_fd_pr__pfet_01v8 W=40 L=0.35 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 ; 555 uA with 0.22 V across it at ss_cold
-XCC out1 cz sky130_fd_pr__cap_mim_m3_1 W=16 L=16 ; 0.5 pF Miller, 75 degrees at every code
+XCC out1 cz sky130_fd_pr__cap_mim_m3_1 W=16 L=16 ; 0.5 pF Miller, 54 degrees or more at every code and corner
 XRZ cz VRING VSS sky130_fd_pr__res_high_po w=1.41 l=30 ; 7 kohm nulling resistor
 
 * MINIMUM LOAD

@@ -3,7 +3,7 @@
 * BIAS
 XMB pg VBN VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; exact copy of the VBN diode, 10 uA
 XPB pg pg VDD VDD sky130_fd_pr__pfet_01v8 W=8 L=2 nf=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; long for matching, four 2 um fingers
-XPM vd pg VDD VDD sky130_fd_pr__pfet_01v8 W=48 L=2 nf=24 ad=13.92 as=13.92 pd=96.58 ps=96.58 ; six times XPB, 60 uA into the replica
+XPM vd pg VDD VDD sky130_fd_pr__pfet_01v8 W=44 L=2 nf=22 ad=12.76 as=12.76 pd=88.58 ps=88.58 ; 5.5 times XPB, 55 uA into the replica, which holds the supply current under 0.9 mA at tt, drawn in two halves either side of XPB
 
 * REPLICA
 * The four fingers are interdigitated with the driver's fingers. Each is its
@@ -31,22 +31,19 @@ XCZ vz VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22 ; 1 pF
 * VDD at the fast corners. The first inverter is sourced from vg so that xa
 * never exceeds it, and its low-threshold devices balance the two edges of
 * the slow modin, which keeps the drain near 50% duty.
-XRIN MOD modin VSS sky130_fd_pr__res_high_po w=0.35 l=40 ; about 40 kohm
+XRIN MOD modin VSS sky130_fd_pr__res_high_po w=0.35 l=40 ; about 40 kohm, drawn as eight 5 um units in series
 XCIN modin VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5 ; 50 fF, 2 ns with XRIN
 XNA xa modin VSS VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; turns the driver on by 5.5 ns after the carrier edge at ss_cold
 XPA xa modin vg vg sky130_fd_pr__pfet_01v8_lvt W=2 L=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; minimum length of the lvt device, matches the turn-off to XNA
-XNB gate xa VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; turns the driver off in about 1 ns
-XPG gate xa vg vg sky130_fd_pr__pfet_01v8 W=10 L=0.15 nf=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; wide because vg leaves it little overdrive
+XNB gate xa VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; turns the driver off in about 1 ns, drawn as two single-finger devices
+XPG gate xa vg vg sky130_fd_pr__pfet_01v8 W=10 L=0.15 nf=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; wide because vg leaves it little overdrive, drawn as two single-finger devices
 
 * OUTPUT
+* XDRV is drawn as five groups of 18, 17, 18, 17 and 18 fingers with a replica
+* finger between each pair. It stays one instance here because the whole-circuit
+* benches probe its drain current by name.
 XDRV TANK gate VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=88 L=0.5 nf=88 ad=25.52 as=25.52 pd=176.58 ps=176.58 ; 22 times the replica, sized for 6 mA in the coil at ss_hot
+XDUML VSS VSS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; dummy finger, left end of the row
+XDUMR VSS VSS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; dummy finger, right end of the row
 
-* WIRES
-CW_pg pg VSS 3f ; wire
-CW_vd vd VSS 3f ; wire
-CW_vdg vdg VSS 1f ; wire
-CW_vg vg VSS 5f ; wire
-CW_modin modin VSS 2f ; wire
-CW_xa xa VSS 2f ; wire
-CW_gate gate VSS 8f ; wire
 .ends siecar_driver

@@ -11,5 +11,5 @@ CW_RO RO VSS 3f ; wire
 CW_RO_B RO_B VSS 3f ; wire
 CW_CAR CAR VSS 8f ; wire
 CW_MOD MOD VSS 5f ; wire
-CW_TANK TANK VSS 1p ; wire and bond pad
+CW_TANK TANK VSS 20f ; wire to the pad
 .ends siecar_top

@@ -224,16 +224,16 @@ proc ::siecar::carrier::whole {code bits name} {
     set bit_time [expr {1.0 / $bit_rate}]
     set stop [expr {$data_start + ([llength $bits] + 0.2) * $bit_time}]
     set body {}
-    lappend body [::siecar::spice::include netlists/siecar_top.sp]
+    lappend body [::siecar::spice::include netlists/siecar_top.sp] [::siecar::spice::include benches/tank_pad.sp]
     lappend body {*}[supplies $code $vdd]
     lappend body [data_source $bits $data_start $bit_time $vdd] "Rdata data_src data 50"
-    lappend body "Lcoil vdd coil 1u" "Rcoil coil tank 8.95" \
+    lappend body "Lcoil vdd coil 1u" "Rcoil coil tank 8.95" "Xpad tank 0 siecar_tank_pad" \
         "Xcount car 0 vdd 0 0 vdd vdd count sky130_fd_sc_hd__dfrtp_1" "Ccount count 0 2f" \
         "Xtop vdd 0 vref ibias $::siecar::carrier::code_pins data car tank siecar_top"
-    set drain [::siecar::spice::drain_current xtop.xdrive]
+    lassign [::siecar::spice::drain_current xtop.xdrive] drain drain_vectors
     lappend body ".tran 1n [format %.6g $stop]" ".control" "set wr_singlescale" "set wr_vecnames" \
-        "save v(car) i(lcoil) i(vsupply) i(vref) $drain" "run" "let drain = $drain" \
-        "wrdata $name.dat v(car) i(lcoil) drain i(vsupply) i(vref)" ".endc"
+        "save v(car) v(tank) i(lcoil) i(vsupply) i(vref) [join $drain_vectors]" "run" "let drain = $drain" \
+        "wrdata $name.dat v(car) v(tank) i(lcoil) drain i(vsupply) i(vref)" ".endc"
     ::siecar::spice::run $name [join $body \n]
     return [::siecar::measure::read_table [file join [::siecar::spice::folder] $name.dat]]
 }
@@ -243,10 +243,11 @@ proc ::siecar::carrier::whole {code bits name} {
 proc ::siecar::carrier::tank_phase {hertz} {
     set vdd [::siecar::spice::vdd]
     set body {}
+    lappend body [::siecar::spice::include benches/tank_pad.sp]
     lappend body "Vsupply vdd 0 $vdd" "Ibias 0 ibias 10u" "Rshunt ibias 0 100Meg" \
         "Xbias ibias ibias 0 0 sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58" \
         "Rmod mod 0 1k" "Xdrive vdd 0 ibias mod tank siecar_driver" "Xtank vdd tank siecar_tank" \
-        "Cpad tank 0 1p" "Lcoil vdd coil 1u" "Rcoil coil tank 8.95" "Itest tank 0 dc 0 ac 1" \
+        "Xpad tank 0 siecar_tank_pad" "Lcoil vdd coil 1u" "Rcoil coil tank 8.95" "Itest tank 0 dc 0 ac 1" \
         ".ac lin 3 [format %.8g [expr {$hertz - 1e3}]] [format %.8g [expr {$hertz + 1e3}]]" \
         ".control" "run" "let phase_deg = 180 / pi * cph(i(lcoil))" "print phase_deg\[1\]" ".endc"
     set log [::siecar::spice::run tank [join $body \n]]
@@ -287,6 +288,9 @@ proc ::siecar::carrier::judge {table bits code} {
     $say car_duty_pct [expr {100.0 * [::siecar::measure::duty $times $car [expr {0.5 * $vdd}] $settle_time $end]}]
     $say coil_peak_ma [expr {$coil * 1e3}]
     $say supply_ma [expr {$supply * 1e3}]
+    lassign [::siecar::measure::extremes $times [::siecar::measure::column $table v(tank)] $data_start $end] trough peak
+    $say tank_peak_v $peak
+    $say tank_trough_v $trough
 }
 
 # MAIN

@@ -77,7 +77,7 @@ proc ::siecar::modelbench::printed {log names what} {
 proc ::siecar::modelbench::tank {} {
     set vdd [::siecar::spice::vdd]
     set body [list {*}[bias $vdd] "Rmod mod 0 1k" "Xdrive vdd 0 vbn mod tank siecar_driver" "Xtank vdd tank siecar_tank" \
-        "Cpad tank 0 1p" "Lcoil vdd coil 1u" "Rcoil coil tank 8.95" "Itest tank 0 dc 0 ac 1" \
+        [::siecar::spice::include benches/tank_pad.sp] "Xpad tank 0 siecar_tank_pad" "Lcoil vdd coil 1u" "Rcoil coil tank 8.95" "Itest tank 0 dc 0 ac 1" \
         ".ac lin 4001 15Meg 45Meg" ".control" "run" "let gain = abs(i(lcoil))" \
         "let lag = 180 / pi * cph(i(lcoil))" "meas ac f_tank when lag=-90" \
         "meas ac q_tank find gain when lag=-90" ".endc"]
@@ -113,11 +113,12 @@ proc ::siecar::modelbench::flip_run {hertz} {
         "Vcar car_src 0 PULSE(0 $vdd $car_start 1n 1n $half $period)" "Rcar car_src car 1k" \
         "Vdata data_src 0 PWL(0 0 $flip 0 [expr {$flip + 1e-9}] $vdd)" "Rdata data_src data 50" \
         "XMOD car data 0 0 vdd vdd mod sky130_fd_sc_hd__xor2_1" "CW_MOD mod 0 5f" \
-        "Xdrive vdd 0 vbn mod tank siecar_driver" "Xtank vdd tank siecar_tank" "Cpad tank 0 1p" \
+        "Xdrive vdd 0 vbn mod tank siecar_driver" "Xtank vdd tank siecar_tank" \
+        [::siecar::spice::include benches/tank_pad.sp] "Xpad tank 0 siecar_tank_pad" \
         "Lcoil vdd coil 1u" "Rcoil coil tank 8.95"]
-    set drain [::siecar::spice::drain_current xdrive]
+    lassign [::siecar::spice::drain_current xdrive] drain drain_vectors
     lappend body ".tran 0.1n [format %.6g $stop]" ".control" "set wr_singlescale" "set wr_vecnames" \
-        "save v(car) i(lcoil) $drain" "run" "let drain = $drain" "wrdata flip.dat v(car) i(lcoil) drain" ".endc"
+        "save v(car) i(lcoil) [join $drain_vectors]" "run" "let drain = $drain" "wrdata flip.dat v(car) i(lcoil) drain" ".endc"
     ::siecar::spice::run flip [join $body \n]
     return [::siecar::measure::read_table [file join [::siecar::spice::folder] flip.dat]]
 }

@@ -33,9 +33,49 @@ proc ::siecar::spice::figure {name value} {
     puts [format "%s = %.6g" $name $value]
 }
 
-# The drain current of the driver's output device, as an ngspice vector.
-proc ::siecar::spice::drain_current {instance} {
-    return "@m.$instance.xdrv.msky130_fd_pr__nfet_g5v0d10v5\[id\]"
+# The driver's drain current (into TANK) as an ngspice expression and the
+# vectors it needs. Drawn, the output device is 88 single fingers whose
+# names and orientation the extraction chooses, so every nfet_g5v0d10v5 of
+# siecar_driver with its gate on "gate" and one diffusion on TANK is summed.
+# The model's id follows the current's own direction whichever terminal is
+# named drain, so every finger adds with the same sign. The replica fingers
+# (gate on vg) are left out.
+proc ::siecar::spice::drain_current {instance {netlist ""}} {
+    if {$netlist eq ""} {
+        set netlist [setting SIGNOFF_NETLIST]
+    }
+    set stream [open $netlist]
+    set text [read $stream]
+    close $stream
+    set inside 0
+    set vectors {}
+    foreach line [split [string map {"\n+" " "} $text] \n] {
+        set fields [regexp -all -inline {\S+} [string tolower $line]]
+        if {[lindex $fields 0] eq ".subckt"} {
+            set inside [expr {[lindex $fields 1] eq "siecar_driver"}]
+            continue
+        }
+        if {[lindex $fields 0] eq ".ends"} {
+            set inside 0
+            continue
+        }
+        if {!$inside || [lsearch -exact $fields sky130_fd_pr__nfet_g5v0d10v5] != 5} {
+            continue
+        }
+        lassign $fields name drain gate source
+        if {$gate ne "gate"} {
+            continue
+        }
+        set vector "@m.$instance.$name.msky130_fd_pr__nfet_g5v0d10v5\[id\]"
+        if {"tank" ni [list $drain $source]} {
+            continue
+        }
+        lappend vectors $vector
+    }
+    if {![llength $vectors]} {
+        error "no output finger of siecar_driver in $netlist"
+    }
+    return [list [join $vectors " + "] $vectors]
 }
 
 proc ::siecar::spice::run {name body} {

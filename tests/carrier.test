@@ -3,6 +3,7 @@ namespace import ::tcltest::*
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root scripts carrier.tcl]
 source [file join $root tests signals.tcl]
+set cases [file join $root tests cases]
 file mkdir [file join $root build tests]
 configure -tmpdir [file join $root build tests]
 
@@ -32,6 +33,18 @@ test runs-f0a6 {F0A6 has two runs of four equal bits} -body {
 test runs-end {a run that ends the pattern counts} -body {
     ::siecar::carrier::long_runs {1 0 0 0 0 0}
 } -result {{1 5}}
+
+test drain-fingers {output fingers of either orientation are summed, replica, dummy and other cells left out} -body {
+    lindex [::siecar::spice::drain_current xtop.xdrive [file join $cases driver_fingers.spice]] 0
+} -result {@m.xtop.xdrive.x0.msky130_fd_pr__nfet_g5v0d10v5[id] + @m.xtop.xdrive.x2.msky130_fd_pr__nfet_g5v0d10v5[id]}
+
+test drain-none {a driver without output fingers fails} -body {
+    ::siecar::spice::drain_current xdrive [file join $cases driver_none.spice]
+} -returnCodes error -match glob -result {no output finger*}
+
+test drain-missing {a missing netlist fails} -body {
+    ::siecar::spice::drain_current xdrive [file join $cases no_such.spice]
+} -returnCodes error -match glob -result {*no_such.spice*}
 
 test data-source {the data source switches only where the bit changes, with 1 ns edges} -body {
     ::siecar::carrier::data_source {0 1 1 0} 1e-6 1e-7 1.8

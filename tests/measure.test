@@ -152,6 +152,26 @@ test amplitude-bad {a zero frequency fails} -body {
     lassign [sampled 0 1e-6 1e-9 [sine 28.5e6]] times values
     amplitude $times $values 0 0.9e-6
 } -returnCodes error -match glob -result {*positive frequency}
+# EXTREMES
+
+test extremes-known {a tank swinging 1.75 V about 1.8 V reads 0.05 V and 3.55 V} -body {
+    lassign [sampled 0 1e-6 0.05e-9 [sine 28.5e6 1.75 1.8]] times values
+    lmap value [extremes $times $values 0.2e-6 0.9e-6] {format %.3f $value}
+} -result {0.050 3.550}
+
+test extremes-window {a spike outside the window is not seen, one inside is} -body {
+    set times {0 1 2 3 4}
+    list [extremes $times {9 1 2 3 -9} 1 3] [extremes $times {0 1 7 -4 0} 1 3]
+} -result {{1 3} {-4 7}}
+
+test extremes-garbled {a value that is not a number fails} -body {
+    extremes {0 1 2} {0 x 2} 0 2
+} -returnCodes error -match glob -result {*not a number}
+
+test extremes-outside {a window beyond the run fails} -body {
+    extremes {0 1 2} {0 1 2} 0 3
+} -returnCodes error -match glob -result {*outside the run*}
+
 # BIT DECISIONS
 
 set f0a6 {1 1 1 1 0 0 0 0 1 0 1 0 0 1 1 0}

@@ -1,5 +1,11 @@
 kind = "models"
-include = "tests/cases/datasheet_config/corners.toml"
+kit = "sky130"
+include = "signoff/corners.toml"
+
+[models]
+no_liberty = "a stand-in limits file for the datasheet tests"
+
+# SPECIFICATION ROWS
 
 [[spec]]
 name = "tuning_low"
@@ -32,7 +38,17 @@ max = 0.75
 unit = "LSB"
 samples = 2
 corners = ["tt", "ss_cold", "ff_hot"]
+reason = "the stand-in run has mismatch at three corners"
 about = "Linearity: DNL, all 256 codes"
+
+[[spec]]
+name = "power"
+figure = "typ.supply_ma"
+max = 0.9
+unit = "mA"
+corners = ["tt"]
+reason = "the typical supply current is specified at tt"
+about = "Power: VDD, ladder reference and bias currents together, 28.5 MHz, modulating"
 
 [[spec]]
 name = "model_agreement"
@@ -40,3 +56,20 @@ figure = "model.agree_pct"
 max = 2
 unit = "%"
 about = "Model against transistors"
+
+[[spec]]
+name = "logic_bench"
+figure = "logic.failures"
+max = 0
+corners = ["tt"]
+reason = "the search logic's bench names no corner"
+about = "Logic: self-checking bench of the search around the model"
+
+[[spec]]
+name = "flow_setup"
+figure = "flow.setup_slack_ns"
+min = 0
+unit = "ns"
+corners = ["tt"]
+reason = "the flow bench times its own corners"
+about = "Logic flow: worst setup slack over the slow and fast corners"

@@ -54,7 +54,7 @@ ff_hot (1.98 V, 0 and 70 C, resistors and capacitors low).
 
 ## Layout
 
-![siecar_core](doc/layout.png)
+![siecar_core](doc/layout/siecar_core.png)
 
 The core (ladder, buffer and ring) is drawn as one cell, siecar_core, by
 `layout/siecar_core.tcl` (`make layout`), which places the kit's device
@@ -234,7 +234,7 @@ make typ      # the whole circuit at tt: block runs, model, search, 127-bit PRBS
 make check    # tcltest, the core's layout, then signoff run on each configuration in signoff/
 ```
 
-`make layout` draws the core, `make picture` draws doc/layout.png from it,
+`make layout` draws every block, `make picture` draws doc/layout/ from them,
 `make corners` runs every deck and the pattern bench at all five corners,
 `make model` the model bench and `make cal` the search on the model at each
 corner, `make sweeps` the long code sweeps (results/sweeps), `make logic` the

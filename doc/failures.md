@@ -23,6 +23,17 @@ Figures are from scratch runs of the block at the corner named.
   100 ohm gives 0.14 to 0.19 LSB against 0.08 budgeted. The DAC and buffer
   alone give 0.001 LSB. The total stays well inside 0.75 LSB, so this is left
   as a note for the drawn core.
+- **Buffer offset against the top code.** Over 20 seeds at ss_cold on the
+  extracted core, the 8/1 input pair and 4/2 mirrors gave VRING a sigma of
+  13 to 14 mV and code 255 a mean less three sigma of 32.6 MHz. Four times the
+  area in the pair (32/1), the mirrors, the tail and its diode (16/2) gave
+  32.5 MHz (sigma 1.3 MHz, lowest seed 34.1 MHz), because the ring's own
+  mismatch and an 8 mV lower nominal VRING (the larger mirrors moved the
+  systematic offset) left the top short. The ring's stage loads then went
+  from 50 to 40 fF, which gave 37.3 MHz, lowest seed 39.3 MHz (scratch run
+  g1_t2 of the tuning bench). The same change leaves VRING's sigma at 11 mV
+  on the extracted core, and the buffer's phase margin fell from about 74 to
+  53.8 degrees at worst (ff_cold).
 
 ## Ring and restorer
 
@@ -44,7 +55,16 @@ Figures are from scratch runs of the block at the corner named.
   nfet_01v8_lvt, which brings the low level to 55 mV.
 - **Code 0 margin (open).** The ring stops near 0.66 to 0.68 V, so code 0 sits
   only 40 to 60 mV above it rather than the 0.15 V planned, and the restorer's
-  duty at the lowest frequencies (6 to 11 MHz) is 60 to 85%.
+  duty at the lowest frequencies (6 to 11 MHz) is 60 to 85%. The larger
+  buffer mirrors lowered code 0's VRING by a further 8 mV at ss_cold.
+- **Restorer duty 38% at ff_hot once drawn.** The drawn cmp node carries
+  30 fF against the 3 fF estimate, so it rose slowly into a first inverter
+  with a high threshold. XN5 is now two W = 0.5, L = 0.15 halves and both
+  tails carry 10 uA (XMT and XMB W = 2, L = 2), which gives 48.6 to 53.4% on
+  the drawn block.
+- **RO coupled into vth.** Neighbouring trunks and buses put 4.8 fF between
+  RO and the slicing threshold. vth's trunk now runs between VSS and VDD with
+  a quiet bus between the RO and vth gate buses (1.0 fF).
 
 ## Driver
 
@@ -77,6 +97,24 @@ Figures are from scratch runs of the block at the corner named.
   VDD still ramps from 0, so the first microsecond is masked.
 - **84 fingers missed the coil stretch at ss_hot** (5.87 mA). 88 fingers give
   6.10 mA.
+- **On-current read low once drawn.** The driver bench's fixed window, 6 to
+  14 ns after the source edge, caught the extracted gate still rising,
+  1.5 ns later than the schematic's (XRIN extracts as eight res_high_po_0p35
+  units, about 49 kohm against 40, and modin carries 16 fF), so ss_hot read
+  1.116 mA. Both on-current windows are now the middle 8 ns between the
+  gate's 0.5 V crossings.
+- **Supply current over 0.9 mA once drawn.** The drawn driver is 88 separate
+  fingers, and at tt they carry 12% more than the schematic's single nf = 88
+  device (1.61 against 1.43 mA), so the pattern bench read 0.917 mA at tt.
+  XPM went from 24 to 22 fingers (55 uA into the replica).
+- **Drain current probe lost in extraction.** The pattern and model benches
+  read the drain current of XDRV by name, which the extracted netlist does not
+  have. They now sum the output fingers found in the netlist. The model's id
+  follows the current's own direction whichever terminal is named drain, so
+  a first version that signed fingers by orientation summed to zero.
+- **LVS opens in the drawn driver.** vz's bus was drawn from two entries and
+  split in two, and XCG's via stack landed past the end of the vg track. The
+  bus extents are merged and the track is extended.
 
 ## Layout
 
@@ -121,6 +159,22 @@ resistance extraction of the drawn core, as each line says.
   0.7169 V on the extracted core (stability bench, CI run on a06efc2) against
   0.7196 V on the schematic (dnl bench, scratch run), 2.7 mV or about one
   code, which also holds every other extraction effect.
+- **Extracted tank 1.3 pF high.** Magic's extraction counts the metal4 over
+  each MIM top plate as coupling to the metal3 bottom plate, which the capm
+  plate shields in silicon, so the full-cover contact added 1.3 pF and put
+  the extracted tank at 26.4 MHz at ss_cold. The top-plate contact now covers
+  a fifth of each plate (the generator's ccov), which leaves 0.38 pF of such
+  wiring capacitance, and the units keep their 24.9 um.
+- **Kit cells failed the tap rules.** The XOR and flip-flop are tapless row
+  cells, so Magic's DRC flagged nwell.4, LU.2 and LU.3 when they were checked
+  alone. Their entries now set row = true with the kit's LEF.
+- **met1.2 beside short channels.** A 0.38 um via pad beside an L = 0.15
+  drain drop left 0.135 um of metal1 spacing in the restorer. Short channels
+  take a 0.32 um pad.
+- **Strap over the series units only.** The ladder's series units carried a
+  metal 2 to 4 strap over their whole length and the legs none, a systematic
+  shift of res_high_po that no model sees. Every unit, dummies included, now
+  carries the same strap joined to its own top head.
 
 ## Benches and tools
 
@@ -153,6 +207,20 @@ resistance extraction of the drawn core, as each line says.
   version held code 0 for only 3 us, which reads a settling time of at most
   about 1 us at ss_cold before the ten final cycles run out, so each code now
   holds for the 2 us limit and ten cycles at the 3 MHz floor.
+- **False DC point at code 213 (ss_cold, seed 13).** The layout-fault copy's
+  dnl deck for seed 13 was rerun in plain ngspice (whose mismatch draw is not
+  signoff's, so the figures are not the CI run's). Within that one draw, an
+  upward sweep, a downward sweep and fresh operating points at code 213 with
+  VRING started at 0.1, 1.6 V and unset agree within 20 uV once reltol is
+  1e-5, so we found no second operating point of the buffer or the ring. With
+  ngspice's default reltol the two sweeps differed by up to 1.07 mV (0.4 LSB)
+  at isolated codes (72, 148, 152, 166, 184 and 202), which is enough to show
+  as a false step at one code. The dnl deck now sets reltol = 1e-5 and
+  vntol = 1e-7.
+- **A bench pad of 1 pF to VSS.** TANK swings to about twice VDD, and a pad
+  with a diode to VDD or a 3.3 V rail would clamp it. The benches now place
+  the pad's devices (benches/tank_pad.sp), which pass picoamperes up to 6 V
+  and conduct from about -0.4 V.
 
 ## Model
 
