@@ -18,17 +18,17 @@ XMODULATOR car data 0 0 vdd vdd mod sky130_fd_sc_hd__xor2_1
 XDUT vdd 0 vbn mod drain siecar_driver
 Rdrain vdd drain 10
 
-.tran 0.1n 2.66u
+.tran 0.1n 2.1u
 .control
 save v(vdd) v(drain) v(xdut.gate)
 run
 
 * ON-CURRENT
-* The window is the middle 8 ns of the 41st on-pulse (2.60 us), centred
+* The window is the middle 8 ns of the 25th on-pulse (2.04 us), centred
 * between the gate's 0.5 V crossings, where the gate has settled at vg. The
 * bias has settled by the 21st pulse.
-meas tran gate_up when v(xdut.gate)=0.5 rise=41
-meas tran gate_down when v(xdut.gate)=0.5 fall=41
+meas tran gate_up when v(xdut.gate)=0.5 rise=25
+meas tran gate_down when v(xdut.gate)=0.5 fall=25
 let open_at = 0.5*(gate_up + gate_down) - 4n
 let close_at = open_at + 8n
 let ion_drain = (v(vdd) - v(drain))*100

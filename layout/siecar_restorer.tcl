@@ -60,7 +60,7 @@ proc draw_restorer {} {
             {XN5a sq cmp VSS} {XN5b sq cmp VSS} {XN6 CAR sq VSS}
         } {VSS sq CAR} {cmp sq}
         pfet_01v8 1 0.15 VDD {
-            {XP5 sq cmp VDD} {XP6 CAR sq VDD}
+            {XP5a sq cmp VDD} {XP5b sq cmp VDD} {XP6 CAR sq VDD}
         } {VDD sq CAR} {cmp sq}
         pfet_01v8 2 0.5 VDD {
             {XDP1a VDD VDD VDD} {XP3a mirp mirp VDD} {XP4a cmp mirp VDD}

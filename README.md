@@ -45,7 +45,7 @@ feeds it as the table says, through the source impedance given.
 | RST_N, START | in | search reset and start | logic levels, 1 ns edges |
 | TARGET[11:0] | in | gate count for the carrier | 1140 for 28.5 MHz |
 | DATA | in | data | 2.85 Mb/s NRZ, VDD swing, 1 ns edges, 50 ohm |
-| TANK | out | driver drain | coil (1 uH, 8.95 ohm, Q = 20) to VDD off chip |
+| TANK | out | driver drain | coil (1 uH, 8.95 ohm, Q = 20) to VDD off chip; pad with ESD devices to VSS only (benches/tank_pad.sp) |
 | CODE[7:0], DONE, MISS | out | search result, ready flag, target outside the range | |
 
 The corners of `signoff/corners.toml` are tt (1.8 V, 27 C), ss_cold and
@@ -54,33 +54,64 @@ ff_hot (1.98 V, 0 and 70 C, resistors and capacitors low).
 
 ## Layout
 
+Every block is drawn by a short Magic script in `layout/` from the kit's
+device generators, with the drawing helpers they share in
+`layout/draw.tcl`. `make layout` writes build/layout/BLOCK.gds, and
+`make picture` draws doc/layout/BLOCK.png from each GDS. Each block passes
+KLayout's and Magic's DRC with no error and matches its schematic in LVS,
+and sign-off extracts its capacitance, so every bench that places a block
+simulates the extracted netlist. The kit's XOR and flip-flop are simulated
+from the kit's own layout.
+
 ![siecar_core](doc/layout/siecar_core.png)
 
-The core (ladder, buffer and ring) is drawn as one cell, siecar_core, by
-`layout/siecar_core.tcl` (`make layout`), which places the kit's device
-generators in Magic and writes build/layout/siecar_core.gds. The picture is
-made from that GDS by `make picture`. From left to right:
+The core (ladder, buffer and ring) is one cell, siecar_core. From left to
+right:
 
 - The ladder is one column array of 27 res_high_po units (25 and a dummy at
-  each end), each drawn straight at a 3 um pitch. The MSB leg sits either side
-  of the centre unit and each lower leg one column further out, so every 2R
-  leg has its centroid on the array's centre. The switch pairs and their
+  each end), each drawn straight at a 3 um pitch and each under the same
+  metal 2 to 4 strap, joined to its own top head. The MSB leg sits either
+  side of the centre unit and each lower leg one column further out, so every
+  2R leg has its centroid on the array's centre. The switch pairs and their
   inverters sit under each leg, and every connection of the ladder's signal
   path is on metal 1 or above.
-- The buffer's input pair and mirrors are interdigitated rows with dummies,
-  the pass device is eight fingers, and the Miller capacitor and nulling
-  resistor sit beside out1. The divider units stand side by side.
+- The buffer's input pair (32/1) and mirrors (16/2) are interdigitated rows
+  with dummies, the pass device is eight fingers, and the Miller capacitor
+  and nulling resistor sit beside out1. The divider units stand side by side.
 - The ring's five stages are identical columns in the folded order 3 4 2 5 1,
   so that every node has the same length of track. Its n-well is on VRING.
 - VDAC crosses the gap to the buffer once, on metal 2, beside a grounded
   strip. VRING runs to the ring on a metal 3 strap 34 um wide, and the supply
   rails and the port stubs run under the blocks.
 
-The cell is 241 um wide and 534 um tall (128,800 um2 in signoff's count). It
-passes KLayout's and Magic's DRC with no error and matches its schematic in
-LVS. Sign-off extracts its capacitance, and every bench that places the core
-simulates that netlist. The ladder's wire resistance is read separately, by
-Magic's resistance extraction (`scripts/wires.tcl`).
+The ladder's wire resistance is read separately, by Magic's resistance
+extraction (`scripts/wires.tcl`).
+
+![siecar_restorer](doc/layout/siecar_restorer.png)
+
+The restorer's two input pairs and their mirrors are rows of split devices
+(a b b a) with a dummy at each end, the PMOS pair in its own n-well on its
+tail. The threshold divider's four 150 um units stand side by side with a
+dummy at each end and no metal over any unit.
+
+![siecar_driver](doc/layout/siecar_driver.png)
+
+The driver's 88 output fingers form one row in groups of 18, 17, 18, 17 and
+18, with a replica finger between each pair of groups and a dummy at each
+end, so the replica's centroid is the driver's. A p-tap guard ring on VSS
+surrounds the row, and the thick-oxide marker covers the row and the native
+follower. The VSS strap (3 um of metal 1) and the TANK strap (2 um of
+metal 3) carry more than 3.5 times the 2.37 mA peak drain current at the
+kit's 90 C limits. The bias mirror, follower, its capacitors and the gate
+drive sit in a band above the row.
+
+![siecar_tank](doc/layout/siecar_tank.png)
+
+The tank is 24 MIM units of 24.9 um in one array of 6 by 4, top plates on
+TANK through metal 5 straps and bottom plates on VDD through metal 4 straps,
+fed from opposite ends so every unit sees the same strap resistance. Each
+top-plate contact covers a fifth of its plate, because Magic's extraction
+counts metal over a capm plate as coupling to the plate below.
 
 ## Results
 
@@ -218,8 +249,8 @@ flow's own LVS is not used.
 ## Datasheet
 
 `make datasheet` writes doc/datasheet.md and its plots (doc/datasheet/) from
-the last sign-off run of both configurations, which it runs first when the
-tree has none. `scripts/datasheet.tcl` generates them with gnuplot, and each
+the last sign-off run of every configuration, which it runs first when the
+tree has none, and rewrites the README's results table from the same run. `scripts/datasheet.tcl` generates them with gnuplot, and each
 table and plot names the run and commit that made it.
 
 ## Set-up
@@ -231,7 +262,7 @@ everything:
 
 ```
 make typ      # the whole circuit at tt: block runs, model, search, 127-bit PRBS
-make check    # tcltest, the core's layout, then signoff run on each configuration in signoff/
+make check    # tcltest, every block's layout, then signoff run on each configuration in signoff/
 ```
 
 `make layout` draws every block, `make picture` draws doc/layout/ from them,
@@ -248,24 +279,27 @@ and not part of this repository. It runs every bench at every corner and
 holds each figure to the specification. Only a last line of SIGNOFF PASS is
 signed off. SIGNOFF OPEN means that everything that failed is listed in
 `signoff/pending`, which also lists every part of the specification not
-built yet. There are two configurations: `signoff/siecar_core.toml` holds the
-drawn core alone (DRC, LVS and the buffer's phase margin after extraction),
-and `signoff/siecar.toml` every row of the specification.
+built yet. `signoff/siecar.toml` holds every row of the specification, and
+each drawn block has a configuration of its own with DRC, LVS and one row on
+that block after extraction: `signoff/siecar_core.toml` (the buffer's phase
+margin), `signoff/siecar_restorer.toml` (the restorer's duty),
+`signoff/siecar_driver.toml` (the driver's on-current) and
+`signoff/siecar_tank.toml` (the tank's resonance with the coil and pad).
 
 ## Files
 
 | Folder | Contents |
 |---|---|
 | netlists/ | one hand-written subcircuit a block: siecar_dac, siecar_buf, siecar_ring, siecar_restorer, siecar_driver, siecar_tank, and the levels siecar_core and siecar_top |
-| layout/ | siecar_core.tcl, the Magic script that draws the core |
+| layout/ | the Magic scripts that draw each block (siecar_core, siecar_restorer, siecar_driver, siecar_tank) and draw.tcl, their shared helpers |
 | rtl/ | siecar_search.sv, the search logic |
 | tb/ | the search logic's self-checking bench and reset test (Icarus) |
 | model/ | the real-number model (siecar_carrier, siecar_bpsk), its testbench, the map's fit and the Icarus runners of the model and the search |
 | flow/ | the search logic's OpenROAD flow: config.mk, SDC, the flow script and its timing script |
-| benches/ | ngspice decks: tuning, settling, stability, dnl, startup, driver, driver_loop; crossings.toml and sweeps.toml, the configurations of the runs outside CI |
+| benches/ | ngspice decks: tuning, settling, stability, dnl, startup, driver, driver_ion, driver_loop, restorer, tank, and tank_pad.sp, the TANK pad's devices; crossings.toml and sweeps.toml, the configurations of the runs outside CI |
 | scripts/ | the carrier command bench (pattern, typ, cal), the model bench, the sweeps, the ladder wire bench, the logic runner, the datasheet generator and the layout picture |
 | measure/ | measurements in Tcl: frequency from counted edges, settling, step response, DNL, carrier amplitude, bit decisions, wire resistance |
 | tests/ | tcltest files, test inputs in tests/cases, planted faults in tests/faults |
-| signoff/ | the two configurations, the locked limits and corners, and the pending list |
+| signoff/ | the configurations, the locked limits and corners, and the pending list |
 | results/ | the tables of the last `make sweeps`, one a corner |
-| doc/ | the datasheet (generated), the model, design review table, design failures, crossing runs and the layout picture |
+| doc/ | the datasheet (generated), the model, design review table, design failures, crossing runs and the layout pictures (doc/layout/) |

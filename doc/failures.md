@@ -62,6 +62,11 @@ Figures are from scratch runs of the block at the corner named.
   with a high threshold. XN5 is now two W = 0.5, L = 0.15 halves and both
   tails carry 10 uA (XMT and XMB W = 2, L = 2), which gives 48.6 to 53.4% on
   the drawn block.
+- **Restorer duty 55.4% at ss_cold in the whole circuit.** With that first
+  inverter the drawn circuit read 49.5 to 55.4% at the searched code (CI run
+  on 0088a16), over the 55% limit at ss_cold. XP5 is now two W = 1 halves,
+  which raises the inverter's threshold and gives 47.2 to 54.2% (scratch
+  pattern runs at ss_cold, ss_hot and ff_hot).
 - **RO coupled into vth.** Neighbouring trunks and buses put 4.8 fF between
   RO and the slicing threshold. vth's trunk now runs between VSS and VDD with
   a quiet bus between the RO and vth gate buses (1.0 fF).
