@@ -1,4 +1,5 @@
 package require json
+package require csv
 source [file join [file dirname [file dirname [file normalize [info script]]]] measure measure.tcl]
 
 namespace eval ::siecar::datasheet {
@@ -107,7 +108,7 @@ proc ::siecar::datasheet::read_values {path} {
     set number 1
     foreach line [lrange $lines 1 end] {
         incr number
-        set fields [split [string trimright $line \r] ,]
+        set fields [::csv::split [string trimright $line \r]]
         lassign $fields row where value unit
         fail_if {[llength $fields] != 5} {$path line $number has [llength $fields] fields, not 5}
         fail_if {$row eq "" || $where eq ""} {$path line $number names no row or no corner}

@@ -195,6 +195,11 @@ test values-garbled {a value that is not a number fails with its line} -body {
     ::siecar::datasheet::read_values [file join $cases datasheet_values_garbled.csv]
 } -returnCodes error -match glob -result {*line 3: '5.l9' is not a finite number}
 
+test values-quoted {a quoted corner with a comma reads as one field} -body {
+    set values [::siecar::datasheet::read_values [file join $cases datasheet_values_quoted.csv]]
+    lmap value $values {list [dict get $value where] [dict get $value value]}
+} -result {{{ss_cold, 3sigma of 20 samples} 35.9} {{ss_hot, 3sigma of 20 samples} 43.3}}
+
 test values-header {a table that is not signoff's values fails} -body {
     ::siecar::datasheet::read_values [file join $cases datasheet_table_garbled.md]
 } -returnCodes error -match glob -result {*not row,where,value,unit,netlist}
