@@ -451,7 +451,16 @@ proc ::siecar::datasheet::line_of {lines name} {
 proc ::siecar::datasheet::commit {} {
     variable root
     fail_if {[catch {exec git -C $root rev-parse --short HEAD} head]} {no git commit to name: $head}
-    return [expr {[exec git -C $root status --porcelain --untracked-files=no] eq "" ? $head : "$head plus uncommitted changes"}]
+    return [commit_words $head [exec git -C $root status --porcelain --untracked-files=no]]
+}
+
+# A short hash such as 22e1437 reads as a number, so it never passes through
+# expr.
+proc ::siecar::datasheet::commit_words {head changes} {
+    if {$changes ne ""} {
+        return "$head plus uncommitted changes"
+    }
+    return $head
 }
 
 proc ::siecar::datasheet::last_commit {path} {

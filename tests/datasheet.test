@@ -200,6 +200,10 @@ test values-quoted {a quoted corner with a comma reads as one field} -body {
     lmap value $values {list [dict get $value where] [dict get $value value]}
 } -result {{{ss_cold, 3sigma of 20 samples} 35.9} {{ss_hot, 3sigma of 20 samples} 43.3}}
 
+test commit-numeric {a hash that reads as a number is named as it is, clean or changed} -body {
+    list [::siecar::datasheet::commit_words 22e1437 ""] [::siecar::datasheet::commit_words 22e1437 " M README.md"]
+} -result {22e1437 {22e1437 plus uncommitted changes}}
+
 test values-header {a table that is not signoff's values fails} -body {
     ::siecar::datasheet::read_values [file join $cases datasheet_table_garbled.md]
 } -returnCodes error -match glob -result {*not row,where,value,unit,netlist}
