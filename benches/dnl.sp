@@ -37,7 +37,10 @@ rd2 s2 d2 1k
 rd1 s1 d1 1k
 rd0 s0 d0 1k
 
-xcore vdd 0 vref ibias d7 d6 d5 d4 d3 d2 d1 d0 vring vbn ro ro_b siecar_core
+* enable
+ren vdd en 1k
+
+xcore vdd 0 en vref ibias d7 d6 d5 d4 d3 d2 d1 d0 vring vbn ro ro_b siecar_core
 cro ro 0 5f
 crob ro_b 0 5f
 

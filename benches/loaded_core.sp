@@ -1,9 +1,9 @@
 * Core and restorer with the restorer's real loads: the XOR's carrier input
 * and the search counter's clock pin.
 
-.subckt loaded_core VDD VSS VREF IBIAS D7 D6 D5 D4 D3 D2 D1 D0 CAR
-XCORE VDD VSS VREF IBIAS D7 D6 D5 D4 D3 D2 D1 D0 VRING VBN RO RO_B siecar_core
-XRESTORE VDD VSS VRING VBN RO RO_B CAR siecar_restorer
+.subckt loaded_core VDD VSS EN VREF IBIAS D7 D6 D5 D4 D3 D2 D1 D0 CAR
+XCORE VDD VSS EN VREF IBIAS D7 D6 D5 D4 D3 D2 D1 D0 VRING VBN RO RO_B siecar_core
+XRESTORE VDD VSS EN VRING VBN RO RO_B CAR siecar_restorer
 XMOD CAR VSS VSS VSS VDD VDD MOD sky130_fd_sc_hd__xor2_1
 XCOUNT CAR VSS VDD VSS VSS VDD VDD COUNT sky130_fd_sc_hd__dfrtp_1
 CW_VRING VRING VSS 10f ; wire

@@ -12,7 +12,7 @@ Rref ref_src vref 100
 Ibias 0 ibias 10u
 Rshunt ibias 0 100Meg
 
-* RESET CODE AND IDLE DATA
+* RESET CODE, IDLE DATA, RUN AND FULL DRIVE
 Vlogic logic 0 PWL(0 0 1u {vdd})
 R7 logic d7 1k
 R6 0 d6 1k
@@ -31,7 +31,10 @@ Xpad tank 0 siecar_tank_pad
 Xcount car 0 vdd 0 0 vdd vdd count sky130_fd_sc_hd__dfrtp_1
 Ccount count 0 2f
 
-Xtop vdd 0 vref ibias d7 d6 d5 d4 d3 d2 d1 d0 data car tank siecar_top
+Ren logic en 1k
+Rdrive1 logic drive1 1k
+Rdrive0 logic drive0 1k
+Xtop vdd 0 en drive1 drive0 vref ibias d7 d6 d5 d4 d3 d2 d1 d0 data car tank siecar_top
 
 .tran 1n 6u
 .control

@@ -12,10 +12,12 @@ Ibias 0 ibias 10u
 Rshunt ibias 0 100Meg
 
 * CODE
-* Code 0 from the supply ramp, counted from 3 to 5 us, then code 255 from
-* 5 us, counted from 6 to 7 us. One core steps rather than two running side
-* by side, because two rings in one deck make each other's time steps.
-Vcode code 0 PWL(0 0 5u 0 5.001u {vdd})
+* Code 0 from the supply ramp, counted from 2.5 to 4 us, then code 255 from
+* 4 us, counted from 4.8 to 5.3 us. One core steps rather than two running
+* side by side, because two rings in one deck make each other's time steps.
+* Code 255 is the costly part, so it gets the settling limit's margin and
+* about 20 cycles, no more.
+Vcode code 0 PWL(0 0 4u 0 4.001u {vdd})
 R7 code d7 1k
 R6 code d6 1k
 R5 code d5 1k
@@ -24,9 +26,10 @@ R3 code d3 1k
 R2 code d2 1k
 R1 code d1 1k
 R0 code d0 1k
-Xcore vdd 0 vref ibias d7 d6 d5 d4 d3 d2 d1 d0 car loaded_core
+Ren vdd en 1k
+Xcore vdd 0 en vref ibias d7 d6 d5 d4 d3 d2 d1 d0 car loaded_core
 
-.tran 1n 7u
+.tran 1n 5.3u
 .control
 set wr_singlescale
 set wr_vecnames

@@ -69,11 +69,11 @@ unset dac_bit dac_node
 # FLOORPLAN
 set dac_pitch 3.0           ;# column pitch of the array and of the switch blocks
 set dac_x0 3.5              ;# first column, clear of the left tap ring
-set dac_array_y 58.5        ;# top of the bottom heads, above the bit node tracks
+set dac_array_y 60.9        ;# top of the bottom heads, above the bit node tracks
 set dac_ring_gap 1.5        ;# poly head to tap ring, well clear of the RPM rules
 set dac_track_width 2.6     ;# bit node tracks, metal2 and metal3, under the 3 um wide-metal rules
 set dac_track_pitch 3.2
-set dac_track_y 27.0        ;# lowest bit node track
+set dac_track_y 29.4        ;# lowest bit node track
 set dac_mtrack_width 1.2    ;# leg midpoint tracks, metal1
 set dac_mtrack_pitch 1.7
 set dac_run_width 2.4       ;# metal2 to metal4 strap from a series unit's top head
@@ -89,11 +89,13 @@ set dac_pmos_y 5.23
 set dac_vdd_rail {6.3 7.5}
 set dac_nwell {4.3 7.6}
 set dac_tap_rail {7.9 8.9}
-set dac_switch_top 17.9
-set dac_top_tap 18.4
-set dac_bar {19.2 19.8}
-set dac_vss_bus 20.5
-set dac_vref_bus 23.5
+set dac_hold_y 9.73         ;# standby pull-downs on the switch gates
+set dac_enb_line {10.1 10.45}
+set dac_switch_top 20.3
+set dac_top_tap 20.8
+set dac_bar {21.6 22.2}
+set dac_vss_bus 22.9
+set dac_vref_bus 25.9
 
 # Metal2 to metal4 strap over a unit's whole body, from below its bottom
 # head to its top head, joined to the top head
@@ -113,13 +115,47 @@ proc dac_strap {x head1 y_low} {
     }
 }
 
+# Minimum inverter of the switch drivers at x, between the rails r2 and
+# v1, output on a metal2 riser at x + 0.4 to x + 0.7
+proc dac_inverter {x nname pname r2 v1} {
+    global dac_nmos_y dac_pmos_y
+    device nfet_01v8 $nname $x $dac_nmos_y w 0.42 l 0.15 nf 1 guard 0 topc 1 botc 0
+    device pfet_01v8 $pname $x $dac_pmos_y w 0.84 l 0.15 nf 1 guard 0 topc 0 botc 1
+
+    # source strips to the rails
+    rect metal1 [expr {$x - 0.335}] $r2 [expr {$x - 0.105}] [expr {$dac_nmos_y - 0.21}]
+    rect metal1 [expr {$x - 0.335}] [expr {$dac_pmos_y + 0.42}] [expr {$x - 0.105}] $v1
+
+    # drains to the output riser
+    rect metal1 [expr {$x + 0.105}] [expr {$r2 + 0.2}] [expr {$x + 0.335}] [expr {$dac_nmos_y - 0.21}]
+    rect metal1 [expr {$x + 0.105}] [expr {$r2 + 0.2}] [expr {$x + 0.71}] [expr {$r2 + 0.52}]
+    via via1 [expr {$x + 0.55}] [expr {$r2 + 0.36}] 0.32
+    rect metal1 [expr {$x + 0.105}] [expr {$dac_pmos_y + 0.42}] [expr {$x + 0.71}] [expr {$dac_pmos_y + 0.84}]
+    via via1 [expr {$x + 0.55}] [expr {$dac_pmos_y + 0.68}] 0.32
+
+    # gate link between the two pads
+    rect metal1 [expr {$x - 0.145}] [expr {$dac_nmos_y + 0.37}] [expr {$x + 0.145}] [expr {$dac_pmos_y - 0.58}]
+}
+
+# Standby pull-down at x on the tap rail p2, drain jogging right to a
+# metal2 riser at x + 0.4 to x + 0.7, gate on the enb line
+proc dac_hold {x name p2} {
+    global dac_hold_y
+    device nfet_01v8 $name $x $dac_hold_y w 0.42 l 0.15 nf 1 guard 0 topc 1 botc 0
+    rect metal1 [expr {$x - 0.335}] $p2 [expr {$x - 0.105}] [expr {$dac_hold_y - 0.21}]
+    rect metal1 [expr {$x + 0.105}] [expr {$p2 + 0.2}] [expr {$x + 0.335}] [expr {$dac_hold_y - 0.21}]
+    rect metal1 [expr {$x + 0.105}] [expr {$p2 + 0.2}] [expr {$x + 0.71}] [expr {$p2 + 0.52}]
+    via via1 [expr {$x + 0.55}] [expr {$p2 + 0.36}] 0.32
+    rect metal1 [expr {$x - 0.145}] [expr {$dac_hold_y + 0.37}] [expr {$x + 0.145}] [expr {$dac_hold_y + 0.8}]
+}
+
 # LADDER
 proc draw_dac {} {
     global dac_order dac_length dac_heads dac_pitch dac_x0 dac_array_y dac_ring_gap
     global dac_track_width dac_track_pitch dac_track_y dac_mtrack_width dac_mtrack_pitch
     global dac_run_width dac_node_drop dac_drop_width dac_bus_height dac_column_width
     global dac_vss_rail dac_nmos_y dac_pmos_y dac_vdd_rail dac_nwell dac_tap_rail
-    global dac_switch_top dac_top_tap dac_bar dac_vss_bus dac_vref_bus
+    global dac_switch_top dac_top_tap dac_bar dac_vss_bus dac_vref_bus dac_hold_y dac_enb_line
 
     load siecar_dac -force
     set pins [dict create]
@@ -356,24 +392,14 @@ proc draw_dac {} {
         rect metal1 [expr {$x_vref - 0.16}] [expr {$gate_y - 0.16}] [expr {$x_vref + 0.16}] [expr {$gate_y + 0.33}]
         via via1 $x_vref $gate_y 0.32
 
-        # Inverters: A (D to db) under XMG, B (db to dp) under XMR
+        # Inverters: A (D to db) under XMG, B (db to dp) under XMR, each
+        # output with its standby pull-down above the tap rail
         set xa [expr {$center - 0.75}]
         set xb [expr {$center + 0.75}]
-        foreach {x nname pname} [list $xa XIAN$bit XIAP$bit $xb XIBN$bit XIBP$bit] {
-            device nfet_01v8 $nname $x $dac_nmos_y w 0.42 l 0.15 nf 1 guard 0 topc 1 botc 0
-            device pfet_01v8 $pname $x $dac_pmos_y w 0.84 l 0.15 nf 1 guard 0 topc 0 botc 1
-            # source strips to the rails
-            rect metal1 [expr {$x - 0.335}] $r2 [expr {$x - 0.105}] [expr {$dac_nmos_y - 0.21}]
-            rect metal1 [expr {$x - 0.335}] [expr {$dac_pmos_y + 0.42}] [expr {$x - 0.105}] $v1
-            # drains to the output riser
-            rect metal1 [expr {$x + 0.105}] [expr {$r2 + 0.2}] [expr {$x + 0.335}] [expr {$dac_nmos_y - 0.21}]
-            rect metal1 [expr {$x + 0.105}] [expr {$r2 + 0.2}] [expr {$x + 0.71}] [expr {$r2 + 0.52}]
-            via via1 [expr {$x + 0.55}] [expr {$r2 + 0.36}] 0.32
-            rect metal1 [expr {$x + 0.105}] [expr {$dac_pmos_y + 0.42}] [expr {$x + 0.71}] [expr {$dac_pmos_y + 0.84}]
-            via via1 [expr {$x + 0.55}] [expr {$dac_pmos_y + 0.68}] 0.32
-            # gate link between the two pads
-            rect metal1 [expr {$x - 0.145}] [expr {$dac_nmos_y + 0.37}] [expr {$x + 0.145}] [expr {$dac_pmos_y - 0.58}]
-        }
+        dac_inverter $xa XIAN$bit XIAP$bit $r2 $v1
+        dac_inverter $xb XIBN$bit XIBP$bit $r2 $v1
+        dac_hold $xa XKA$bit $p2
+        dac_hold $xb XKB$bit $p2
         # outputs up to the switch gates
         rect metal2 [expr {$xa + 0.4}] [expr {$r2 + 0.2}] [expr {$xa + 0.7}] [expr {$dac_switch_top - 5.0 - 0.36}]
         rect metal2 [expr {$xb + 0.4}] [expr {$r2 + 0.2}] [expr {$xb + 0.7}] [expr {$gate_y + 0.17}]
@@ -396,11 +422,57 @@ proc draw_dac {} {
     set vref_x1 [expr {$vss_x2 + 0.6}]
     set vref_x2 [expr {$vref_x1 + $dac_column_width}]
 
-    rect metal1 $block_x1 $r1 [lindex $metal_right 1] $r2
-    ptap $block_x1 $inverter_x2 [expr {$r1 + 0.35}] [expr {$r1 + 0.85}]
-    rect mcon [expr {$block_x1 + 0.3}] [expr {$r1 + 0.5}] [expr {$inverter_x2 - 0.3}] [expr {$r1 + 0.7}]
+    # EN's two inverters sit left of the blocks in a well of their own on
+    # VDD: enb for the pull-downs, and vdde, the drivers' switched supply
+    set cluster_x2 [expr {$block_x1 - 1.4}]
+    set c3 [expr {$cluster_x2 - 0.8}]
+    set c2 [expr {$c3 - 1.5}]
+    set c1 [expr {$c2 - 1.5}]
+    set cluster_x1 [expr {$c1 - 0.9}]
+    set vdd_x1 [expr {$cluster_x1 - 1.4}]
+    dac_inverter $c1 XENN XENP $r2 $v1
+    dac_inverter $c2 XVENa XVEPa $r2 $v1
+    dac_inverter $c3 XVENb XVEPb $r2 $v1
 
-    rect metal1 $block_x1 $v1 [expr {$power_x + 1.0}] $v2
+    rect metal1 $vdd_x1 $v1 $cluster_x2 $v2
+    rect nwell $cluster_x1 [lindex $dac_nwell 0] $cluster_x2 [lindex $dac_nwell 1]
+    rect nsubdiff [expr {$cluster_x1 + 0.3}] [expr {$v1 + 0.35}] [expr {$cluster_x2 - 0.3}] [expr {$v1 + 0.85}]
+    rect locali [expr {$cluster_x1 + 0.3}] [expr {$v1 + 0.3}] [expr {$cluster_x2 - 0.3}] [expr {$v1 + 0.9}]
+    rect nsubdiffcont [expr {$cluster_x1 + 0.425}] [expr {$v1 + 0.475}] [expr {$cluster_x2 - 0.425}] [expr {$v1 + 0.725}]
+    rect mcon [expr {$cluster_x1 + 0.6}] [expr {$v1 + 0.5}] [expr {$cluster_x2 - 0.6}] [expr {$v1 + 0.7}]
+    rect metal2 $vdd_x1 0.0 [expr {$vdd_x1 + 1.0}] $v2
+    rect via1 [expr {$vdd_x1 + 0.1}] [expr {$v1 + 0.2}] [expr {$vdd_x1 + 0.9}] [expr {$v2 - 0.2}]
+    dict set pins VDD [list metal2 $vdd_x1 0.0 [expr {$vdd_x1 + 1.0}] 1.0]
+
+    # EN into the first inverter
+    rect metal1 [expr {$c1 - 0.61}] [expr {$stub_y - 0.16}] $c1 [expr {$stub_y + 0.16}]
+    via via1 [expr {$c1 - 0.45}] $stub_y 0.32
+    rect metal2 [expr {$c1 - 0.6}] 0.0 [expr {$c1 - 0.3}] [expr {$stub_y + 0.16}]
+    dict set pins EN [list metal2 [expr {$c1 - 0.6}] 0.0 [expr {$c1 - 0.3}] 1.0]
+
+    # enb into the second inverter and along the pull-down gates
+    lassign $dac_enb_line e1 e2
+    rect metal1 [expr {$c1 + 0.39}] [expr {$stub_y - 0.16}] [expr {$c3 + 0.145}] [expr {$stub_y + 0.16}]
+    via via1 [expr {$c1 + 0.55}] $stub_y 0.32
+    rect metal2 [expr {$c1 + 0.4}] [expr {$r2 + 0.2}] [expr {$c1 + 0.7}] $e2
+    via via1 [expr {$c1 + 0.55}] [expr {0.5 * ($e1 + $e2)}] 0.32
+    rect metal1 [expr {$c1 + 0.39}] $e1 [expr {$inverter_x2 - 0.6}] $e2
+    tag enb metal1 [expr {$c1 + 0.39}] $e1 [expr {$c1 + 0.71}] $e2
+
+    # vdde over the gap to the drivers' rail
+    set yl [expr {$v1 + 0.6}]
+    foreach x [list $c2 $c3] {
+        rect metal2 [expr {$x + 0.4}] [expr {$r2 + 0.2}] [expr {$x + 0.7}] [expr {$yl + 0.2}]
+    }
+    rect metal2 [expr {$c2 + 0.4}] [expr {$yl - 0.2}] [expr {$block_x1 + 0.6}] [expr {$yl + 0.2}]
+    via via1 [expr {$block_x1 + 0.35}] $yl 0.32
+
+    rect metal1 $vdd_x1 $r1 [lindex $metal_right 1] $r2
+    ptap $cluster_x1 $inverter_x2 [expr {$r1 + 0.35}] [expr {$r1 + 0.85}]
+    rect mcon [expr {$cluster_x1 + 0.3}] [expr {$r1 + 0.5}] [expr {$inverter_x2 - 0.3}] [expr {$r1 + 0.7}]
+
+    rect metal1 $block_x1 $v1 $block_x2 $v2
+    tag vdde metal1 $block_x1 $v1 [expr {$block_x1 + 1.0}] $v2
     rect nwell $block_x1 [lindex $dac_nwell 0] $inverter_x2 [lindex $dac_nwell 1]
     rect nsubdiff [expr {$block_x1 + 0.3}] [expr {$v1 + 0.35}] [expr {$inverter_x2 - 0.3}] [expr {$v1 + 0.85}]
     rect locali [expr {$block_x1 + 0.3}] [expr {$v1 + 0.3}] [expr {$inverter_x2 - 0.3}] [expr {$v1 + 0.9}]
@@ -412,11 +484,6 @@ proc draw_dac {} {
     rect mcon [expr {$block_x1 + 0.3}] [expr {$p1 + 0.4}] [expr {$block_x2 - 0.3}] [expr {$p1 + 0.6}]
 
     ptap $block_x1 $block_x2 $dac_top_tap [expr {$dac_top_tap + 0.5}]
-
-    # VDD riser and pin
-    rect metal2 $power_x 0.0 [expr {$power_x + 1.0}] $v2
-    rect via1 [expr {$power_x + 0.1}] [expr {$v1 + 0.2}] [expr {$power_x + 0.9}] [expr {$v2 - 0.2}]
-    dict set pins VDD [list metal2 $power_x 0.0 [expr {$power_x + 1.0}] 1.0]
 
     # VSS bus, riser and pin; the riser also takes both rails
     rect metal3 $block_x1 $dac_vss_bus $vss_x2 [expr {$dac_vss_bus + $dac_bus_height}]
@@ -440,7 +507,7 @@ proc draw_dac {} {
     rect metal1 [lindex $metal_right 0] $r1 [lindex $metal_right 1] $ring_y1
 
     # PORTS
-    set order {VDD VSS VREF D7 D6 D5 D4 D3 D2 D1 D0 VDAC}
+    set order {VDD VSS EN VREF D7 D6 D5 D4 D3 D2 D1 D0 VDAC}
     set index 1
     set pins [grid_pins $pins]
     foreach port $order {
@@ -459,7 +526,7 @@ proc draw_dac {} {
 # transistor rows, then the Miller capacitor, XRZ and the VRING strip. The
 # divider sits on top of the rows.
 set buf_trunk_x {
-    VDAC 7.2 VSS 9.4 VDD 13.0 IBIAS 15.6 VBN 16.8 VBP 18.0
+    VDAC 7.2 VSS 9.4 EN 10.6 enb 11.6 VDD 13.0 IBIAS 15.6 VBN 16.8 VBP 18.0
     tail 19.0 na 20.0 nb 21.0 nc 22.0 out1 23.0 VRING 24.0
 }
 set buf_row_x 25.2
@@ -504,7 +571,14 @@ proc draw_buf {} {
     box 0um 0um 0um 0um
 
     # ROWS
+    # The standby switches take the two lowest rows.
     set rows {
+        S1 nfet_01v8 0.42 0.15 VSS {
+            {XENN enb EN VSS} {XSBN VBN enb VSS} {XSVR VRING enb VSS}
+        } {VSS enb VBN VRING} {EN enb}
+        S2 pfet_01v8 0.42 0.15 VDD {
+            {XENP enb EN VDD} {XSBP VBP EN VDD} {XSO1 out1 EN VDD}
+        } {VDD enb VBP out1} {EN}
         R1 nfet_01v8 1 2 VSS {
             {XDN1a VSS VSS VSS} {XMB0a IBIAS VBN VSS} {XML1a VRING VBN VSS} {XML2a VRING VBN VSS}
             {XMB1 VBP VBN VSS}
@@ -552,19 +626,19 @@ proc draw_buf {} {
     lassign [dict get $placed R3] y3 top3 end3 buses3
     set bottom5 [expr {[lindex [dict get $placed R4] 1] + $buf_row_gap}]
     set yc [expr {0.5 * ($bottom5 + $top3)}]
-    device cap_mim_m3_1 XCC $buf_cap_x $yc w 16 l 16
+    device cap_mim_m3_1 XCC $buf_cap_x $yc w 19 l 19
 
     # out1 reaches the top plate from the left, clear of capm by 1.34 um
     set yo [dict get $buses5 out1+]
-    set xo [expr {$buf_cap_x - 10.5}]
+    set xo [expr {$buf_cap_x - 12.0}]
     rect metal2 $end5 [expr {$yo - 0.2}] $xo [expr {$yo + 0.2}]
     foreach via {via2 via3} {via $via $xo $yo}
-    rect metal4 [expr {$xo - 0.3}] [expr {$yo - 0.5}] [expr {$buf_cap_x - 7.5}] [expr {$yo + 0.5}]
+    rect metal4 [expr {$xo - 0.3}] [expr {$yo - 0.5}] [expr {$buf_cap_x - 9.0}] [expr {$yo + 0.5}]
 
     set yz [expr {$bottom5 + 17.6}]
     device res_high_po_1p41 XRZ $buf_rz_x $yz l 30 guard 0
     set ycz [expr {$yz - 15.4}]
-    rect metal3 [expr {$buf_cap_x + 8.0}] [expr {$ycz - 0.3}] [expr {$buf_rz_x + 0.3}] [expr {$yc - 7.0}]
+    rect metal3 [expr {$buf_cap_x + 9.5}] [expr {$ycz - 0.3}] [expr {$buf_rz_x + 0.3}] [expr {$yc - 7.0}]
     via via2 $buf_rz_x $ycz
     via via1 $buf_rz_x $ycz
 
@@ -675,7 +749,7 @@ proc draw_buf {} {
     dict set pins VREF [list metal2 0 [expr {$yp - 0.3}] 1.0 [expr {$yp + 0.3}]]
 
     # TRUNKS AND BOTTOM PINS
-    set pin_nets {VSS {7.9 10.9} VDD {11.5 14.5} IBIAS {15.2 16.0} VBN {16.4 17.2}}
+    set pin_nets {VSS {7.9 9.9} EN {10.2 11.0} VDD {11.5 14.5} IBIAS {15.2 16.0} VBN {16.4 17.2}}
     dict for {net x} $buf_trunk_x {
         set ys {}
         foreach tap $buf_taps {
@@ -936,6 +1010,19 @@ proc draw_core {} {
     rect metal1 $riser $t1 [expr {$riser + 1.0}] $ry2
     via_array via1 $riser [expr {$ry1 - 0.2}] [expr {$riser + 1.0}] [expr {$ry2 + 0.2}]
     rect metal2 $riser $ry1 $rx2 $ry2
+
+    # EN
+    # The ladder's EN pin is the core's port, and a metal3 track under the
+    # blocks takes it to the buffer's.
+    set en_track {-2.6 -1.6}
+    set en_dac [core_pin $dac EN 0.0]
+    set en_buf [core_pin $buf EN $buf_x]
+    core_drop $en_dac $core_port_y
+    core_drop $en_buf [lindex $en_track 0] $en_track
+    lassign $en_dac layer x1 y1 x2 y2
+    via via2 [expr {0.5 * ($x1 + $x2)}] [expr {0.5 * ([lindex $en_track 0] + [lindex $en_track 1])}]
+    rect metal3 [expr {$x1 - 0.15}] [lindex $en_track 0] [lindex $en_buf 3] [lindex $en_track 1]
+    pin_label EN metal2 $x1 $core_port_y $x2 [expr {$core_port_y + 1.0}]
 
     # VRING STRAP
     lassign [core_pin $buf VRING $buf_x] layer ax1 ay1 ax2 ay2

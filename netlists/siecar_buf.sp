@@ -1,4 +1,15 @@
-.subckt siecar_buf VDD VSS IBIAS VREF VDAC VRING VBN
+.subckt siecar_buf VDD VSS EN IBIAS VREF VDAC VRING VBN
+
+* STANDBY
+* The bias source on IBIAS is off in standby. VBN and VRING go to VSS, and
+* VBP and out1 to VDD, so the tail and the pass device are off and the ring
+* stops with no node left at mid-supply.
+XENN enb EN VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum inverter
+XENP enb EN VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; drives three small gates
+XSBN VBN enb VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; VBN to VSS, off every mirror of the IP
+XSBP VBP EN VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; tail off
+XSO1 out1 EN VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; pass device off
+XSVR VRING enb VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; discharges VRING in tens of ns and holds the ring stopped
 * BIAS
 XMB0 IBIAS VBN VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; reference diode for every VBN mirror, 10 uA per 2 um
 XRBN IBIAS VBN VSS sky130_fd_pr__res_high_po w=1.41 l=4 ; short poly link, so IBIAS and VBN stay two nets
@@ -23,7 +34,7 @@ XMM2 out1 nb VSS VSS sky130_fd_pr__nfet_01v8_lvt W=16 L=2 nf=1 ad=4.64 as=4.64 p
 
 * PASS DEVICE AND COMPENSATION
 XMPS VRING out1 VDD VDD sky130_fd_pr__pfet_01v8 W=40 L=0.35 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 ; 555 uA with 0.22 V across it at ss_cold
-XCC out1 cz sky130_fd_pr__cap_mim_m3_1 W=16 L=16 ; 0.5 pF Miller, 54 degrees or more at every code and corner
+XCC out1 cz sky130_fd_pr__cap_mim_m3_1 W=19 L=19 ; 0.7 pF Miller; 16 um left 53.8 degrees at ff_cold once drawn
 XRZ cz VRING VSS sky130_fd_pr__res_high_po w=1.41 l=30 ; 7 kohm nulling resistor
 
 * MINIMUM LOAD

@@ -1,8 +1,8 @@
-.subckt siecar_top VDD VSS VREF IBIAS D7 D6 D5 D4 D3 D2 D1 D0 DATA CAR TANK
-XCORE VDD VSS VREF IBIAS D7 D6 D5 D4 D3 D2 D1 D0 VRING VBN RO RO_B siecar_core
-XRESTORE VDD VSS VRING VBN RO RO_B CAR siecar_restorer
+.subckt siecar_top VDD VSS EN DRIVE1 DRIVE0 VREF IBIAS D7 D6 D5 D4 D3 D2 D1 D0 DATA CAR TANK
+XCORE VDD VSS EN VREF IBIAS D7 D6 D5 D4 D3 D2 D1 D0 VRING VBN RO RO_B siecar_core
+XRESTORE VDD VSS EN VRING VBN RO RO_B CAR siecar_restorer
 XMOD CAR DATA VSS VSS VDD VDD MOD sky130_fd_sc_hd__xor2_1
-XDRIVE VDD VSS VBN MOD TANK siecar_driver
+XDRIVE VDD VSS EN DRIVE1 DRIVE0 VBN MOD TANK siecar_driver
 XTANK VDD TANK siecar_tank
 
 CW_VRING VRING VSS 10f ; wire

@@ -25,7 +25,8 @@ namespace eval ::siecar::carrier {
 proc ::siecar::carrier::power {vdd} {
     return [list "Vsupply supply 0 PWL(0 0 1u $vdd)" "Rsupply supply vdd 0.2" \
         "Vlogic logic 0 PWL(0 0 1u $vdd)" "Vref ref_src 0 0.5" "Rref ref_src vref 100" \
-        "Ibias 0 ibias 10u" "Rshunt ibias 0 100Meg"]
+        "Ibias 0 ibias 10u" "Rshunt ibias 0 100Meg" "Ren logic en 1k" \
+        "Rdrive1 logic drive1 1k" "Rdrive0 logic drive0 1k"]
 }
 
 proc ::siecar::carrier::supplies {code vdd} {
@@ -90,7 +91,7 @@ proc ::siecar::carrier::frequencies {codes name} {
     set body {}
     lappend body [::siecar::spice::include benches/loaded_core.sp]
     lappend body {*}[stepped_supplies $schedule $vdd]
-    lappend body "Xcore vdd 0 vref ibias $::siecar::carrier::code_pins car loaded_core" \
+    lappend body "Xcore vdd 0 en vref ibias $::siecar::carrier::code_pins car loaded_core" \
         ".tran 1n $time" ".control" "set wr_singlescale" "set wr_vecnames" "save v(car)" \
         "run" "wrdata $name.dat v(car)" ".endc"
     ::siecar::spice::run $name [join $body \n]
@@ -229,7 +230,7 @@ proc ::siecar::carrier::whole {code bits name} {
     lappend body [data_source $bits $data_start $bit_time $vdd] "Rdata data_src data 50"
     lappend body "Lcoil vdd coil 1u" "Rcoil coil tank 8.95" "Xpad tank 0 siecar_tank_pad" \
         "Xcount car 0 vdd 0 0 vdd vdd count sky130_fd_sc_hd__dfrtp_1" "Ccount count 0 2f" \
-        "Xtop vdd 0 vref ibias $::siecar::carrier::code_pins data car tank siecar_top"
+        "Xtop vdd 0 en drive1 drive0 vref ibias $::siecar::carrier::code_pins data car tank siecar_top"
     lassign [::siecar::spice::drain_current xtop.xdrive] drain drain_vectors
     lappend body ".tran 1n [format %.6g $stop]" ".control" "set wr_singlescale" "set wr_vecnames" \
         "save v(car) v(tank) i(lcoil) i(vsupply) i(vref) [join $drain_vectors]" "run" "let drain = $drain" \
@@ -246,7 +247,8 @@ proc ::siecar::carrier::tank_phase {hertz} {
     lappend body [::siecar::spice::include benches/tank_pad.sp]
     lappend body "Vsupply vdd 0 $vdd" "Ibias 0 ibias 10u" "Rshunt ibias 0 100Meg" \
         "Xbias ibias ibias 0 0 sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58" \
-        "Rmod mod 0 1k" "Xdrive vdd 0 ibias mod tank siecar_driver" "Xtank vdd tank siecar_tank" \
+        "Rmod mod 0 1k" "Ren vdd en 1k" "Rdrive1 vdd drive1 1k" "Rdrive0 vdd drive0 1k" \
+        "Xdrive vdd 0 en drive1 drive0 ibias mod tank siecar_driver" "Xtank vdd tank siecar_tank" \
         "Xpad tank 0 siecar_tank_pad" "Lcoil vdd coil 1u" "Rcoil coil tank 8.95" "Itest tank 0 dc 0 ac 1" \
         ".ac lin 3 [format %.8g [expr {$hertz - 1e3}]] [format %.8g [expr {$hertz + 1e3}]]" \
         ".control" "run" "let phase_deg = 180 / pi * cph(i(lcoil))" "print phase_deg\[1\]" ".endc"

@@ -7,8 +7,9 @@ source [file join $root model model.tcl]
 
 namespace eval ::siecar::modelbench {
     variable agreement_codes {85 171 214}
-    variable steps {3e-6 8.5e-6}
-    variable stop 11e-6
+    variable codes {0 255 0}
+    variable steps {2.5e-6 4.9e-6}
+    variable stop 10.4e-6
     variable car_start 1.2e-6
     variable flip 3e-6
 }
@@ -34,17 +35,19 @@ proc ::siecar::modelbench::agreement {taken} {
 }
 
 # SETTLING STEP
-# One loaded core steps from code 255 to 0 and back at the settling bench's
+# One loaded core steps from code 0 to 255 and back at the settling bench's
 # times, with VRING saved for the model's slew and time constant.
 proc ::siecar::modelbench::step_run {} {
+    variable codes
     variable steps
     variable stop
     set vdd [::siecar::spice::vdd]
-    lassign $steps down up
+    lassign $codes first second third
+    lassign $steps up down
     set body {}
     lappend body [::siecar::spice::include benches/loaded_core.sp]
-    lappend body {*}[::siecar::carrier::stepped_supplies [list {0 255} [list $down 0] [list $up 255]] $vdd]
-    lappend body "Xcore vdd 0 vref ibias $::siecar::carrier::code_pins car loaded_core" \
+    lappend body {*}[::siecar::carrier::stepped_supplies [list [list 0 $first] [list $up $second] [list $down $third]] $vdd]
+    lappend body "Xcore vdd 0 en vref ibias $::siecar::carrier::code_pins car loaded_core" \
         ".tran 1n $stop" ".control" "set wr_singlescale" "set wr_vecnames" "save v(car) v(xcore.vring)" \
         "run" "wrdata step.dat v(car) v(xcore.vring)" ".endc"
     ::siecar::spice::run step [join $body \n]
@@ -56,7 +59,8 @@ proc ::siecar::modelbench::step_run {} {
 # driver bench has it, with the supply given as a source value.
 proc ::siecar::modelbench::bias {supply} {
     return [list "Vsupply supply 0 $supply" "Rsupply supply vdd 0.2" "Ibias vdd vbn 10u" "Rshunt vdd vbn 100Meg" \
-        "XMBIAS vbn vbn 0 0 sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58"]
+        "XMBIAS vbn vbn 0 0 sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58" \
+        "Ren vdd en 1k" "Rdrive1 vdd drive1 1k" "Rdrive0 vdd drive0 1k"]
 }
 
 # Figures that a run's meas lines printed, as a dict.
@@ -76,7 +80,7 @@ proc ::siecar::modelbench::printed {log names what} {
 # Q as the coil gain there, with the driver off and the pad in place.
 proc ::siecar::modelbench::tank {} {
     set vdd [::siecar::spice::vdd]
-    set body [list {*}[bias $vdd] "Rmod mod 0 1k" "Xdrive vdd 0 vbn mod tank siecar_driver" "Xtank vdd tank siecar_tank" \
+    set body [list {*}[bias $vdd] "Rmod mod 0 1k" "Xdrive vdd 0 en drive1 drive0 vbn mod tank siecar_driver" "Xtank vdd tank siecar_tank" \
         [::siecar::spice::include benches/tank_pad.sp] "Xpad tank 0 siecar_tank_pad" "Lcoil vdd coil 1u" "Rcoil coil tank 8.95" "Itest tank 0 dc 0 ac 1" \
         ".ac lin 4001 15Meg 45Meg" ".control" "run" "let gain = abs(i(lcoil))" \
         "let lag = 180 / pi * cph(i(lcoil))" "meas ac f_tank when lag=-90" \
@@ -89,7 +93,7 @@ proc ::siecar::modelbench::tank {} {
 # from a DC sweep of the drain with MOD held high.
 proc ::siecar::modelbench::driver {} {
     set vdd [::siecar::spice::vdd]
-    set body [list {*}[bias $vdd] "Rmod vdd mod 1k" "Xdrive vdd 0 vbn mod drain siecar_driver" "Vdrain drain 0 0" \
+    set body [list {*}[bias $vdd] "Rmod vdd mod 1k" "Xdrive vdd 0 en drive1 drive0 vbn mod drain siecar_driver" "Vdrain drain 0 0" \
         ".dc Vdrain 0 $vdd 0.01" ".control" "run" "let id = -i(vdrain)" \
         "meas dc ion find id at=$vdd" "meas dc i_low find id at=0.05" ".endc"]
     set found [printed [::siecar::spice::run driver_dc [join $body \n]] {ion i_low} "driver run"]
@@ -113,11 +117,11 @@ proc ::siecar::modelbench::flip_run {hertz} {
         "Vcar car_src 0 PULSE(0 $vdd $car_start 1n 1n $half $period)" "Rcar car_src car 1k" \
         "Vdata data_src 0 PWL(0 0 $flip 0 [expr {$flip + 1e-9}] $vdd)" "Rdata data_src data 50" \
         "XMOD car data 0 0 vdd vdd mod sky130_fd_sc_hd__xor2_1" "CW_MOD mod 0 5f" \
-        "Xdrive vdd 0 vbn mod tank siecar_driver" "Xtank vdd tank siecar_tank" \
+        "Xdrive vdd 0 en drive1 drive0 vbn mod tank siecar_driver" "Xtank vdd tank siecar_tank" \
         [::siecar::spice::include benches/tank_pad.sp] "Xpad tank 0 siecar_tank_pad" \
         "Lcoil vdd coil 1u" "Rcoil coil tank 8.95"]
     lassign [::siecar::spice::drain_current xdrive] drain drain_vectors
-    lappend body ".tran 0.1n [format %.6g $stop]" ".control" "set wr_singlescale" "set wr_vecnames" \
+    lappend body ".tran 0.1n [format %.6g $stop] 0 1n" ".control" "set wr_singlescale" "set wr_vecnames" \
         "save v(car) i(lcoil) [join $drain_vectors]" "run" "let drain = $drain" "wrdata flip.dat v(car) i(lcoil) drain" ".endc"
     ::siecar::spice::run flip [join $body \n]
     return [::siecar::measure::read_table [file join [::siecar::spice::folder] flip.dat]]
@@ -137,6 +141,7 @@ proc ::siecar::modelbench::write {name header rows} {
 # MAIN
 
 proc ::siecar::modelbench::main {} {
+    variable codes
     variable steps
     variable stop
     variable car_start
@@ -177,22 +182,22 @@ proc ::siecar::modelbench::main {} {
     $say agree_pct $worst
 
     # settling
-    lassign $steps down up
+    lassign $steps up down
     set table [step_run]
     set times [::siecar::measure::column $table time]
     set vring [::siecar::measure::column $table v(xcore.vring)]
     set car [::siecar::measure::column $table v(car)]
-    set fall [::siecar::measure::step_response $times $vring $down $up]
-    set rise [::siecar::measure::step_response $times $vring $up $stop]
+    set rise [::siecar::measure::step_response $times $vring $up $down]
+    set fall [::siecar::measure::step_response $times $vring $down $stop]
     set span [expr {([lindex $curve 255] - [lindex $curve 0]) / abs([dict get $rise final] - [dict get $rise initial])}]
     set tau [expr {0.5 * ([dict get $fall tau] + [dict get $rise tau])}]
     dict set params tau $tau
     dict set params slew_up [expr {[dict get $rise slew] * $span}]
     dict set params slew_down [expr {[dict get $fall slew] * $span}]
-    set edges [::siecar::model::edges $params {255 0 255} $steps $stop $work]
+    set edges [::siecar::model::edges $params $codes $steps $stop $work]
     set transistor_settle 0.0
     set model_settle 0.0
-    foreach from [list $down $up] to [list $up $stop] {
+    foreach from [list $up $down] to [list $down $stop] {
         set tr [::siecar::measure::settling $times $car [expr {0.5 * $vdd}] $from $to]
         set inside {}
         foreach edge $edges {
