@@ -11,7 +11,7 @@ module siecar_search_top;
     wire         done;
     wire         miss;
 
-    siecar_search_rig rig (.rst_n(rst_n), .start(start), .target(target), .code(code), .done(done), .miss(miss));
+    siecar_search_rig rig (.rst_n(rst_n), .start(start), .en(1'b1), .target(target), .code(code), .done(done), .miss(miss));
 
     // COUNT AT EACH CODE
     // The last count read at every code is kept, since the final gate may

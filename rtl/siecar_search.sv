@@ -5,6 +5,7 @@ module siecar_search (
     input  logic        clk_ref,
     input  logic        rst_n,
     input  logic        start,
+    input  logic        en,
     input  logic [11:0] target,
     input  logic        car,
     output logic [7:0]  code,
@@ -19,6 +20,7 @@ module siecar_search (
     localparam logic [2:0] GATE     = 3'd3;
     localparam logic [2:0] HOLD     = 3'd4;
     localparam logic [2:0] FINISHED = 3'd5;
+    localparam logic [2:0] STANDBY  = 3'd6;
 
     localparam logic [5:0] WAKE_CYCLES   = 6'd10;
     localparam logic [5:0] SETTLE_CYCLES = 6'd4;
@@ -59,22 +61,28 @@ module siecar_search (
     end
 
     // REFERENCE DOMAIN INPUTS
-    // rst_n is released without a synchroniser. Until start has passed both
-    // flops every register's next state equals its reset value, so a release
-    // close to either clock edge changes nothing.
+    // rst_n is released without a synchroniser. Until start has passed its
+    // two flops every register outside the synchronisers keeps its reset
+    // value, and a synchroniser that leaves reset a cycle late only delays
+    // its input by that cycle, so a release close to either clock edge is safe.
     logic start_meta, start_ref;
+    logic en_meta, en_ref;
     logic ack_meta, ack_ref, ack_last;
 
     always_ff @(posedge clk_ref or negedge rst_n) begin
         if (!rst_n) begin
             start_meta <= 1'b0;
             start_ref  <= 1'b0;
+            en_meta    <= 1'b0;
+            en_ref     <= 1'b0;
             ack_meta   <= 1'b0;
             ack_ref    <= 1'b0;
             ack_last   <= 1'b0;
         end else begin
             start_meta <= start;
             start_ref  <= start_meta;
+            en_meta    <= en;
+            en_ref     <= en_meta;
             ack_meta   <= gate_car;
             ack_ref    <= ack_meta;
             ack_last   <= ack_ref;
@@ -97,10 +105,12 @@ module siecar_search (
     logic [7:0]  trial_bit;
     logic [11:0] count_base;
 
+    logic        searching;
     logic        at_bottom, at_top, out_of_range;
     logic [11:0] error_base, error_above;
 
     assign read_strobe = (state == HOLD) && (timer == 6'd1);
+    assign searching   = (state == WAKE) || (state == SETTLE) || (state == GATE) || (state == HOLD);
 
     assign at_bottom    = (code == 8'h00);
     assign at_top       = (code == 8'hff);
@@ -121,10 +131,32 @@ module siecar_search (
             acknowledged <= 1'b0;
             done         <= 1'b0;
             miss         <= 1'b0;
+        end else if (searching && !en_ref) begin
+            // Standby stops the carrier, so an interrupted search is dropped
+            // whole and starts again from the wait once en returns. The CAR
+            // domain has no clock here and is left as it stands. The wait
+            // gives the carrier time to wake and the gate flops time to clear.
+            state        <= STANDBY;
+            phase        <= TRIAL;
+            timer        <= 6'd0;
+            trial_bit    <= 8'h80;
+            code         <= 8'h80;
+            count_base   <= 12'd0;
+            gate_ref     <= 1'b0;
+            acknowledged <= 1'b0;
+            done         <= 1'b0;
+            miss         <= 1'b0;
         end else begin
             case (state)
                 IDLE: begin
                     if (start_ref) begin
+                        state <= en_ref ? WAKE : STANDBY;
+                        timer <= WAKE_CYCLES;
+                    end
+                end
+
+                STANDBY: begin
+                    if (en_ref) begin
                         state <= WAKE;
                         timer <= WAKE_CYCLES;
                     end

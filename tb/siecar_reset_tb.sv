@@ -4,12 +4,13 @@ module siecar_reset_tb;
 
     logic        rst_n   = 1'b1;
     logic        start   = 1'b0;
+    logic        en      = 1'b0;
     logic [11:0] target  = 12'd1140;
     wire  [7:0]  code;
     wire         done;
     wire         miss;
 
-    siecar_search_rig rig (.rst_n(rst_n), .start(start), .target(target), .code(code), .done(done), .miss(miss));
+    siecar_search_rig rig (.rst_n(rst_n), .start(start), .en(en), .target(target), .code(code), .done(done), .miss(miss));
 
     integer unknown_outputs = 0;
     integer checks          = 0;
@@ -25,24 +26,33 @@ module siecar_reset_tb;
         end
     endtask
 
-    initial begin
-        // reset asserted between clock edges
-        #1200;
-        rst_n = 1'b0;
-        #1;
-        check_outputs();
-        repeat (4) begin
-            @(negedge rig.clk_ref);
+    // Reset asserted between clock edges and released with start low, once
+    // in standby and once running.
+    task automatic reset_once;
+        begin
+            #200;
+            rst_n = 1'b0;
+            #1;
             check_outputs();
-        end
+            repeat (4) begin
+                @(negedge rig.clk_ref);
+                check_outputs();
+            end
 
-        // released with start low
-        #250;
-        rst_n = 1'b1;
-        repeat (8) begin
-            @(negedge rig.clk_ref);
-            check_outputs();
+            #250;
+            rst_n = 1'b1;
+            repeat (8) begin
+                @(negedge rig.clk_ref);
+                check_outputs();
+            end
         end
+    endtask
+
+    initial begin
+        #1000;
+        reset_once();
+        en = 1'b1;
+        reset_once();
 
         $display("checks = %0d", checks);
         $display("unknown_outputs = %0d", unknown_outputs);
