@@ -3,6 +3,13 @@ package require json
 namespace eval ::siecar::flow {
     variable root [file dirname [file dirname [file normalize [info script]]]]
     variable corners {slow fast}
+
+    # Leakage is read at tt and at the kit's hottest fast Liberty, where it
+    # peaks. The timing's fast corner is the cold one, where hold binds.
+    variable leakage_libraries {
+        tt   sky130_fd_sc_hd__tt_025C_1v80.lib
+        fast sky130_fd_sc_hd__ff_100C_1v95.lib
+    }
 }
 
 # READING
@@ -93,6 +100,62 @@ proc ::siecar::flow::read_violations {metrics report} {
     return $count
 }
 
+# The supply at which a Liberty file gives its cells' power.
+proc ::siecar::flow::liberty_supply {file} {
+    if {![file isfile $file]} {
+        error "no [file tail $file]"
+    }
+    set stream [open $file]
+    set head [read $stream 65536]
+    close $stream
+    if {![regexp -line {^\s*nom_voltage\s*:\s*([^;]*);} $head -> volts]} {
+        error "[file tail $file] gives no nom_voltage"
+    }
+    set volts [string trim $volts]
+    if {![string is double -strict $volts] || $volts <= 0} {
+        error "[file tail $file] gives nom_voltage as '$volts'"
+    }
+    return $volts
+}
+
+# Leakage current in nA at each corner, from the watts that
+# flow/leakage.tcl prints and each corner's supply in volts.
+proc ::siecar::flow::read_leakage {text supplies} {
+    set watts {}
+    foreach line [split $text \n] {
+        set line [string trim $line]
+        if {![string match "siecar *" $line]} {
+            continue
+        }
+        if {![regexp {^siecar leakage (\S+) (\S+)$} $line -> corner value]} {
+            error "unreadable line '$line'"
+        }
+        if {![dict exists $supplies $corner]} {
+            error "leakage for an unknown corner '$corner'"
+        }
+        if {[dict exists $watts $corner]} {
+            error "the $corner leakage was printed twice"
+        }
+        if {![regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $value]} {
+            error "the $corner leakage is '$value', not a number"
+        }
+        # A routed block always leaks, so zero means no cell was costed.
+        if {$value <= 0} {
+            error "the $corner leakage is $value W"
+        }
+        dict set watts $corner $value
+    }
+
+    set figures {}
+    dict for {corner volts} $supplies {
+        if {![dict exists $watts $corner]} {
+            error "no leakage at the $corner corner"
+        }
+        dict set figures $corner [expr {[dict get $watts $corner] / $volts * 1e9}]
+    }
+    return $figures
+}
+
 # RUNNING
 
 proc ::siecar::flow::need {} {
@@ -176,10 +239,27 @@ proc ::siecar::flow::main {build} {
     }
     set figures [read_timing $output]
 
+    variable leakage_libraries
+    set folder [file join $::env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd lib]
+    set supplies {}
+    dict for {corner library} $leakage_libraries {
+        dict set supplies $corner [liberty_supply [file join $folder $library]]
+    }
+    set ::env(SIECAR_TT_LIB) [file join $folder [dict get $leakage_libraries tt]]
+    set ::env(SIECAR_LEAKAGE_FAST_LIB) [file join $folder [dict get $leakage_libraries fast]]
+    set script [file join $root flow leakage.tcl]
+    if {[catch {exec openroad -exit -no_init -threads 1 $script 2>@1} output]} {
+        puts stderr $output
+        error "the leakage run failed"
+    }
+    set leakage [read_leakage $output $supplies]
+
     puts "setup_slack_ns = [format %.4f [dict get $figures setup]]"
     puts "hold_slack_ns = [format %.4f [dict get $figures hold]]"
     puts "route_violations = $violations"
     puts "area_um2 = [format %.1f [dict get $figures area]]"
+    puts "leakage_tt_na = [format %.3f [dict get $leakage tt]]"
+    puts "leakage_fast_na = [format %.1f [dict get $leakage fast]]"
     puts stderr "flow: [expr {[clock seconds] - $started}] s in all"
 }
 

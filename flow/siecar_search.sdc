@@ -16,7 +16,8 @@ if {[info exists ::clock_tree_built] && $::clock_tree_built} {
 set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X [all_inputs]
 set_load 0.01 [all_outputs]
 
-set reference_inputs [get_ports {start target[*]}]
+# start and en each enter through a two-flop synchroniser.
+set reference_inputs [get_ports {start en target[*]}]
 set_input_delay -clock clk_ref -max 200 $reference_inputs
 set_input_delay -clock clk_ref -min 1 $reference_inputs
 set_output_delay -clock clk_ref -max 200 [get_ports {code[*] done miss}]

@@ -73,4 +73,67 @@ test flow-route-fraction {a count that is not a whole number fails} -body {
     ::siecar::flow::read_violations [file join $cases flow_route_fraction.json] [file join $cases flow_route_clean.rpt]
 } -returnCodes error -result {detailedroute__route__drc_errors is '2.5'}
 
+# LEAKAGE
+# 3.6 nW at 1.8 V is 2 nA, and 7.8 uW at 1.95 V is 4 uA.
+
+set supplies {tt 1.8 fast 1.95}
+
+test flow-leakage-known {watts at each corner become nA at its supply} -body {
+    set figures [::siecar::flow::read_leakage "OpenROAD 26Q2\nsiecar leakage tt 3.6e-9\nsiecar leakage fast 7.8e-6\n" $supplies]
+    list [format %.4f [dict get $figures tt]] [format %.2f [dict get $figures fast]]
+} -result {2.0000 4000.00}
+
+test flow-leakage-order {the fast corner printed first keeps each figure with its corner} -body {
+    set figures [::siecar::flow::read_leakage "siecar leakage fast 7.8e-6\nsiecar leakage tt 3.6e-9" $supplies]
+    list [format %.4f [dict get $figures tt]] [format %.2f [dict get $figures fast]]
+} -result {2.0000 4000.00}
+
+test flow-leakage-missing {a corner without its leakage fails} -body {
+    ::siecar::flow::read_leakage "siecar leakage tt 3.6e-9\nError: leakage.tcl, 30 boom" $supplies
+} -returnCodes error -result {no leakage at the fast corner}
+
+test flow-leakage-garbled {a leakage that is not a number fails} -body {
+    ::siecar::flow::read_leakage "siecar leakage tt nan\nsiecar leakage fast 7.8e-6" $supplies
+} -returnCodes error -result {the tt leakage is 'nan', not a number}
+
+test flow-leakage-zero {a leakage of zero, where no cell was costed, fails} -body {
+    ::siecar::flow::read_leakage "siecar leakage tt 0.0\nsiecar leakage fast 7.8e-6" $supplies
+} -returnCodes error -result {the tt leakage is 0.0 W}
+
+test flow-leakage-twice {a leakage printed twice fails} -body {
+    ::siecar::flow::read_leakage "siecar leakage tt 3.6e-9\nsiecar leakage tt 3.7e-9\nsiecar leakage fast 7.8e-6" $supplies
+} -returnCodes error -result {the tt leakage was printed twice}
+
+test flow-leakage-corner {leakage at a corner that was not asked for fails} -body {
+    ::siecar::flow::read_leakage "siecar leakage slow 3.6e-9" $supplies
+} -returnCodes error -result {leakage for an unknown corner 'slow'}
+
+test flow-supply-known {the supply is the Liberty's nominal voltage} -setup {
+    set file [makeFile "library (\"hd_ff\") \{\n    nom_temperature : 100.00000000;\n    nom_voltage : 1.9500000000;\n" flow_supply.lib]
+} -body {
+    ::siecar::flow::liberty_supply $file
+} -cleanup {
+    removeFile flow_supply.lib
+} -result 1.9500000000
+
+test flow-supply-absent {a Liberty without a nominal voltage fails} -setup {
+    set file [makeFile "library (\"hd_ff\") \{\n    nom_temperature : 100.00000000;\n" flow_supply.lib]
+} -body {
+    ::siecar::flow::liberty_supply $file
+} -cleanup {
+    removeFile flow_supply.lib
+} -returnCodes error -result {flow_supply.lib gives no nom_voltage}
+
+test flow-supply-garbled {a nominal voltage that is not a number fails} -setup {
+    set file [makeFile "library (\"hd_ff\") \{\n    nom_voltage : high;\n" flow_supply.lib]
+} -body {
+    ::siecar::flow::liberty_supply $file
+} -cleanup {
+    removeFile flow_supply.lib
+} -returnCodes error -result {flow_supply.lib gives nom_voltage as 'high'}
+
+test flow-supply-missing {a missing Liberty fails} -body {
+    ::siecar::flow::liberty_supply [file join $cases no_such.lib]
+} -returnCodes error -result {no no_such.lib}
+
 cleanupTests
