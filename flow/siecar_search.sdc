@@ -1,6 +1,6 @@
 # CLOCKS
 create_clock -name clk_ref -period 1000 [get_ports clk_ref]
-create_clock -name car -period 10 [get_ports car]   ;# code 255 reaches 78 MHz at ff_hot
+create_clock -name car -period 10 [get_ports car]   ;# code 255 reaches 71 MHz at ff_hot in the CI run
 
 # Every crossing between the two domains passes a two-flop synchroniser (the
 # gate into car, its acknowledge into clk_ref), and the count bus is read
