@@ -15,9 +15,14 @@ Vdata datasrc 0 0
 Rdata datasrc data 1k
 XMODULATOR car data 0 0 vdd vdd mod sky130_fd_sc_hd__xor2_1
 
+* MODE INPUTS
+Ren vdd en 1k
+Rdrive1 vdd drive1 1k
+Rdrive0 vdd drive0 1k
+
 * DRIVER, TANK AND COIL
 Vdrv vdd vdd_drv 0
-XDUT vdd_drv 0 vbn mod tank siecar_driver
+XDUT vdd_drv 0 en drive1 drive0 vbn mod tank siecar_driver
 XTANK vdd tank siecar_tank
 Lcoil vdd coil 1u
 Rcoil coil tank 8.95
@@ -26,7 +31,7 @@ XPAD tank 0 siecar_tank_pad
 * ON-CURRENT COPY
 * A second driver gets the same MOD with its drain held at VDD, so its
 * current in mid-pulse is the saturated on-current.
-XION vdd 0 vbn mod drain_ion siecar_driver
+XION vdd 0 en drive1 drive0 vbn mod drain_ion siecar_driver
 Rion vdd drain_ion 10
 
 .tran 0.1n 4u
@@ -37,14 +42,15 @@ run
 * The on-current window is the middle 8 ns of the on-pulse that starts near
 * 3.656 us, centred between the copy's gate crossings at 0.5 V, because the
 * drawn gate drive rises later than a fixed window allows at ss.
-meas tran gate_up when v(xion.gate)=0.5 rise=1 td=3.64u
-meas tran gate_down when v(xion.gate)=0.5 fall=1 td=$&gate_up
+meas tran gate_up when v(xion.gate_a)=0.5 rise=1 td=3.64u
+meas tran gate_down when v(xion.gate_a)=0.5 fall=1 td=$&gate_up
 let open_at = 0.5*(gate_up + gate_down) - 4n
 let close_at = open_at + 8n
 let ion_drain = (v(vdd) - v(drain_ion))*100
 meas tran ion_ma avg ion_drain from=$&open_at to=$&close_at
 let idd_total = (i(Vdrv) + i(Lcoil))*1e6
-meas tran idd_ua avg idd_total from=3.0u to=3.8596491u
+let idd_to = 3.0u + 24/28.5e6
+meas tran idd_ua avg idd_total from=3.0u to=$&idd_to
 meas tran coil_max max i(Lcoil) from=3.5u to=4u
 meas tran coil_min min i(Lcoil) from=3.5u to=4u
 meas tran tank_peak_v max v(tank) from=3.5u to=4u
@@ -114,15 +120,99 @@ let pair = vecmax(abs(v(xdut.modin) - v(xdut.vg)))
 if pair > stress_v
   let stress_v = pair
 end
-let pair = vecmax(abs(v(xdut.gate) - 0))
+let pair = vecmax(abs(v(xdut.fd) - 0))
 if pair > stress_v
   let stress_v = pair
 end
-let pair = vecmax(abs(v(xdut.gate) - v(xdut.xa)))
+let pair = vecmax(abs(v(xdut.fd) - v(vdd_drv)))
 if pair > stress_v
   let stress_v = pair
 end
-let pair = vecmax(abs(v(xdut.gate) - v(xdut.vg)))
+let pair = vecmax(abs(v(xdut.vd) - 0))
+if pair > stress_v
+  let stress_v = pair
+end
+let pair = vecmax(abs(v(xdut.gate_a) - 0))
+if pair > stress_v
+  let stress_v = pair
+end
+let pair = vecmax(abs(v(xdut.gate_a) - v(xdut.xa)))
+if pair > stress_v
+  let stress_v = pair
+end
+let pair = vecmax(abs(v(xdut.gate_a) - v(xdut.vga)))
+if pair > stress_v
+  let stress_v = pair
+end
+let pair = vecmax(abs(v(xdut.gate_a) - v(xdut.vg)))
+if pair > stress_v
+  let stress_v = pair
+end
+let pair = vecmax(abs(v(xdut.vga) - 0))
+if pair > stress_v
+  let stress_v = pair
+end
+let pair = vecmax(abs(v(xdut.vga) - v(xdut.xa)))
+if pair > stress_v
+  let stress_v = pair
+end
+let pair = vecmax(abs(v(xdut.vga) - v(xdut.vg)))
+if pair > stress_v
+  let stress_v = pair
+end
+let pair = vecmax(abs(v(xdut.gate_c) - 0))
+if pair > stress_v
+  let stress_v = pair
+end
+let pair = vecmax(abs(v(xdut.gate_c) - v(xdut.xa)))
+if pair > stress_v
+  let stress_v = pair
+end
+let pair = vecmax(abs(v(xdut.gate_c) - v(xdut.vgc)))
+if pair > stress_v
+  let stress_v = pair
+end
+let pair = vecmax(abs(v(xdut.gate_c) - v(xdut.vg)))
+if pair > stress_v
+  let stress_v = pair
+end
+let pair = vecmax(abs(v(xdut.vgc) - 0))
+if pair > stress_v
+  let stress_v = pair
+end
+let pair = vecmax(abs(v(xdut.vgc) - v(xdut.xa)))
+if pair > stress_v
+  let stress_v = pair
+end
+let pair = vecmax(abs(v(xdut.vgc) - v(xdut.vg)))
+if pair > stress_v
+  let stress_v = pair
+end
+let pair = vecmax(abs(v(xdut.gate_bd) - 0))
+if pair > stress_v
+  let stress_v = pair
+end
+let pair = vecmax(abs(v(xdut.gate_bd) - v(xdut.xa)))
+if pair > stress_v
+  let stress_v = pair
+end
+let pair = vecmax(abs(v(xdut.gate_bd) - v(xdut.vgbd)))
+if pair > stress_v
+  let stress_v = pair
+end
+let pair = vecmax(abs(v(xdut.gate_bd) - v(xdut.vg)))
+if pair > stress_v
+  let stress_v = pair
+end
+let pair = vecmax(abs(v(xdut.vgbd) - 0))
+if pair > stress_v
+  let stress_v = pair
+end
+let pair = vecmax(abs(v(xdut.vgbd) - v(xdut.xa)))
+if pair > stress_v
+  let stress_v = pair
+end
+let pair = vecmax(abs(v(xdut.vgbd) - v(xdut.vg)))
 if pair > stress_v
   let stress_v = pair
 end
@@ -134,7 +224,7 @@ echo "stress_v = $&stress_v"
 * above VDD by design.
 let ramp = 10*(time lt 1e-6)
 let excursion_v = 0
-foreach node mod vbn xdut.pg xdut.vd xdut.vz xdut.vg xdut.modin xdut.xa xdut.gate
+foreach node mod vbn xdut.pg xdut.vd xdut.vz xdut.vg xdut.fd xdut.modin xdut.xa xdut.vga xdut.vgc xdut.vgbd xdut.gate_a xdut.gate_c xdut.gate_bd
   let edge = vecmax(v($node) - v(vdd_drv) - ramp)
   if edge > excursion_v
     let excursion_v = edge

@@ -21,8 +21,13 @@ Rcar carsrc car 1k
 Rdata 0 data 1k
 XMODULATOR car data 0 0 vdd vdd mod sky130_fd_sc_hd__xor2_1
 
+* MODE INPUTS
+Ren vdd en 1k
+Rdrive1 vdd drive1 1k
+Rdrive0 vdd drive0 1k
+
 * DRIVER, TANK AND COIL
-XDUT vdd 0 vbn mod tank siecar_driver
+XDUT vdd 0 en drive1 drive0 vbn mod tank siecar_driver
 XTANK vdd tank siecar_tank
 Lcoil vdd coil 1u
 Rcoil coil tank 8.95

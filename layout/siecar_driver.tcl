@@ -2,22 +2,23 @@ source [file join [file dirname [info script]] draw.tcl]
 
 # ARRAY FLOORPLAN
 # One row of nfet_g5v0d10v5 fingers (W = 1, L = 0.5) on a 0.79 um pitch. Each
-# island is its own diffusion, one empty poly slot apart. The replica fingers
-# sit between the driver's groups, so their centroid is the driver's, and the
-# row is mirror-symmetric about its centre. Strip nets run left to right.
+# island is its own diffusion, one empty poly slot apart. Group a is split
+# across both ends, the two bd groups stand either side of c, and a replica
+# finger sits between each pair of groups, so the row is mirror-symmetric
+# about its centre at every drive setting. Strip nets run left to right.
 set drv_pitch 0.79
 set drv_islands {
-    XDUML  1 VSS  {VSS VSS}
-    XDRVa 18 gate {VSS TANK}
-    XREP1  1 vg   {VSS vd}
-    XDRVb 17 gate {VSS TANK}
-    XREP2  1 vg   {VSS vd}
-    XDRVc 18 gate {VSS TANK}
-    XREP3  1 vg   {vd VSS}
-    XDRVd 17 gate {TANK VSS}
-    XREP4  1 vg   {vd VSS}
-    XDRVe 18 gate {VSS TANK}
-    XDUMR  1 VSS  {VSS VSS}
+    XDUML   1 VSS     {VSS VSS}
+    XDRVa1 11 gate_a  {VSS TANK}
+    XREP1   1 vg      {vd VSS}
+    XDRVb  22 gate_bd {VSS TANK}
+    XREP2   1 vg      {VSS vd}
+    XDRVc  22 gate_c  {VSS TANK}
+    XREP3   1 vg      {vd VSS}
+    XDRVd  22 gate_bd {VSS TANK}
+    XREP4   1 vg      {VSS vd}
+    XDRVa2 11 gate_a  {TANK VSS}
+    XDUMR   1 VSS     {VSS VSS}
 }
 set drv_ring_gap 0.5        ;# diffusion to guard ring, over the 0.37 um MV rule
 set drv_first_gate 1.54     ;# puts the guard ring's outer edge at x = 0
@@ -33,7 +34,7 @@ set drv_tank_strap {0.3 2.3}
 # Top-side tracks above the ring, relative to the device origin
 set drv_vd_track {2.2 2.6}
 set drv_vg_track {3.0 3.4}
-set drv_gate_bus {3.8 4.8}
+set drv_gate_bus {gate_c {3.8 4.3} gate_bd {4.7 5.2} gate_a {5.6 6.1}}
 
 proc draw_array {trunks} {
     global drv_pitch drv_islands drv_ring_gap drv_first_gate drv_origin_y
@@ -107,23 +108,25 @@ proc draw_array {trunks} {
     rect metal3 $ring_x1 $tank_y1 $ring_x2 $tank_y2
 
     # GATES
-    # Every group's gate bar rises to the gate bus at every other finger. The
-    # replica's pad reaches away from its drain, so its vg riser clears the vd
-    # riser. The dummies' pads run out to the guard ring.
-    set bus_y1 [expr {$yd + [lindex $drv_gate_bus 0]}]
-    set bus_y2 [expr {$yd + [lindex $drv_gate_bus 1]}]
+    # Every group's gate bar rises to its own bus at every other finger. The
+    # buses are stacked by reach, c lowest and a highest, so no riser crosses
+    # another group's bus. The replica's pad reaches away from its drain, so
+    # its vg riser clears the vd riser. The dummies' pads run out to the ring.
     set vg_y [expr {$yd + 0.5 * ([lindex $drv_vg_track 0] + [lindex $drv_vg_track 1])}]
     set gate_x {}
     set vg_x {}
+    set bus_x {}
     dict for {name island} $gates {
         lassign $island first last gate ends
-        switch $gate {
-            gate {
+        switch -glob $gate {
+            gate_* {
+                set bus_y2 [expr {$yd + [lindex [dict get $drv_gate_bus $gate] 1]}]
                 rect metal1 [expr {$first - 0.23}] $bar_y1 [expr {$last + 0.23}] $bar_y2
                 for {set x [expr {$first + $drv_pitch}]} {$x < $last} {set x [expr {$x + 2 * $drv_pitch}]} {
                     via via1 $x $bar_via 0.32
                     rect metal2 [expr {$x - 0.19}] $bar_via [expr {$x + 0.19}] $bus_y2
                     lappend gate_x $x
+                    dict lappend bus_x $gate $x
                 }
             }
             vg {
@@ -142,7 +145,9 @@ proc draw_array {trunks} {
         }
     }
 
-    # TRACKS AND GATE BUS
+    # TRACKS AND GATE BUSES
+    # Bus a runs left to its trunk on metal2. Buses c and bd leave from their
+    # first riser on metal3, over group a's risers, to their own trunks.
     set vd_x2 [expr {[tcl::mathfunc::max {*}$vd_x] + 0.3}]
     set vg_x2 [expr {[tcl::mathfunc::max {*}$vg_x] + 0.3}]
     set vd1 [expr {$yd + [lindex $drv_vd_track 0]}]
@@ -151,25 +156,47 @@ proc draw_array {trunks} {
     set vg2 [expr {$yd + [lindex $drv_vg_track 1]}]
     set x_vd [dict get $trunks vd]
     set x_vg [dict get $trunks vg]
-    set x_gate [dict get $trunks gate]
     rect metal1 [expr {$x_vd - 0.3}] $vd1 $vd_x2 $vd2
     rect metal1 [expr {$x_vg - 0.3}] $vg1 $vg_x2 $vg2
-    rect metal2 [expr {$x_gate - 0.3}] $bus_y1 [expr {[tcl::mathfunc::max {*}$gate_x] + 0.3}] $bus_y2
     tag vd metal1 [expr {$x_vd - 0.3}] $vd1 $vd_x2 $vd2
     tag vg metal1 [expr {$x_vg - 0.3}] $vg1 $vg_x2 $vg2
-    tag gate metal2 [expr {$x_gate - 0.3}] $bus_y1 [expr {[tcl::mathfunc::max {*}$gate_x] + 0.3}] $bus_y2
+    set bus_mid {}
+    dict for {net xs} $bus_x {
+        lassign [dict get $drv_gate_bus $net] b1 b2
+        set y1 [expr {$yd + $b1}]
+        set y2 [expr {$yd + $b2}]
+        set y [expr {0.5 * ($y1 + $y2)}]
+        set x1 [tcl::mathfunc::min {*}$xs]
+        set x2 [expr {[tcl::mathfunc::max {*}$xs] + 0.3}]
+        set x_trunk [dict get $trunks $net]
+        if {$net eq "gate_a"} {
+            rect metal2 [expr {$x_trunk - 0.3}] $y1 $x2 $y2
+        } else {
+            rect metal2 [expr {$x1 - 0.3}] $y1 $x2 $y2
+            via via2 $x1 $y
+            rect metal3 [expr {$x_trunk - 0.25}] [expr {$y - 0.2}] $x1 [expr {$y + 0.2}]
+        }
+        tag $net metal2 [expr {$x1 - 0.3}] $y1 $x2 $y2
+        dict set bus_mid $net $y
+    }
 
-    return [dict create x1 $ring_x1 x2 $ring_x2 top $bus_y2 \
+    return [dict create x1 $ring_x1 x2 $ring_x2 top [expr {$yd + 6.1}] \
                 risers [lsort -real [concat $gate_x $vg_x $vd_x]] \
-                vd $vd_y vg $vg_y vg_end $vg_x2 gate [expr {0.5 * ($bus_y1 + $bus_y2)}] \
+                vd $vd_y vg $vg_y vg_end $vg_x2 gates $bus_mid \
                 vss [expr {$ring_y2 - 0.25}] tank $drv_tank_strap strap [list $strap_y1 $strap_y2]]
 }
 
 # SUPPORT FLOORPLAN
 # Trunks on metal3 in a channel at the left join the metal2 buses of the
-# device rows above the array to each other and to the array's tracks.
-set sup_trunks {VSS 0.6 vd 1.8 vg 3.0 gate 4.2 VDD 5.4 VBN 6.6 pg 7.8 vdg 9.0 modin 10.2 xa 11.4}
-set sup_row_x 12.6          ;# first device of every row
+# device rows above the array to each other and to the array's tracks. The
+# trunks that reach down into the array come first, gate_c and gate_bd in
+# the order of their buses, so that the metal3 exits of those buses cross no
+# other trunk.
+set sup_trunks {
+    VSS 0.6 vd 1.6 vg 2.6 gate_c 3.6 gate_bd 4.6 gate_a 5.6 VDD 6.6 VBN 7.6 pg 8.6
+    vdg 9.6 modin 10.6 xa 11.6 fd 12.6 enb 13.6 dis_c 14.6 dis_bd 15.6
+}
+set sup_row_x 16.8          ;# first device of every row
 set sup_bus_pitch 0.9
 set sup_bus_width 0.4
 set sup_gap 0.6             ;# bus to device, and between rows
@@ -358,17 +385,27 @@ proc sup_mim {name x y size array} {
 proc draw_support {array} {
     global sup_trunks sup_row_x sup_bus_pitch sup_bus_width sup_gap
 
-    # ROW A: bias and gate-drive nfets, the follower
-    set below {VSS pg vg xa gate VDD}
+    # ROW A: bias, gate-drive and hold nfets, the follower
+    # Devices of L = 0.15 with two fingers are drawn as two single-finger
+    # devices, since mos_shape's strip pitch holds for the longer channels only.
+    set below {VSS pg vg xa gate_a gate_c gate_bd fd vd}
     set yb [expr {[dict get $array top] + 1.0 + ([llength $below] - 1) * $sup_bus_pitch + $sup_gap}]
     set row_a [sup_row $sup_row_x $yb {
         {mos XMB nfet_01v8 1 2 2 {VSS pg} VBN VSS 0.5}
         {mos XSNK nfet_01v8 1 1 2 {VSS vg} VBN VSS 0.5}
         {mos XNA nfet_01v8_lvt 1 2 0.15 {VSS xa} modin VSS 0.5}
-        {mos XNBa nfet_01v8 1 2 0.15 {VSS gate} xa VSS 0.5}
-        {mos XNBb nfet_01v8 1 2 0.15 {gate VSS} xa VSS 1.5}
-        {mos XFOL nfet_03v3_nvt 2 5 0.5 {vg VDD vg} vdg VSS 1.5}
-    } $below {VBN modin xa vdg}]
+        {mos XNBA nfet_01v8 1 1 0.15 {VSS gate_a} xa VSS 0.5}
+        {mos XNBC nfet_01v8 1 1 0.15 {VSS gate_c} xa VSS 0.5}
+        {mos XNBBDa nfet_01v8 1 1 0.15 {VSS gate_bd} xa VSS 0.5}
+        {mos XNBBDb nfet_01v8 1 1 0.15 {gate_bd VSS} xa VSS 1.5}
+        {mos XFOL nfet_03v3_nvt 2 5 0.5 {vg fd vg} vdg VSS 1.5}
+        {mos XVDD nfet_01v8 1 1 0.15 {VSS vd} enb VSS 0.5}
+        {mos XVGD nfet_01v8 1 1 0.15 {VSS vg} enb VSS 0.5}
+        {mos XXAD nfet_01v8 1 0.5 0.15 {VSS xa} enb VSS 0.5}
+        {mos XGAD nfet_01v8 1 0.5 0.15 {VSS gate_a} enb VSS 0.5}
+        {mos XGCD nfet_01v8 1 0.5 0.15 {VSS gate_c} dis_c VSS 0.5}
+        {mos XGBDD nfet_01v8 1 0.5 0.15 {VSS gate_bd} dis_bd VSS 0.5}
+    } $below {VBN modin xa vdg enb dis_c dis_bd}]
     set buses [list [dict get $row_a buses]]
 
     # XCIN beside the row, its top plate up to modin
@@ -381,40 +418,28 @@ proc draw_support {array} {
     stack $arm $modin_y metal2 metal4
     lappend buses [list modin+ [list $modin_y $arm $arm]]
 
-    # XCZ AND XCG
-    # Side by side right of XCIN, far enough apart that each plate clears the
-    # other's capm by 1.34 um. XCG's top plate drops straight to the vg track.
-    set mim_y [expr {[dict get $array top] + 1.0 + 11.2}]
-    set cz_x [expr {$cin_x + 3.43 + 1.5 + 11.93}]
-    set cg_x [expr {$cz_x + 25.2}]
-    sup_mim XCZ $cz_x $mim_y 22 $array
-    sup_mim XCG $cg_x $mim_y 22 $array
-    set vg_drop [free_x [dict get $array risers] [expr {$cg_x - 10.0}]]
-    set vg_y [dict get $array vg]
-    rect metal4 [expr {$vg_drop - 0.3}] $vg_y [expr {$vg_drop + 0.3}] [expr {$mim_y - 9.0}]
-    stack $vg_drop $vg_y metal1 metal4
-    rect metal1 [dict get $array vg_end] [expr {$vg_y - 0.2}] [expr {$vg_drop + 0.19}] [expr {$vg_y + 0.2}]
-
-    # ROW B: vg-well pfets and the resistors
-    set below {vg xa gate vd MOD modin}
+    # ROW B: vg-well pfets with the group headers, their holds, the resistors
+    set below {VSS vg xa gate_a gate_c gate_bd vga vgc vgbd vd MOD modin}
     set yb [expr {[dict get $row_a top] + 0.8 + ([llength $below] - 1) * $sup_bus_pitch + $sup_gap}]
     set row_b [sup_row $sup_row_x $yb {
         {mos XPA pfet_01v8_lvt 1 2 0.35 {vg xa} modin vg 0.6}
-        {mos XPGa pfet_01v8 1 5 0.15 {vg gate} xa vg 0.4}
-        {mos XPGb pfet_01v8 1 5 0.15 {gate vg} xa vg 1.5}
+        {mos XPGA pfet_01v8 1 2.5 0.15 {vga gate_a} xa vg 0.4}
+        {mos XPGC pfet_01v8 1 2.5 0.15 {vgc gate_c} xa vg 0.4}
+        {mos XPGBDa pfet_01v8 1 2.5 0.15 {vgbd gate_bd} xa vg 0.4}
+        {mos XPGBDb pfet_01v8 1 2.5 0.15 {gate_bd vgbd} xa vg 0.4}
+        {mos XHA pfet_01v8 1 5 0.15 {vg vga} enb vg 0.4}
+        {mos XHC pfet_01v8 1 5 0.15 {vg vgc} dis_c vg 0.4}
+        {mos XHBDa pfet_01v8 1 5 0.15 {vg vgbd} dis_bd vg 0.4}
+        {mos XHBDb pfet_01v8 1 5 0.15 {vgbd vg} dis_bd vg 1.5}
+        {mos XHAD nfet_01v8 1 0.5 0.15 {VSS vga} enb VSS 0.5}
+        {mos XHCD nfet_01v8 1 0.5 0.15 {VSS vgc} dis_c VSS 0.5}
+        {mos XHBDD nfet_01v8 1 0.5 0.15 {VSS vgbd} dis_bd VSS 1.5}
         {res XRZ 5 {vd vz} 0.48}
         {res XRG 2 {vd vdg} 1.5}
         {chain XRIN 8 5 {MOD modin} 1.0}
-    } $below {modin xa vz vdg}]
+    } $below {modin xa enb dis_c dis_bd vz vdg}]
     lappend buses [dict get $row_b buses]
-    sup_well [dict get $row_b placed] {XPA XPGa XPGb}
-
-    # vz from XRZ over to XCZ's top plate
-    set vz_y [lindex [dict get $row_b buses vz+] 0]
-    set arm [expr {$cz_x - 9.0}]
-    rect metal4 [expr {$arm - 0.3}] [expr {$mim_y + 9.0}] [expr {$arm + 0.3}] $vz_y
-    stack $arm $vz_y metal2 metal4
-    lappend buses [list vz+ [list $vz_y [lindex [dict get $row_b buses vz+] 1] $arm]]
+    sup_well [dict get $row_b placed] {XPA XPGA XPGC XPGBDa XPGBDb XHA XHC XHBDa XHBDb}
 
     # ROW C: the PMOS mirror, XPB at the centre of XPM's two halves
     set below {VDD pg vd}
@@ -427,7 +452,66 @@ proc draw_support {array} {
     ] $below {pg}]
     lappend buses [dict get $row_c buses]
     sup_well [dict get $row_c placed] {XPMa XPB XPMb}
-    set top [expr {[dict get $row_c top] + 0.6}]
+
+    # ROW D: standby switches on VDD and the decode
+    set below {VSS VDD pg fd enb dis_c dis_bd nc nbd}
+    set yb [expr {[dict get $row_c top] + 0.8 + ([llength $below] - 1) * $sup_bus_pitch + $sup_gap}]
+    set row_d [sup_row $sup_row_x $yb {
+        {mos XPGU pfet_01v8 1 1 0.15 {VDD pg} EN VDD 0.4}
+        {mos XFSWa pfet_01v8 1 5 0.35 {VDD fd} enb VDD 0.4}
+        {mos XFSWb pfet_01v8 1 5 0.35 {fd VDD} enb VDD 0.4}
+        {mos XFSWc pfet_01v8 1 5 0.35 {VDD fd} enb VDD 0.4}
+        {mos XFSWd pfet_01v8 1 5 0.35 {fd VDD} enb VDD 0.4}
+        {mos XENP pfet_01v8 1 1 0.15 {VDD enb} EN VDD 0.4}
+        {mos XCPE pfet_01v8 1 1 0.15 {VDD dis_c} EN VDD 0.4}
+        {mos XCPD pfet_01v8 1 1 0.15 {dis_c VDD} DRIVE0 VDD 0.4}
+        {mos XBPE pfet_01v8 1 1 0.15 {VDD dis_bd} EN VDD 0.4}
+        {mos XBPD pfet_01v8 1 1 0.15 {dis_bd VDD} DRIVE1 VDD 1.5}
+        {mos XENN nfet_01v8 1 0.5 0.15 {VSS enb} EN VSS 0.5}
+        {mos XCNE nfet_01v8 1 1 0.15 {nc dis_c} EN VSS 0.5}
+        {mos XCND nfet_01v8 1 1 0.15 {VSS nc} DRIVE0 VSS 0.5}
+        {mos XCNH nfet_01v8 1 0.5 0.15 {VSS nc} enb VSS 0.5}
+        {mos XBNE nfet_01v8 1 1 0.15 {nbd dis_bd} EN VSS 0.5}
+        {mos XBND nfet_01v8 1 1 0.15 {VSS nbd} DRIVE1 VSS 0.5}
+        {mos XBNH nfet_01v8 1 0.5 0.15 {VSS nbd} enb VSS 0}
+    } $below {EN DRIVE0 DRIVE1 enb}]
+    lappend buses [dict get $row_d buses]
+    sup_well [dict get $row_d placed] {XPGU XFSWa XFSWb XFSWc XFSWd XENP XCPE XCPD XBPE XBPD}
+
+    # XCG AND XCZ
+    # Above the rows, far enough apart that each plate clears the other's capm
+    # by 1.34 um. Their bottom plates drop to a VSS strip below them. XCG's top
+    # plate reaches the vg trunk on metal4 under the capacitors, and XCZ's runs
+    # down on metal4 to vz beside row B.
+    set vss_y [expr {[dict get $row_d top] + 0.8}]
+    set vg_y [expr {$vss_y + 1.2}]
+    set mim_y [expr {$vg_y + 1.2 + 11.0}]
+    set cg_x [expr {$sup_row_x + 13.0}]
+    set cz_x [expr {$cg_x + 25.2}]
+    set strip_x2 $sup_row_x
+    foreach {name x} [list XCG $cg_x XCZ $cz_x] {
+        device cap_mim_m3_1 $name $x $mim_y w 22 l 22
+        set drop [expr {$x + 10.0}]
+        rect metal3 [expr {$drop - 0.3}] [expr {$vss_y - 0.3}] [expr {$drop + 0.3}] [expr {$mim_y - 11.0}]
+        via via2 $drop $vss_y
+        set strip_x2 $drop
+    }
+    rect metal2 [expr {[dict get $sup_trunks VSS] - 0.3}] [expr {$vss_y - 0.2}] [expr {$strip_x2 + 0.3}] [expr {$vss_y + 0.2}]
+    lappend buses [list VSS [list $vss_y $strip_x2 $strip_x2]]
+
+    set vg_x [dict get $sup_trunks vg]
+    set arm [expr {$cg_x - 9.0}]
+    rect metal4 [expr {$vg_x - 0.3}] [expr {$vg_y - 0.3}] [expr {$arm + 0.3}] [expr {$vg_y + 0.3}]
+    rect metal4 [expr {$arm - 0.3}] [expr {$vg_y - 0.3}] [expr {$arm + 0.3}] [expr {$mim_y - 9.0}]
+    via via3 $vg_x $vg_y
+    set vg_top $vg_y
+
+    set vz_y [lindex [dict get $row_b buses vz+] 0]
+    set arm [expr {$cz_x - 9.0}]
+    rect metal4 [expr {$arm - 0.3}] $vz_y [expr {$arm + 0.3}] [expr {$mim_y - 9.0}]
+    stack $arm $vz_y metal2 metal4
+    lappend buses [list vz+ [list $vz_y [lindex [dict get $row_b buses vz+] 1] $arm]]
+    set top [expr {$mim_y + 11.0 + 1.0}]
 
     # BUSES AND TRUNKS
     set taps {}
@@ -435,7 +519,7 @@ proc draw_support {array} {
         dict for {key bus} $row {
             lassign $bus y x1 x2
             set net [string trimright $key +]
-            if {$net eq "MOD"} {
+            if {$net in {MOD EN DRIVE0 DRIVE1}} {
                 set x1 0.2
             } elseif {[dict exists $sup_trunks $net]} {
                 set x1 [expr {[dict get $sup_trunks $net] - 0.3}]
@@ -452,17 +536,18 @@ proc draw_support {array} {
         foreach y $ys {
             via via2 $x $y
         }
-        switch $net {
+        switch -glob $net {
             VSS {lappend ys [dict get $array vss]; stack $x [dict get $array vss] metal1 metal3}
             vd {lappend ys [dict get $array vd]; stack $x [dict get $array vd] metal1 metal3}
-            vg {lappend ys [dict get $array vg]; stack $x [dict get $array vg] metal1 metal3}
-            gate {lappend ys [dict get $array gate]; stack $x [dict get $array gate] metal2 metal3}
+            vg {lappend ys [dict get $array vg] $vg_top; stack $x [dict get $array vg] metal1 metal3}
+            gate_a {lappend ys [dict get $array gates gate_a]; stack $x [dict get $array gates gate_a] metal2 metal3}
+            gate_* {lappend ys [dict get $array gates $net]}
             VDD - VBN {lappend ys $top}
         }
         rect metal3 [expr {$x - 0.25}] [tcl::mathfunc::min {*}$ys] [expr {$x + 0.25}] [tcl::mathfunc::max {*}$ys]
     }
 
-    return [dict create top $top mod [lindex [dict get $row_b buses MOD] 0] buses $buses]
+    return [dict create top $top buses $buses]
 }
 
 # One n-well over a row's pfets, so that they share it
@@ -488,11 +573,11 @@ proc sup_well {placed names} {
 # MAIN
 load siecar_driver -force
 box 0um 0um 0um 0um
-set array [draw_array [dict filter $sup_trunks key vd vg gate]]
+set array [draw_array [dict filter $sup_trunks key vd vg gate_*]]
 set support [draw_support $array]
 
 # PORTS AND PROBED NETS
-# The benches probe pg, vd, vdg, vg, vz, modin, xa and gate by name, and the
+# The benches probe the bias, gate-level and gate-drive nets by name, and the
 # loop-gain bench opens the loop across XRG between vd and vdg.
 set top [dict get $support top]
 lassign [dict get $array strap] strap_y1 strap_y2
@@ -503,13 +588,13 @@ foreach net {VDD VBN} {
     set x [dict get $sup_trunks $net]
     pin_label $net metal3 [expr {$x - 0.25}] [expr {$top - 1.0}] [expr {$x + 0.25}] $top
 }
-set mod_y [dict get $support mod]
-pin_label MOD metal2 0.0 [expr {$mod_y - 0.2}] 1.0 [expr {$mod_y + 0.2}]
 foreach row [dict get $support buses] {
     dict for {key bus} $row {
         set net [string trimright $key +]
-        if {$net in {pg vdg modin xa vz}} {
-            lassign $bus y x1 x2
+        lassign $bus y x1 x2
+        if {$net in {MOD EN DRIVE0 DRIVE1}} {
+            pin_label $net metal2 0.0 [expr {$y - 0.2}] 1.0 [expr {$y + 0.2}]
+        } elseif {$net in {pg vdg modin xa vz fd enb dis_c dis_bd vga vgc vgbd nc nbd}} {
             tag $net metal2 [expr {$x2 - 0.2}] [expr {$y - 0.2}] [expr {$x2 + 0.2}] [expr {$y + 0.2}]
         }
     }
