@@ -12,7 +12,7 @@ namespace eval ::siecar::datasheet {
         siecar_driver {coil driver and its bias replica}
         siecar_tank {tank capacitor}
     }
-    variable steps {down 3e-6 up 8.5e-6}  ;# code steps of the settling deck
+    variable steps {up 2.5e-6 down 4.9e-6}  ;# code steps of the settling deck
     variable flip_span 1e-6             ;# coil plot, either side of the flip
     variable plots {frequency settling coil dnl}
     variable gaps {}
@@ -781,13 +781,13 @@ proc ::siecar::datasheet::settling_plot {run values} {
     if {[llength $reported] == 1} {
         agree [tcl::mathfunc::max {*}[dict values $settled]] $reported "settling at tt"
     }
-    set caption [format "Carrier frequency cycle by cycle at tt through the code steps of the settling bench (255 to 0 at %.3g us, back at %.3g us), within 1%% of its final value (dashed) %.3g us after the step down and %.3g us after the step up." \
-        [expr {[dict get $steps down] * 1e6}] [expr {[dict get $steps up] * 1e6}] [dict get $settled down] [dict get $settled up]]
+    set caption [format "Carrier frequency cycle by cycle at tt through the code steps of the settling bench (0 to 255 at %.3g us, back at %.3g us), within 1%% of its final value (dashed) %.3g us after the step up and %.3g us after the step down." \
+        [expr {[dict get $steps up] * 1e6}] [expr {[dict get $steps down] * 1e6}] [dict get $settled up] [dict get $settled down]]
     return [dict replace $plot data $data caption $caption script [list {*}$arrows \
         "set arrow from 0, graph 0 to 0, graph 1 nohead dt 3 lc rgb 'black'" \
         "set xlabel 'Time from the code step (us)'" "set ylabel 'Cycle frequency (MHz)'" "set key center right" \
         "set xrange \[-0.3:1\]" "set offsets 0, 0, 2, 2" \
-        "plot '@DATA@' index 0 using 1:2 with linespoints pt 7 ps 0.3 lc rgb '#d62728' title 'code 255 to 0', '@DATA@' index 1 using 1:2 with linespoints pt 7 ps 0.3 lc rgb '#1f77b4' title 'code 0 to 255'"]]
+        "plot '@DATA@' index 0 using 1:2 with linespoints pt 7 ps 0.3 lc rgb '#d62728' title 'code 0 to 255', '@DATA@' index 1 using 1:2 with linespoints pt 7 ps 0.3 lc rgb '#1f77b4' title 'code 255 to 0'"]]
 }
 
 proc ::siecar::datasheet::coil_plot {run} {

@@ -34,9 +34,10 @@ proc ::siecar::spice::figure {name value} {
 }
 
 # The driver's drain current (into TANK) as an ngspice expression and the
-# vectors it needs. Drawn, the output device is 88 single fingers whose
-# names and orientation the extraction chooses, so every nfet_g5v0d10v5 of
-# siecar_driver with its gate on "gate" and one diffusion on TANK is summed.
+# vectors it needs. Drawn, the output device is 88 single fingers in four
+# groups whose names and orientation the extraction chooses, so every
+# nfet_g5v0d10v5 of siecar_driver with its gate on a group's gate net
+# (gate_a, gate_bd, gate_c) and one diffusion on TANK is summed.
 # The model's id follows the current's own direction whichever terminal is
 # named drain, so every finger adds with the same sign. The replica fingers
 # (gate on vg) are left out.
@@ -63,7 +64,7 @@ proc ::siecar::spice::drain_current {instance {netlist ""}} {
             continue
         }
         lassign $fields name drain gate source
-        if {$gate ne "gate"} {
+        if {![string match gate_* $gate]} {
             continue
         }
         set vector "@m.$instance.$name.msky130_fd_pr__nfet_g5v0d10v5\[id\]"

@@ -89,7 +89,7 @@ test coil-no-run {a pattern without four equal bits fails} -body {
 
 proc settling_run {up_tau down_tau} {
     set folder [makeDirectory settling_[string map {. _} $up_tau$down_tau]]
-    lassign [sampled 0 11e-6 0.5e-9 [two_steps 40e6 10e6 $down_tau $up_tau]] times car
+    lassign [sampled 0 10.4e-6 0.5e-9 [two_steps 40e6 10e6 $down_tau $up_tau]] times car
     set stream [open [file join $folder settling.dat] w]
     puts $stream " time v(car)"
     foreach t $times value $car {

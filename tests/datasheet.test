@@ -76,7 +76,7 @@ proc make_run {name {model 1}} {
     file copy [file join $fixture settling.sp] [file join $spec settling tt run.sp]
     file copy [file join $fixture pattern.sp] [file join $spec pattern tt]
     if {![info exists waves]} {
-        set waves [sampled 0 11e-6 0.5e-9 [two_steps 49e6 7e6 0.05e-6 0.05e-6]]
+        set waves [sampled 0 10.4e-6 0.5e-9 [two_steps 49e6 7e6 0.05e-6 0.05e-6]]
     }
     write_wave [file join $spec settling tt settling.dat] {time v(car)} $waves
     set flip 5.40401e-6

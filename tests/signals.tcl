@@ -28,14 +28,17 @@ proc chirp {f0 f1 step tau high} {
     return "if {\$t < $step} {set p \[expr {$f0 * \$t}\]} else {set p \[expr {$f0 * $step + $f1 * (\$t - $step) + ($f0 - $f1) * $tau * (1.0 - exp(-(\$t - $step) / $tau))}\]}; expr {0.5 * $high * (1.0 + sin(2.0 * acos(-1) * \$p))}"
 }
 
-# A carrier at fa that steps to fb at 3 us and back at 8.5 us, as the
-# settling deck does, each step a first-order lag with its own time constant.
+# A carrier at fb (code 0) that steps to fa at 2.5 us and back at 4.9 us,
+# as the settling deck does, each step a first-order lag with its own time
+# constant.
 proc two_steps {fa fb down_tau up_tau} {
-    set back 8.5e-6
-    set hold [expr {$back - 3e-6}]
-    set f2 [expr {$fb + ($fa - $fb) * exp(-$hold / $down_tau)}]
-    set p2 [expr {$fa * 3e-6 + $fb * $hold + ($fa - $fb) * $down_tau * (1.0 - exp(-$hold / $down_tau))}]
-    return "if {\$t < 3e-6} {set p \[expr {$fa * \$t}\]} elseif {\$t < $back} {set p \[expr {$fa * 3e-6 + $fb * (\$t - 3e-6) + ($fa - $fb) * $down_tau * (1.0 - exp(-(\$t - 3e-6) / $down_tau))}\]} else {set p \[expr {$p2 + $fa * (\$t - $back) + ($f2 - $fa) * $up_tau * (1.0 - exp(-(\$t - $back) / $up_tau))}\]}; expr {0.9 * (1.0 + sin(2.0 * acos(-1) * \$p))}"
+    set up 2.5e-6
+    set back 4.9e-6
+    set hold [expr {$back - $up}]
+    set p1 [expr {$fb * $up}]
+    set f2 [expr {$fa + ($fb - $fa) * exp(-$hold / $up_tau)}]
+    set p2 [expr {$p1 + $fa * $hold + ($fb - $fa) * $up_tau * (1.0 - exp(-$hold / $up_tau))}]
+    return "if {\$t < $up} {set p \[expr {$fb * \$t}\]} elseif {\$t < $back} {set p \[expr {$p1 + $fa * (\$t - $up) + ($fb - $fa) * $up_tau * (1.0 - exp(-(\$t - $up) / $up_tau))}\]} else {set p \[expr {$p2 + $fb * (\$t - $back) + ($f2 - $fb) * $down_tau * (1.0 - exp(-(\$t - $back) / $down_tau))}\]}; expr {0.9 * (1.0 + sin(2.0 * acos(-1) * \$p))}"
 }
 
 # A BPSK burst: carrier car (0 to vdd), drain current switching `delay` after
