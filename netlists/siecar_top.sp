@@ -1,7 +1,9 @@
+.include siecar_modulator.sp
+
 .subckt siecar_top VDD VSS EN DRIVE1 DRIVE0 VREF IBIAS D7 D6 D5 D4 D3 D2 D1 D0 DATA CAR TANK
 XCORE VDD VSS EN VREF IBIAS D7 D6 D5 D4 D3 D2 D1 D0 VRING VBN RO RO_B siecar_core
 XRESTORE VDD VSS EN VRING VBN RO RO_B CAR siecar_restorer
-XMOD CAR DATA VSS VSS VDD VDD MOD sky130_fd_sc_hd__xor2_1
+XMOD VDD VSS CAR DATA MOD siecar_modulator
 XDRIVE VDD VSS EN DRIVE1 DRIVE0 VBN MOD TANK siecar_driver
 XTANK VDD TANK siecar_tank
 
