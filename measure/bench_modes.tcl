@@ -1,11 +1,11 @@
 source [file join [file dirname [file normalize [info script]]] post.tcl]
 namespace eval ::siecar::measure {}
 
-# The deck's EN: standby from 2.5 to 12.5 us, then wakes at codes 0, 128
-# and 255, each held until the next standby.
+# The deck's EN: standby from 2 to 12 us, then wakes at codes 0, 128 and
+# 255, each held until the next standby.
 namespace eval ::siecar::measure {
-    variable standby_end 12.5e-6
-    variable wakes {0 12.5e-6 18e-6 128 19e-6 22.5e-6 255 23.5e-6 26e-6}
+    variable standby_end 12e-6
+    variable wakes {0 12e-6 17.5e-6 128 18e-6 21.3e-6 255 21.8e-6 24.2e-6}
 }
 
 ::siecar::measure::main {
@@ -17,15 +17,17 @@ namespace eval ::siecar::measure {
         set level [expr {0.5 * $vdd}]
 
         # STANDBY
-        # Current into the IP from VDD, VREF and IBIAS over the last microsecond
-        set from [expr {$standby_end - 1e-6}]
+        # Current into the IP from VDD, VREF and IBIAS over the last
+        # microsecond, ending 10 ns before EN's rise starts
+        set to [expr {$standby_end - 10e-9}]
+        set from [expr {$to - 1e-6}]
         set total 0.0
         foreach vector {i(vsupply) i(vref)} {
-            set total [expr {$total - [average $times [column $table $vector] $from $standby_end]}]
+            set total [expr {$total - [average $times [column $table $vector] $from $to]}]
         }
-        set total [expr {$total + [average $times [column $table i(vsib)] $from $standby_end]}]
+        set total [expr {$total + [average $times [column $table i(vsib)] $from $to]}]
         figure standby_ua [expr {$total * 1e6}]
-        lassign [extremes $times [column $table v(xtop.vring)] $from $standby_end] low high
+        lassign [extremes $times [column $table v(xtop.vring)] $from $to] low high
         figure standby_vring_mv [expr {$high * 1e3}]
 
         # WAKES
