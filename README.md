@@ -47,10 +47,39 @@ feeds it as the table says, through the source impedance given.
 | DATA | in | data | 2.85 Mb/s NRZ, VDD swing, 1 ns edges, 50 ohm |
 | TANK | out | driver drain | coil (1 uH, 8.95 ohm, Q = 20) to VDD off chip; pad with ESD devices to VSS only (benches/tank_pad.sp) |
 | CODE[7:0], DONE, MISS | out | search result, ready flag, target outside the range | |
+| EN | in | high runs, low is standby with the code kept | logic level, 1 ns edges, 50 ohm; low for at least 2 us, two CLK_REF cycles, so that the search sees it |
+| DRIVE[1:0] | in | coil drive setting, 11 is full drive | static logic levels through 1 kohm; changed in standby or between packets |
+
+IBIAS is switched off by the bias source while EN is low: the IP pulls VBN to
+VSS in standby and never shunts the pin, so the benches turn their 10 uA
+source off with EN.
 
 The corners of `signoff/corners.toml` are tt (1.8 V, 27 C), ss_cold and
 ss_hot (1.62 V, 0 and 70 C, resistors and capacitors high), and ff_cold and
 ff_hot (1.98 V, 0 and 70 C, resistors and capacitors low).
+
+## Modes
+
+EN low puts the IP in standby. Every analog node is held at a rail, so only
+leakage flows and nothing drifts on it:
+
+- The ladder's switch drivers run from vdde, which EN's two inverters pull to
+  VSS, and a pull-down on every switch gate opens both switches of every leg,
+  so the ladder floats on VREF.
+- The buffer pulls VBN and VRING to VSS and its tail bias and out1 to VDD,
+  which turns off the pass device and stops the ring.
+- The restorer's tails are off with VBN, and its inner nodes are held at the
+  rails with CAR low, so MOD follows the static DATA.
+- The driver holds every finger's gate at VSS, turns off its replica's mirror,
+  pulls vd and vg to VSS and opens a PMOS switch in the native follower's
+  drain, which conducts at zero gate-source voltage.
+- The search keeps CODE, DONE and MISS once it has finished. A search that EN
+  interrupts starts again from 1000_0000 when EN rises.
+
+EN's rise brings the carrier back at the kept code, from VRING at 0 V, as at
+power-up with the supply already up. DRIVE[1:0] enables one to four equal
+groups of 22 output fingers (00 to 11). The replica sets the gate level at
+every setting, and the gates of a disabled group stay at VSS.
 
 ## Layout
 
