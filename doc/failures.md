@@ -34,6 +34,18 @@ Figures are from scratch runs of the block at the corner named.
   g1_t2 of the tuning bench). The same change leaves VRING's sigma at 11 mV
   on the extracted core, and the buffer's phase margin fell from about 74 to
   53.8 degrees at worst (ff_cold).
+- **Phase margin fell once the standby switches were drawn.** The redrawn
+  core with its standby switches read 53.77 degrees at ff_cold with the
+  0.5 pF Miller capacitor, under the 53.8 it had before. The capacitor grew
+  to 19 by 19 um (0.7 pF) with the same nulling resistor: 63.9 degrees at
+  ff_cold on the extracted core, 64 to 69 degrees at the other corners. On
+  the schematic a 30 to 45 um nulling resistor would have added 4 degrees
+  more, but the capacitor alone was a smaller change to the drawing.
+- **Standby switch drivers left at a threshold.** A switched supply alone
+  for the ladder's bit inverters would let each output high at EN's fall
+  decay only to about |Vtp| through its PMOS, leaving a VSS switch partly on
+  under VREF's ladder current. Each switch gate got its own pull-down on
+  enb.
 
 ## Ring and restorer
 
@@ -180,6 +192,10 @@ resistance extraction of the drawn core, as each line says.
   metal 2 to 4 strap over their whole length and the legs none, a systematic
   shift of res_high_po that no model sees. Every unit, dummies included, now
   carries the same strap joined to its own top head.
+- **EN open between ladder and buffer.** The core's EN track reached the
+  ladder's 0.3 um pin through a via array, whose cut shrank to nothing on so
+  narrow a pin, and LVS found the buffer's EN apart. A single via2 with its
+  own pads joins them.
 
 ## Benches and tools
 
@@ -249,3 +265,13 @@ Figures are from scratch runs of the model bench at tt on the extracted core.
 - **Stepped run ended short of its last window.** The dwell times were summed
   in floating point, so the last window ended 3e-21 s after the transient and
   was refused. The times are now rounded to six digits for both.
+- **A standby fault that made its deck run for minutes.** The first planted
+  standby slip left the buffer's out1 pull-up out. The pass device then held
+  VRING up against its pull-down, the ring ran through the whole standby, and
+  one corner of the modes deck passed 10 CPU-minutes before it was stopped.
+  The planted slip is now one whose deck stays quiet in standby.
+- **DNL sweep cost.** Every code of the dnl sweep needs dynamic gmin stepping,
+  about 20 s a run on one core. reltol 1e-4 or 3e-5, itl2 up to 500, gmin
+  1e-10, codes eased in on quarter steps, and the ring's loop opened (a scratch
+  copy) all left it as slow or slower, so the deck is unchanged.
+
