@@ -4,19 +4,18 @@ source [file join [file dirname [info script]] draw.tcl]
 # One row of nfet_g5v0d10v5 fingers (W = 1, L = 0.5) on a 0.79 um pitch. Each
 # island is its own diffusion, one empty poly slot apart. Group a is split
 # across both ends, the two bd groups stand either side of c, and a replica
-# finger sits between each pair of groups, so the row is mirror-symmetric
-# about its centre at every drive setting. Strip nets run left to right.
+# finger sits on either side of c, so the row and the replica are
+# mirror-symmetric about the same centre at every drive setting. Strip nets
+# run left to right.
 set drv_pitch 0.79
 set drv_islands {
     XDUML   1 VSS     {VSS VSS}
     XDRVa1 11 gate_a  {VSS TANK}
-    XREP1   1 vg      {vd VSS}
     XDRVb  22 gate_bd {VSS TANK}
-    XREP2   1 vg      {VSS vd}
+    XREP1   1 vg      {VSS vd}
     XDRVc  22 gate_c  {VSS TANK}
-    XREP3   1 vg      {vd VSS}
+    XREP2   1 vg      {vd VSS}
     XDRVd  22 gate_bd {VSS TANK}
-    XREP4   1 vg      {VSS vd}
     XDRVa2 11 gate_a  {TANK VSS}
     XDUMR   1 VSS     {VSS VSS}
 }
@@ -441,17 +440,16 @@ proc draw_support {array} {
     lappend buses [dict get $row_b buses]
     sup_well [dict get $row_b placed] {XPA XPGA XPGC XPGBDa XPGBDb XHA XHC XHBDa XHBDb}
 
-    # ROW C: the PMOS mirror, XPB at the centre of XPM's two halves
+    # ROW C: the PMOS mirror, XPM at the centre of XPB's two halves
     set below {VDD pg vd}
     set yb [expr {[dict get $row_b top] + 0.8 + ([llength $below] - 1) * $sup_bus_pitch + $sup_gap}]
-    set xpm_strips {VDD vd VDD vd VDD vd VDD vd VDD vd VDD vd}
-    set row_c [sup_row $sup_row_x $yb [list \
-        [list mos XPMa pfet_01v8 11 2 2 $xpm_strips pg VDD -0.17] \
-        [list mos XPB pfet_01v8 4 2 2 {VDD pg VDD pg VDD} pg VDD -0.17] \
-        [list mos XPMb pfet_01v8 11 2 2 [lreverse $xpm_strips] pg VDD 0] \
-    ] $below {pg}]
+    set row_c [sup_row $sup_row_x $yb {
+        {mos XPBa pfet_01v8 2 2 2 {VDD pg VDD} pg VDD -0.17}
+        {mos XPM pfet_01v8 11 2 2 {VDD vd VDD vd VDD vd VDD vd VDD vd VDD vd} pg VDD -0.17}
+        {mos XPBb pfet_01v8 2 2 2 {VDD pg VDD} pg VDD 0}
+    } $below {pg}]
     lappend buses [dict get $row_c buses]
-    sup_well [dict get $row_c placed] {XPMa XPB XPMb}
+    sup_well [dict get $row_c placed] {XPBa XPM XPBb}
 
     # ROW D: standby switches on VDD and the decode
     set below {VSS VDD pg fd enb dis_c dis_bd nc nbd}

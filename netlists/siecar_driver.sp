@@ -2,16 +2,14 @@
 
 * BIAS
 XMB pg VBN VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; exact copy of the VBN diode, 10 uA
-XPB pg pg VDD VDD sky130_fd_pr__pfet_01v8 W=8 L=2 nf=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; long for matching, four 2 um fingers
-XPM vd pg VDD VDD sky130_fd_pr__pfet_01v8 W=44 L=2 nf=22 ad=12.76 as=12.76 pd=88.58 ps=88.58 ; 5.5 times XPB, 55 uA into the replica, which holds the supply current under 0.9 mA at tt, drawn in two halves either side of XPB
+XPB pg pg VDD VDD sky130_fd_pr__pfet_01v8 W=8 L=2 nf=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; long for matching, four 2 um fingers in two halves either side of XPM
+XPM vd pg VDD VDD sky130_fd_pr__pfet_01v8 W=22 L=2 nf=11 ad=6.38 as=6.38 pd=44.58 ps=44.58 ; 2.75 times XPB, 27.5 uA into the two-finger replica, low so that DRIVE 00 draws under 40% of DRIVE 11's supply
 
 * REPLICA
-* The four fingers sit between the output groups. Each is its own instance so
+* The two fingers sit either side of group c. Each is its own instance so
 * that each takes its own mismatch draw.
 XREP1 vd vg VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; one output finger, 13.75 uA
 XREP2 vd vg VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XREP3 vd vg VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XREP4 vd vg VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * GATE LEVEL
 * The follower closes the replica's loop and supplies the output gates' charge
@@ -82,7 +80,7 @@ XPGBD gate_bd xa vgbd vg sky130_fd_pr__pfet_01v8 W=5 L=0.15 nf=2 ad=1.45 as=1.45
 
 * OUTPUT
 * Single fingers as drawn, 11 | 22 | 22 | 22 | 11 with a replica finger
-* between groups: a at both ends, bd either side of c at the centre.
+* either side of c: a at both ends, bd either side of c at the centre.
 XDA1 TANK gate_a VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 nf=1 ad=0.145 as=0.145 pd=1.29 ps=1.29
 XDA2 TANK gate_a VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 nf=1 ad=0.145 as=0.145 pd=1.29 ps=1.29
 XDA3 TANK gate_a VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 nf=1 ad=0.145 as=0.145 pd=1.29 ps=1.29
