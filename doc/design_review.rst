@@ -17,7 +17,11 @@ the extracted core for core rows and on the schematic for the driver, unless
 the line says otherwise. G1 to G5 come from a fifth review, which read the
 whole built IP and checked each finding against CI runs or scratch runs. Their
 figures are from the scratch runs named in the line, and the rows that cover
-them are reported in the README's results, from the CI run named there.
+them are reported in the README's results, from the CI run named there. H1 to
+H9 come from a sixth review, of the plan for the modes and the macro, which
+read the built netlists, logic and CI figures and worked each case by hand.
+Their figures are from the runs named in the line, and the rows that cover
+them are in the README's results.
 
 .. list-table::
    :header-rows: 1
@@ -286,3 +290,78 @@ them are reported in the README's results, from the CI run named there.
        bus and prints the VSS bus. Reading the VSS bus metal without the
        switches' diffusion stays open.
      - ladder_wires; vss_bus_wires in signoff/pending with its attempts
+   * - H1
+     - At tt the search picks 184. EN falling in the second trial gate left
+       CODE at 1100_0000, and a restart that kept it cleared bit 7 at the first
+       gate and ended at 128 with DONE high, near 19 MHz.
+     - blocks calibration after an interrupted search
+     - EN is synchronised to CLK_REF. A search that EN interrupts goes to a
+       standby state that reloads 1000_0000 and clears the trial bit, phase,
+       MISS and DONE, then starts again from its wait; a finished search keeps
+       CODE, DONE and MISS.
+     - logic bench: EN dropped in the wait, in settling, in a gate, at the read
+       strobe and after DONE, two MISS cases and a drop before START, each
+       ending with the uninterrupted search's result and checking the first
+       gate after the restart (29 cases, 0 failures); reset test with EN low
+       and high
+   * - H2
+     - The driver's native follower conducts at zero gate-source voltage (54 uA
+       for its size at tt), so pulling vd and vg to VSS leaves it on, and a
+       floating vd drifts up on XPM's leakage.
+     - blocks the standby rows
+     - A PMOS switch (W = 20, L = 0.35) opens the follower's drain in standby,
+       vd and vg are pulled to VSS, pg to VDD, and every node of the driver and
+       the other blocks is held at a rail.
+     - standby_current and standby_current_tt on the modes deck; the planted
+       fault follower_switch_polarity (110.8 uA at tt in a scratch run)
+   * - H3
+     - At tt and ff the full setting is swing-limited, so the last coil step
+       is under 5% of full against 15%.
+     - a correct driver fails the drive-step row
+     - The 15% step is held on each setting's on-current at every corner, the
+       coil current rises with each setting at every corner and by 15% a step
+       at the ss corners.
+     - drive_ion_step, drive_coil_rise, drive_coil_step_ss and
+       drive_supply_ratio on the drive deck
+   * - H4
+     - CI on 0844a83 took 234 CPU-minutes, 120.1 minutes on two cores.
+     - CI cannot land on a 2-core machine
+     - Decks simulate less: tuning and settling spend less time at code 255,
+       driver_ion steps at 0.5 ns, the model's flip run lets its step grow,
+       and the faults aim at short decks (the XNOR at an eight-bit BPSK deck,
+       the bit swap at the nominal DNL sweep, the standby slip at the modes
+       deck). Standby and the three wakes share one deck a corner.
+     - CI time and each bench's share in the closing note of the landing
+   * - H5
+     - A standby that shunts IBIAS to VSS keeps a bias source that stays on
+       flowing at 10 uA.
+     - the standby figure ten times too low
+     - The bias source is off in standby (the README's port table says so),
+       the modes deck switches it with EN, and its current into IBIAS counts
+       in the standby rows with VDD and VREF.
+     - standby_current and standby_current_tt
+   * - H6
+     - The standby switches add capacitance on out1 and VRING, with 53.8
+       degrees of margin left at ff_cold.
+     - risks stability
+     - The switches are drawn into the core, and the Miller capacitor grew
+       from 0.5 to 0.7 pF: 63.9 degrees at ff_cold on the extracted core
+       (53.77 with the switches and the old capacitor).
+     - stability row and signoff/siecar_core.toml on the redrawn core
+   * - H7
+     - The driver's schematic held one nf = 88 device, 7 to 12% from the
+       drawn fingers, and comments claimed figures that no run showed.
+     - minor
+     - The schematic lists the 88 fingers in their four groups as drawn (a
+       --schematic run of driver_ion reads 2.4 to 3% from the extracted
+       driver), and the comments on XDRV, the replica, XP5 and the probe say
+       what the runs show.
+     - LVS of the driver; driver rows
+   * - H8
+     - results/sweeps, doc/crossings.md and the flow's 78 MHz comment come
+       from the design before the carrier path was drawn.
+     - minor
+     - The flow's SDC comment now gives 71 MHz from the CI run named in the
+       README. The sweeps and crossings are rerun with the analog macro.
+     - make sweeps and make crossings with the macro (not yet run)
+
