@@ -1,37 +1,99 @@
-SIECAR restorer: carrier duty with the ring near 28.5 MHz
+SIECAR restorer: carrier duty with the ring searched to 28.5 MHz at the corner
 .include ../netlists/siecar_ring.sp
 
 .param vdd=1.8
 .param vring=1.143
 
-* SUPPLY AND BIAS
+* SUPPLY, BIAS AND ENABLE
+* The restorer has a supply branch of its own so that its current is read
+* apart from its loads.
 Vsupply supply 0 PWL(0 0 1u {vdd})
 Rsupply supply vdd 0.2
+Rdut supply dut_sense 0.2
+Vdut dut_sense vdd_dut 0
 Ibias vdd vbn 10u
 Rshunt vdd vbn 100meg
 XMBIAS vbn vbn 0 0 sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Ren vdd en 1k
 
 * RING
-* VRING is set where the schematic ring, loaded by the drawn restorer, runs
-* at 28.5 MHz at tt. The kit resistor (about 100 ohm) stands for the
-* buffer's output impedance.
+* The kit resistor (about 100 ohm) stands for the buffer's output impedance.
 Vring ring_src 0 PWL(0 0 1u {vring})
 XRSRC ring_src vring sky130_fd_pr__res_generic_po w=2 l=4.15
 Xring vring 0 ro ro_b siecar_ring
 
 * RESTORER AND ITS LOADS
-Xdut vdd 0 vring vbn ro ro_b car siecar_restorer
+Xdut vdd_dut 0 en vring vbn ro ro_b car siecar_restorer
 Xmod car 0 0 0 vdd vdd mod sky130_fd_sc_hd__xor2_1
 Xcount car 0 vdd 0 0 vdd vdd count sky130_fd_sc_hd__dfrtp_1
 Cmod mod 0 2f
 Ccount count 0 2f
 
-.tran 0.1n 4u
 .control
 set wr_singlescale
 set wr_vecnames
-save v(car)
-run
-wrdata restorer.dat v(car)
+save v(car) v(supply) i(vdut)
+
+* SEARCH
+* Secant steps on VRING from its tt value until the carrier's counted
+* rising edges give 28.5 MHz within 0.2%, on short runs with a coarse step.
+* The first step takes the frequency as proportional to VRING less 0.85 V.
+* A ring that does not run reads 0 Hz and gets 0.2 V more. The post script
+* fails a run that ends outside 0.5%.
+set target = 28.5e6
+set volts = 1.143
+set tries = 0
+set last_volts = 0
+set last_hertz = 0
+while $tries lt 6
+  alterparam vring = $volts
+  reset
+  tran 0.5n 1.8u
+  let level = 0.5 * v(supply)[length(v(supply)) - 1]
+  let count = length(time)
+  let before = v(car)[0, count - 2]
+  let after = v(car)[1, count - 1]
+  let start = time[0, count - 2]
+  let stop = time[1, count - 1]
+  let rising = (before lt level) and (after ge level) and (start ge 1.2u)
+  let edges = mean(rising) * (count - 1)
+  let crossing = start + (level - before) * (stop - start) / (after - before + 1e-12)
+  let first = vecmin(crossing * rising + 1 - rising)
+  let final = vecmax(crossing * rising)
+  let hertz = 0
+  if edges ge 3
+    let hertz = (edges - 1) / (final - first)
+  end
+  let miss = hertz / $target - 1
+  echo search run $tries at $volts V: $&hertz Hz
+  if abs(miss) lt 0.002
+    break
+  end
+  if (hertz eq 0) or (hertz eq $last_hertz)
+    let next = $volts + 0.2
+  else
+    if $tries eq 0
+      let next = 0.85 + ($volts - 0.85) * $target / hertz
+    else
+      let next = $volts + ($target - hertz) * ($volts - $last_volts) / (hertz - $last_hertz)
+    end
+  end
+  let next = (next gt 1.8) * 1.8 + (next le 1.8) * next
+  let next = (next lt 0.6) * 0.6 + (next ge 0.6) * next
+  set last_volts = $volts
+  set last_hertz = "$&hertz"
+  set volts = "$&next"
+  let tries = $tries + 1
+  set tries = "$&tries"
+end
+
+* DUTY RUN
+* A finer step for the edges, read from 1.4 us on
+alterparam vring = $volts
+reset
+tran 0.2n 2.6u
+echo "vring_v = $volts"
+let idd = i(vdut)
+wrdata restorer.dat v(car) idd
 .endc
 .end

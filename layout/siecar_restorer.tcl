@@ -3,10 +3,11 @@ source [file join [file dirname [info script]] draw.tcl]
 # FLOORPLAN
 # Left to right: a channel of metal3 trunks (one a net), the transistor rows
 # with XCD above them, the VSS strip, the divider array and the VRING strip.
-# vth sits between the supplies, away from RO and CAR.
+# vth sits between the supplies, away from RO and CAR, and cmp between EN
+# and enb, which are static while the carrier runs.
 set rst_trunk_x {
-    VSS 1.0 vth 2.5 VDD 3.8 VBN 5.2 RO 6.2 tailn 7.2 tailp 8.2 pb 9.2
-    mirp 10.2 mirn 11.2 cmp 12.2 sq 13.2 CAR 14.2
+    VSS 1.0 vth 2.5 VDD 3.8 VBN 5.2 RO 6.2 tailp 7.2 pb 8.2
+    mirn 9.2 sq 10.2 CAR 11.2 EN 12.2 cmp 13.2 enb 14.2
 }
 set rst_wide {VSS 1.2 VDD 1.2}      ;# trunk widths; others 0.5
 set rst_bus_w {VSS 0.6 VDD 0.6}     ;# row bus widths; others 0.4
@@ -43,36 +44,40 @@ proc draw_restorer {} {
 
     # ROWS
     # Matched rows hold both halves of each device as a b b a with a dummy at
-    # each end. The bias devices and output inverters have rows of their own.
+    # each end. The bias units, output inverters and standby switches have
+    # rows of their own. The mirror row sits beside the pair and the output
+    # rows, so mirn and cmp stay short.
     set rows {
-        nfet_01v8 2 2 VSS {
-            {XMT tailn VBN VSS} {XMB pb VBN VSS}
-        } {VSS tailn pb} {VBN}
-        nfet_01v8_lvt 1 0.5 VSS {
-            {XDN1a VSS VSS VSS} {XN1a mirp RO tailn} {XN2a cmp vth tailn}
-            {XN2b cmp vth tailn} {XN1b mirp RO tailn} {XDN1b VSS VSS VSS}
-        } {VSS tailn mirp cmp} {RO VSS vth}
-        nfet_01v8 0.5 0.5 VSS {
-            {XDN2a VSS VSS VSS} {XN3a mirn mirn VSS} {XN4a cmp mirn VSS}
-            {XN4b cmp mirn VSS} {XN3b mirn mirn VSS} {XDN2b VSS VSS VSS}
-        } {VSS mirn cmp} {mirn VSS}
-        nfet_01v8 0.5 0.15 VSS {
-            {XN5a sq cmp VSS} {XN5b sq cmp VSS} {XN6 CAR sq VSS}
-        } {VSS sq CAR} {cmp sq}
+        nfet_01v8 1 2 VSS {
+            {XMB pb VBN VSS}
+        } {VSS pb} {VBN}
+        nfet_01v8 0.42 0.15 VSS {
+            {XNE enb EN VSS} {XSC cmp enb VSS}
+        } {VSS enb cmp} {EN enb}
+        pfet_01v8 0.42 0.15 VDD {
+            {XPE enb EN VDD} {XSPB pb EN VDD}
+        } {VDD enb pb} {EN}
         pfet_01v8 1 0.15 VDD {
             {XP5a sq cmp VDD} {XP5b sq cmp VDD} {XP6 CAR sq VDD}
         } {VDD sq CAR} {cmp sq}
-        pfet_01v8 2 0.5 VDD {
-            {XDP1a VDD VDD VDD} {XP3a mirp mirp VDD} {XP4a cmp mirp VDD}
-            {XP4b cmp mirp VDD} {XP3b mirp mirp VDD} {XDP1b VDD VDD VDD}
-        } {VDD mirp cmp} {mirp VDD}
-        pfet_01v8 2 2 VDD {
-            {XPB pb pb VDD} {XPT tailp pb VDD}
-        } {VDD pb tailp} {pb}
-        pfet_01v8 2 0.5 tailp {
+        nfet_01v8 0.5 0.15 VSS {
+            {XN5a sq cmp VSS} {XN5b sq cmp VSS} {XN6 CAR sq VSS}
+        } {VSS sq CAR} {cmp sq}
+        nfet_01v8 1 1 VSS {
+            {XDN2a VSS VSS VSS} {XN3a mirn mirn VSS} {XN4a cmp mirn VSS}
+            {XN4b cmp mirn VSS} {XN3b mirn mirn VSS} {XDN2b VSS VSS VSS}
+        } {VSS mirn cmp} {mirn VSS}
+        nfet_01v8 0.42 0.15 VSS {
+            {XSMN mirn enb VSS} {XSTP tailp enb VSS}
+        } {VSS mirn tailp} {enb}
+        pfet_01v8 4 0.5 tailp {
             {XDP2a tailp tailp tailp} {XP1a mirn RO tailp} {XP2a cmp vth tailp}
             {XP2b cmp vth tailp} {XP1b mirn RO tailp} {XDP2b tailp tailp tailp}
         } {tailp mirn cmp} {RO tailp vth}
+        pfet_01v8 1 2 VDD {
+            {XPTa tailp pb VDD} {XPTb tailp pb VDD} {XPB pb pb VDD}
+            {XPTc tailp pb VDD} {XPTd tailp pb VDD}
+        } {VDD pb tailp} {pb}
     }
     set cursor $rst_row_y
     set rows_x2 $rst_row_x
@@ -186,7 +191,7 @@ proc draw_restorer {} {
     # TRUNKS
     # Every bus runs left to its net's trunk. Port trunks continue to the
     # bottom edge, where their pins sit.
-    set ports {VSS VDD VBN RO CAR}
+    set ports {VSS VDD EN VBN RO CAR}
     dict for {net x} $rst_trunk_x {
         set half [expr {[dict exists $rst_wide $net] ? [dict get $rst_wide $net] / 2.0 : 0.25}]
         set ys {}
