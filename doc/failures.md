@@ -83,6 +83,32 @@ Figures are from scratch runs of the block at the corner named.
   RO and the slicing threshold. vth's trunk now runs between VSS and VDD with
   a quiet bus between the RO and vth gate buses (1.0 fF).
 
+- **Supply current read as a constant.** In `.control`, `let idd = @rdut[i]`
+  returned the device's value at the last time point, not a vector, so the
+  first restorer readings were 20.2 and 87 uA. A 0 V ammeter in the
+  restorer's supply branch is read as `i(vdut)` instead.
+- **Both pairs grown four times slowed the ring.** The larger gate load on RO
+  cost about 6% of ring frequency (schematic), which would eat the code-255
+  tuning margin. The pair's gate area on RO stays no larger than the two
+  pairs had together.
+- **Long mirrors gave a corner-dependent duty.** With the pairs grown and the
+  mirrors at L = 2 (NMOS) and L = 1 (PMOS), the drawn restorer's cmp rose in
+  about 7 ns and the duty ran from 42.9 to 54.5% over the corners, because
+  the PMOS mirror's diode node was slow to recover once RO fell (fall delay
+  4.2 ns at ss_cold, 1.4 ns at ff_hot). The NMOS pair and its PMOS mirror
+  went, leaving a PMOS pair of W = 4, L = 0.5 halves on a 20 uA tail into an
+  NMOS mirror at L = 1: nominal duty 49.0 to 52.0% over the corners, a sigma
+  of 0.75 to 0.95% over 20 seeds, and 19.0 uA at tt against 25.4 uA before.
+- **The schematic misleads on the restorer.** Without wire loads the
+  schematic showed half the extracted duty sigma on the old block (0.85
+  against 1.79%) and now reads about 2.5 points above the extracted duty, so
+  the restorer is sized on extracted runs.
+- **Standby row lengthened the comparator's trunks.** The standby devices at
+  the bottom of the stack stretched the mirn, cmp and tailp trunks. Reordered
+  rows, with the cmp trunk between the static EN and enb trunks, raised the
+  low side of the spread (ss_cold 54.5 to 52.5%, ff_hot 42.9 to 44.4%) before
+  the final circuit.
+
 ## Driver
 
 - **Gate overshoot on 1.8 V devices.** The XOR's output overshoots VDD on its
@@ -132,6 +158,30 @@ Figures are from scratch runs of the block at the corner named.
 - **LVS opens in the drawn driver.** vz's bus was drawn from two entries and
   split in two, and XCG's via stack landed past the end of the vg track. The
   bus extents are merged and the track is extended.
+
+- **Shorts from two-finger devices at L = 0.15.** vg, gate_bd and vgbd
+  shorted to VSS, and fd to VDD, where nf = 2 devices at L = 0.15 were drawn
+  on the strip pitch of the longer channels. They are drawn as single
+  fingers.
+- **Group a never switched on.** Its header's gate was an undriven net, so
+  its supply stayed at VSS and driver_ion found no gate crossing. The header
+  and holds take enb.
+- **Follower switch leaked in standby.** XFSW at W = 10, L = 0.15 leaked
+  176 nA at ff_hot when open. At W = 20, L = 0.35 the on-resistance is about
+  the same and the leakage 5.5 pA (one device, 1.98 V, ff_hot).
+- **A grouped finger device off the drawn fingers.** One nf = 22 device gave
+  5.6% more current than 22 single fingers, so the schematic lists every
+  output finger.
+- **Supply figure depended on the window.** The driver bench averaged its
+  supply over 24.5 periods, which let the coil's AC into the figure. The
+  window is 24 periods.
+- **Supply at DRIVE 00 over 40% of DRIVE 11.** With about 70 uA of fixed bias
+  (55 uA into a four-finger replica) the extracted driver read 41.3% at tt
+  (241 against 583 uA). A two-finger replica at the same 13.75 uA a finger,
+  with XPM cut to 11 fingers, reads 39.2% (214 against 547 uA) and holds
+  driver_on_current over its seeds (1.250 mA worst, ss_cold). Its schematic
+  estimate read 41.1%, because the schematic reads about 2 points above the
+  extracted driver.
 
 ## Layout
 
@@ -275,3 +325,15 @@ Figures are from scratch runs of the model bench at tt on the extracted core.
   1e-10, codes eased in on quarter steps, and the ring's loop opened (a scratch
   copy) all left it as slow or slower, so the deck is unchanged.
 
+## Logic
+
+- **Icarus string case fell through.** A `case` on a `string` in the logic
+  bench printed width-mismatch errors in Icarus 13 and matched no branch, so
+  the standby points were never reached. An `if` chain of string compares
+  replaced it.
+- **Right final code from a wrong restart.** A restart that resumed the trial
+  bits still ended at the right code, so the final code alone misses it. The
+  bench also checks that the first gate after EN rises runs at 1000_0000 and
+  opens only after the wait and settling time.
+- **Unbalanced brace in a flow test.** A Liberty header with a lone `{`
+  inside a tcltest body failed with "missing close-brace"; it is escaped.
