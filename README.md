@@ -102,11 +102,15 @@ right:
   metal 2 to 4 strap, joined to its own top head. The MSB leg sits either
   side of the centre unit and each lower leg one column further out, so every
   2R leg has its centroid on the array's centre. The switch pairs and their
-  inverters sit under each leg, and every connection of the ladder's signal
-  path is on metal 1 or above.
+  inverters sit under each leg, with the two standby pull-downs of each leg
+  in a row above the tap rail, and every connection of the ladder's signal
+  path is on metal 1 or above. EN's two inverters, which make enb and the
+  drivers' switched supply vdde, sit left of the legs in a well of their own.
 - The buffer's input pair (32/1) and mirrors (16/2) are interdigitated rows
   with dummies, the pass device is eight fingers, and the Miller capacitor
-  and nulling resistor sit beside out1. The divider units stand side by side.
+  (19 by 19 um) and nulling resistor sit beside out1. The standby switches
+  take two rows of their own below the bias row. The divider units stand side
+  by side.
 - The ring's five stages are identical columns in the folded order 3 4 2 5 1,
   so that every node has the same length of track. Its n-well is on VRING.
 - VDAC crosses the gap to the buffer once, on metal 2, beside a grounded
@@ -118,21 +122,27 @@ extraction (`scripts/wires.tcl`).
 
 ![siecar_restorer](doc/layout/siecar_restorer.png)
 
-The restorer's two input pairs and their mirrors are rows of split devices
-(a b b a) with a dummy at each end, the PMOS pair in its own n-well on its
-tail. The threshold divider's four 150 um units stand side by side with a
-dummy at each end and no metal over any unit.
+The restorer's PMOS input pair and its NMOS mirror are rows of split
+devices (a b b a) with a dummy at each end, the pair in its own n-well on its
+tail, and the tail's four units stand either side of its bias diode. The
+standby switches take small rows of their own. The threshold divider's four
+150 um units stand side by side with a dummy at each end and no metal over
+any unit.
 
 ![siecar_driver](doc/layout/siecar_driver.png)
 
-The driver's 88 output fingers form one row in groups of 18, 17, 18, 17 and
-18, with a replica finger between each pair of groups and a dummy at each
-end, so the replica's centroid is the driver's. A p-tap guard ring on VSS
+The driver's 88 output fingers form one row of four groups of 22: group a
+split into 11 at each end, then b, c and d, with a replica finger either
+side of c and a dummy at each end, so the row is mirror-symmetric and the
+replica's centroid is the driver's. Group a runs whenever EN is high, c with
+DRIVE0, and b and d with DRIVE1. A p-tap guard ring on VSS
 surrounds the row, and the thick-oxide marker covers the row and the native
 follower. The VSS strap (3 um of metal 1) and the TANK strap (2 um of
 metal 3) carry more than 3.5 times the 2.37 mA peak drain current at the
-kit's 90 C limits. The bias mirror, follower, its capacitors and the gate
-drive sit in a band above the row.
+kit's 90 C limits. The bias mirror (XPM between the halves of its diode),
+follower, its drain switch, the gate drive of each group, the decode and the
+standby switches sit in rows above the array, with the capacitors above
+them.
 
 ![siecar_tank](doc/layout/siecar_tank.png)
 
