@@ -356,15 +356,15 @@ margin), `signoff/siecar_restorer.toml` (the restorer's duty),
 
 | Folder | Contents |
 |---|---|
-| netlists/ | one hand-written subcircuit a block: siecar_dac, siecar_buf, siecar_ring, siecar_restorer, siecar_driver, siecar_tank, and the levels siecar_core and siecar_top |
+| netlists/ | one hand-written subcircuit a block: siecar_dac, siecar_buf, siecar_ring, siecar_restorer, siecar_driver, siecar_tank, and the levels siecar_core, siecar_modulator (the kit XOR) and siecar_top |
 | layout/ | the Magic scripts that draw each block (siecar_core, siecar_restorer, siecar_driver, siecar_tank) and draw.tcl, their shared helpers |
 | rtl/ | siecar_search.sv, the search logic |
 | tb/ | the search logic's self-checking bench and reset test (Icarus) |
 | model/ | the real-number model (siecar_carrier, siecar_bpsk), its testbench, the map's fit and the Icarus runners of the model and the search |
 | flow/ | the search logic's OpenROAD flow: config.mk, SDC, the flow script and its timing script |
-| benches/ | ngspice decks: tuning, settling, stability, dnl, startup, driver, driver_ion, driver_loop, restorer, tank, and tank_pad.sp, the TANK pad's devices; crossings.toml and sweeps.toml, the configurations of the runs outside CI |
+| benches/ | ngspice decks: tuning, settling, stability, dnl, startup, modes (standby and wake), bpsk (modulator, driver and tank alone), drive (the DRIVE settings), driver, driver_ion, driver_loop, restorer, tank, and tank_pad.sp, the TANK pad's devices; crossings.toml and sweeps.toml, the configurations of the runs outside CI |
 | scripts/ | the carrier command bench (pattern, typ, cal), the model bench, the sweeps, the ladder wire bench, the logic runner, the datasheet generator and the layout picture |
-| measure/ | measurements in Tcl: frequency from counted edges, settling, step response, DNL, carrier amplitude, bit decisions, wire resistance |
+| measure/ | measurements in Tcl: frequency from counted edges, settling, wake and coil envelope, step response, DNL, carrier amplitude, bit decisions, wire resistance |
 | tests/ | tcltest files, test inputs in tests/cases, planted faults in tests/faults |
 | signoff/ | the configurations, the locked limits and corners, and the pending list |
 | results/ | the tables of the last `make sweeps`, one a corner |
