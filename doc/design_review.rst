@@ -357,6 +357,19 @@ them are in the README's results.
        driver), and the comments on XDRV, the replica, XP5 and the probe say
        what the runs show.
      - LVS of the driver; driver rows
+   * - H9
+     - The restorer's input pairs were W = 1, L = 0.5 halves and no duty row
+       ran seeds. Its own bench over 20 other seeds read a sigma of 1.5 to
+       1.7% of duty and 43.1% at ff_hot, and the whole circuit read 54.2% at
+       ss_cold.
+     - risks restorer_duty in silicon
+     - A PMOS pair alone of W = 4, L = 0.5 halves on a 20 uA tail into an
+       NMOS mirror at L = 1 (the NMOS pair and its mirror made the duty depend
+       on the corner once drawn, doc/failures.md). The restorer bench searches
+       VRING to the corner's own 28.5 MHz. Nominal duty 49.0 to 52.0% over the
+       corners, sigma 0.75 to 0.95% over 20 seeds, 19.0 uA at tt.
+     - restorer_duty_seeds (ss_cold and ff_cold, 20 seeds each),
+       restorer_duty on the whole circuit, signoff/siecar_restorer.toml
    * - H8
      - results/sweeps, doc/crossings.md and the flow's 78 MHz comment come
        from the design before the carrier path was drawn.
