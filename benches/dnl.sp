@@ -6,8 +6,10 @@
 * No mismatch is asked for here: signoff's samples switch the models to the mismatch sections.
 
 * Tight tolerances, because with ngspice's default reltol a sweep point may
-* stop up to 1 mV (0.4 LSB) from its true value at an isolated code.
-.option reltol=1e-5 vntol=1e-7
+* stop up to 1 mV (0.4 LSB) from its true value at an isolated code. Nearly
+* every code needs gmin stepping whatever the iteration limit, so itl2 = 15
+* gives up on plain Newton sooner: 15% faster, VRING within 0.4 uV.
+.option reltol=1e-5 vntol=1e-7 itl2=15
 
 * supply (DC for .dc)
 vsup vdd 0 dc {vdd}
