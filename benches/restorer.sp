@@ -2,7 +2,7 @@ SIECAR restorer: carrier duty with the ring searched to 28.5 MHz at the corner
 .include ../netlists/siecar_ring.sp
 
 .param vdd=1.8
-.param vring=1.143
+.param vring={1.143 + 0.55 * (1.8 - vdd)}
 
 * SUPPLY, BIAS AND ENABLE
 * The restorer has a supply branch of its own so that its current is read
@@ -19,6 +19,7 @@ Ren vdd en 1k
 * RING
 * The kit resistor (about 100 ohm) stands for the buffer's output impedance.
 Vring ring_src 0 PWL(0 0 1u {vring})
+Vguess guess 0 {vring}
 XRSRC ring_src vring sky130_fd_pr__res_generic_po w=2 l=4.15
 Xring vring 0 ro ro_b siecar_ring
 
@@ -32,16 +33,21 @@ Ccount count 0 2f
 .control
 set wr_singlescale
 set wr_vecnames
-save v(car) v(supply) i(vdut)
+save v(car) v(supply) i(vdut) v(guess)
 
 * SEARCH
-* Secant steps on VRING from its tt value until the carrier's counted
+* Secant steps on VRING from a first guess until the carrier's counted
 * rising edges give 28.5 MHz within 0.2%, on short runs with a coarse step.
+* The guess follows the corner's supply, 1.143 V at 1.8 V and 0.55 V more
+* per volt less (1.24 V needed at ss_cold, 1.10 V at ff_cold), which saves a
+* step or two. Vguess only reads it back.
 * The first step takes the frequency as proportional to VRING less 0.85 V.
 * A ring that does not run reads 0 Hz and gets 0.2 V more. The post script
 * fails a run that ends outside 0.5%.
 set target = 28.5e6
-set volts = 1.143
+tran 1n 2n
+let start_volts = v(guess)[0]
+set volts = "$&start_volts"
 set tries = 0
 set last_volts = 0
 set last_hertz = 0

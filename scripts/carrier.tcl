@@ -61,13 +61,15 @@ proc ::siecar::carrier::stepped_supplies {schedule vdd} {
 # One loaded core a run, stepped through its codes: a deck that held several
 # cores would step every ring at the edges of all of them. The first code
 # gets the start-up time and every later one a settling time (0.01% of
-# frequency), then each is counted over its window. Codes up to 32 may run
-# near the 3 MHz floor at ss_cold, so their window holds four periods there;
-# the counter needs three edges.
+# frequency: about nine time constants of 30 ns at ss and a short slew for a
+# step of 32 codes), then each is counted over its window, at least eleven
+# cycles at 28.5 MHz. Codes up to 32 may run near the 3 MHz floor at
+# ss_cold, so their window holds four periods there; the counter needs three
+# edges.
 namespace eval ::siecar::carrier {
-    variable startup 1.9e-6
-    variable settle 0.6e-6
-    variable window 0.6e-6
+    variable startup 1.5e-6
+    variable settle 0.4e-6
+    variable window 0.4e-6
     variable slow_window 1.4e-6
     variable slow_codes 32
 }
