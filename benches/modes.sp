@@ -11,27 +11,28 @@ Vsupply supply 0 PWL(0 0 1u {vdd})
 Rsupply supply vdd 0.2
 Vref ref_src 0 0.5
 Rref ref_src vref 100
-Ibias 0 bias_src PWL(0 0 1u 10u 2u 10u 2.001u 0 12u 0 12.001u 10u 17.5u 10u 17.501u 0
-+ 18u 0 18.001u 10u 21.3u 10u 21.301u 0 21.8u 0 21.801u 10u)
+Ibias 0 bias_src PWL(0 0 1u 10u 2u 10u 2.001u 0 12u 0 12.001u 10u 16u 10u 16.001u 0
++ 16.5u 0 16.501u 10u 19.8u 10u 19.801u 0 20.3u 0 20.301u 10u)
 Rshunt bias_src 0 100Meg
 Vsib bias_src ibias 0
 
 * EN
 * Runs at code 128 from the supply ramp, standby from 2 to 12 us, then three
 * wakes with 0.5 us of standby between them. Each wake holds for the 2 us
-* limit and the cycles its final value is read from: ten at the 3 MHz floor
-* for code 0, five coil cycles past the 3 us coil limit for code 128, ten at
-* 35 MHz for code 255.
-Ven en_src 0 PWL(0 0 1u {vdd} 2u {vdd} 2.001u 0 12u 0 12.001u {vdd} 17.5u {vdd} 17.501u 0
-+ 18u 0 18.001u {vdd} 21.3u {vdd} 21.301u 0 21.8u 0 21.801u {vdd})
+* limit and the cycles its final value is read from: ten at 5 MHz for code 0
+* (the tuning floor rows read 5.57 MHz at worst, and a slower ring fails the
+* reading rather than passing it), five coil cycles past the 3 us coil limit
+* for code 128, ten at 35 MHz for code 255.
+Ven en_src 0 PWL(0 0 1u {vdd} 2u {vdd} 2.001u 0 12u 0 12.001u {vdd} 16u {vdd} 16.001u 0
++ 16.5u 0 16.501u {vdd} 19.8u {vdd} 19.801u 0 20.3u 0 20.301u {vdd})
 Ren en_src en 50
 
 * CODE
 * The search keeps its code through standby, so the bench sets each wake's
-* code while EN is low: 128, then 0 at 2.5 us, 128 at 17.7 us, 255 at 21.5 us.
+* code while EN is low: 128, then 0 at 2.5 us, 128 at 16.2 us, 255 at 20 us.
 Vlogic logic 0 PWL(0 0 1u {vdd})
-Vlow low 0 PWL(0 0 1u {vdd} 2.5u {vdd} 2.501u 0 17.7u 0 17.701u {vdd})
-Vhigh high 0 PWL(0 0 21.5u 0 21.501u {vdd})
+Vlow low 0 PWL(0 0 1u {vdd} 2.5u {vdd} 2.501u 0 16.2u 0 16.201u {vdd})
+Vhigh high 0 PWL(0 0 20u 0 20.001u {vdd})
 R7 low d7 1k
 R6 high d6 1k
 R5 high d5 1k
@@ -54,7 +55,7 @@ Ccount count 0 2f
 Xtop vdd 0 en drive1 drive0 vref ibias d7 d6 d5 d4 d3 d2 d1 d0 data car tank siecar_top
 
 * Standby has no edge, so the step may grow to 5 ns there.
-.tran 1n 24.2u 0 5n
+.tran 1n 22.7u 0 5n
 .control
 set wr_singlescale
 set wr_vecnames

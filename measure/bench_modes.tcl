@@ -5,7 +5,7 @@ namespace eval ::siecar::measure {}
 # 255, each held until the next standby.
 namespace eval ::siecar::measure {
     variable standby_end 12e-6
-    variable wakes {0 12e-6 17.5e-6 128 18e-6 21.3e-6 255 21.8e-6 24.2e-6}
+    variable wakes {0 12e-6 16e-6 128 16.5e-6 19.8e-6 255 20.3e-6 22.7e-6}
 }
 
 ::siecar::measure::main {

@@ -5,14 +5,14 @@ source [file join $root measure measure.tcl]
 source [file join $root tests signals.tcl]
 
 # A modes run as the deck writes it: 50 nA from VDD, 20 nA from VREF and
-# 5 nA into IBIAS in standby, and after each wake (12, 18 and 21.8 us) a
+# 5 nA into IBIAS in standby, and after each wake (12, 16.5 and 20.3 us) a
 # carrier that starts 0.3 us late at 10, 28.5 and 40 MHz with a coil current
 # of 6 mA rising with tau 0.2 us. Each value is a script of t.
 proc modes_run {folder {supply_sign -1.0}} {
     set stream [open [file join $folder modes.dat] w]
     puts $stream " time v(car) i(lcoil) i(vsupply) i(vref) i(vsib) v(xtop.vring)"
-    set wakes {12e-6 17.5e-6 10e6 18e-6 21.3e-6 28.5e6 21.8e-6 24.2e-6 40e6}
-    for {set n 0} {$n <= 24200} {incr n} {
+    set wakes {12e-6 16e-6 10e6 16.5e-6 19.8e-6 28.5e6 20.3e-6 22.7e-6 40e6}
+    for {set n 0} {$n <= 22700} {incr n} {
         set t [expr {$n * 1e-9}]
         set car 0.0
         set coil 0.0
