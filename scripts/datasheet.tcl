@@ -27,7 +27,7 @@ namespace eval ::siecar::datasheet {
         cal {calibration calibration_stretch}
         model model_agreement
         logic {logic_bench logic_reset}
-        flow {flow_setup flow_hold flow_route}
+        flow {flow_setup flow_hold flow_route logic_leakage}
         wires ladder_wires
     }
     variable bench_views {cal model model model logic RTL flow routed wires layout}
