@@ -331,7 +331,10 @@ them are in the README's results.
        and the faults aim at short decks (the XNOR at an eight-bit BPSK deck,
        the bit swap at the nominal DNL sweep, the standby slip at the modes
        deck). Standby and the three wakes share one deck a corner.
-     - CI time and each bench's share in the closing note of the landing
+     - CI time: the run on f0fdba2 took 39.3 minutes on 8 cores and 231.5
+       CPU-minutes with the modes, drive, BPSK and restorer-seed benches
+       added (255 before them), still over the 30-minute and 200 CPU-minute
+       budgets
    * - H5
      - A standby that shunts IBIAS to VSS keeps a bias source that stays on
        flowing at 10 uA.

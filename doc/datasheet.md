@@ -41,6 +41,12 @@ feeds it as the table says, through the source impedance given.
 | DATA | in | data | 2.85 Mb/s NRZ, VDD swing, 1 ns edges, 50 ohm |
 | TANK | out | driver drain | coil (1 uH, 8.95 ohm, Q = 20) to VDD off chip; pad with ESD devices to VSS only (benches/tank_pad.sp) |
 | CODE[7:0], DONE, MISS | out | search result, ready flag, target outside the range | |
+| EN | in | high runs, low is standby with the code kept | logic level, 1 ns edges, 50 ohm; low for at least 2 us, two CLK_REF cycles, so that the search sees it |
+| DRIVE[1:0] | in | coil drive setting, 11 is full drive | static logic levels through 1 kohm; changed in standby or between packets |
+
+IBIAS is switched off by the bias source while EN is low: the IP pulls VBN to
+VSS in standby and never shunts the pin, so the benches turn their 10 uA
+source off with EN.
 
 The corners of `signoff/corners.toml` are tt (1.8 V, 27 C), ss_cold and
 ss_hot (1.62 V, 0 and 70 C, resistors and capacitors high), and ff_cold and
@@ -48,7 +54,7 @@ ff_hot (1.98 V, 0 and 70 C, resistors and capacitors low).
 
 ### TANK pad
 
-Over the pattern bench at tt, ss_cold, ss_hot, ff_cold and ff_hot, TANK swings from 0.01991 V (tt) to 3.872 V (ff_cold). A diode from TANK to VDD or to a 3.3 V rail would clamp the tank, which swings to about twice VDD, so TANK needs the kit's analog pad without supply diodes, sky130_ef_io__analog_noesd_pad, with its ESD devices to VSS only. The benches that place the tank model that pad in `benches/tank_pad.sp`, as a grounded-gate sky130_fd_pr__esd_nfet_g5v0d10v5 clamp and a sky130_fd_pr__diode_pw2nd_11v0 to VSS.
+Over the pattern bench at tt, ss_cold, ss_hot, ff_cold and ff_hot, TANK swings from 0.02228 V (tt) to 3.894 V (ff_cold). A diode from TANK to VDD or to a 3.3 V rail would clamp the tank, which swings to about twice VDD, so TANK needs the kit's analog pad without supply diodes, sky130_ef_io__analog_noesd_pad, with its ESD devices to VSS only. The benches that place the tank model that pad in `benches/tank_pad.sp`, as a grounded-gate sky130_fd_pr__esd_nfet_g5v0d10v5 clamp and a sky130_fd_pr__diode_pw2nd_11v0 to VSS.
 
 ## Electrical characteristics
 
@@ -56,34 +62,34 @@ Each row is held to its limit at every corner of `signoff/corners.toml` unless i
 
 | Row | Limit | Typical (tt) | Worst | At | Unit | View | Status |
 |---|---|---|---|---|---|---|---|
-| Tuning: restorer output at the lowest code | at most 15 | 7.589 | 10.48 | ff_hot | MHz | extracted | met |
-| Tuning: restorer output at the highest code | at least 35 | 52.83 | 39.67 | ss_cold | MHz | extracted | met |
-| Calibration: carrier error from 28.5 MHz after the search (model with the search logic) | at least -1, at most 1 | -0.0727 | -0.2599 | ff_hot | % | model | met |
-| Calibration, stretch: carrier error after the search | at least -0.5, at most 0.5 | -0.0727 | -0.2599 | ff_hot | % | model | met (stretch) |
-| Settling: full-scale code step, either way, to within 1% of final frequency | at most 2 | 0.1718 | 0.2728 | ss_hot | us | extracted | met |
-| Buffer stability: phase margin with the ring as its load, worst over codes | at least 45 | 55.38 | 53.76 | ff_cold | deg | extracted | met |
+| Tuning: restorer output at the lowest code | at most 15 | 7.703 | 10.68 | ff_hot | MHz | extracted | met |
+| Tuning: restorer output at the highest code | at least 35 | 53.18 | 39.96 | ss_cold | MHz | extracted | met |
+| Calibration: carrier error from 28.5 MHz after the search (model with the search logic) | at least -1, at most 1 | -0.1565 | 0.4856 | ss_cold | % | model | met |
+| Calibration, stretch: carrier error after the search | at least -0.5, at most 0.5 | -0.1565 | 0.4856 | ss_cold | % | model | met (stretch) |
+| Settling: full-scale code step, either way, to within 1% of final frequency | at most 2 | 0.1884 | 0.2718 | ss_hot | us | extracted | met |
+| Buffer stability: phase margin with the ring as its load, worst over codes | at least 45 | 65.38 | 63.9 | ff_cold | deg | extracted | met |
 | Pattern: 16 bits at 2.85 Mb/s, whole circuit at the code that the model's search picks | at most 0 | 0 | 0 | tt | bits | extracted | met |
-| Coil current: steady-state peak inductor current | at least 4 | 9.919 | 5.473 | ss_hot | mA | extracted | met |
-| Coil current, stretch: steady-state peak inductor current | at least 6 | 9.919 | 5.473 | ss_hot | mA | extracted | **missed** (stretch) |
-| Linearity: DAC-and-buffer DNL, untrimmed, all 256 codes | at most 0.75 | 0.3281 | 0.3662 | ff_cold sample 7 | LSB | extracted | met |
-| Power: VDD, ladder reference and bias currents together, 28.5 MHz, modulating | at most 0.9 | 0.8762 | 0.8762 | tt | mA | extracted | met |
+| Coil current: steady-state peak inductor current | at least 4 | 10 | 5.155 | ss_cold | mA | extracted | met |
+| Coil current, stretch: steady-state peak inductor current | at least 6 | 10 | 5.155 | ss_cold | mA | extracted | **missed** (stretch) |
+| Linearity: DAC-and-buffer DNL, untrimmed, all 256 codes | at most 0.75 | 0.2757 | 0.3132 | ff_cold sample 20 | LSB | extracted | met |
+| Power: VDD, ladder reference and bias currents together, 28.5 MHz, modulating | at most 0.9 | 0.8264 | 0.8264 | tt | mA | extracted | met |
 | Main function, typical: power-up, searched code, 127-bit PRBS at 2.85 Mb/s, zero errors | at most 0 | 0 | 0 | tt | bits | extracted | met |
-| Main function, every corner: transistor carrier at the searched code, error from 28.5 MHz | at least -1, at most 1 | -0.06101 | -0.2813 | ff_hot | % | extracted | met |
-| Start-up: supply ramp to restorer output within 1% of its final frequency (half the search's wait) | at most 5 | 1.048 | 1.058 | ff_cold | us | extracted | met |
-| Model against transistors: worst frequency error at three codes not used to fit it | at most 2 | 0.2222 | 0.5075 | ff_hot | % | model and extracted | met |
+| Main function, every corner: transistor carrier at the searched code, error from 28.5 MHz | at least -1, at most 1 | -0.265 | 0.4424 | ff_hot | % | extracted | met |
+| Start-up: supply ramp to restorer output within 1% of its final frequency (half the search's wait) | at most 5 | 1.038 | 1.084 | ss_hot | us | extracted | met |
+| Model against transistors: worst frequency error at three codes not used to fit it | at most 2 | 0.2143 | 0.5574 | ff_hot | % | model and extracted | met |
 | Logic: self-checking bench of the search around the model | at most 0 | 0 | 0 | tt |  | RTL | met |
 | Logic: outputs after reset that are unknown (Icarus) | at most 0 | 0 | 0 | tt |  | RTL | met |
-| Logic flow: worst setup slack over the slow and fast corners | at least 0 | 3.645 | 3.645 | tt | ns | routed | met |
-| Logic flow: worst hold slack over the slow and fast corners | at least 0 | 0.2019 | 0.2019 | tt | ns | routed | met |
+| Logic flow: worst setup slack over the slow and fast corners | at least 0 | 3.258 | 3.258 | tt | ns | routed | met |
+| Logic flow: worst hold slack over the slow and fast corners | at least 0 | 0.2044 | 0.2044 | tt | ns | routed | met |
 | Logic flow: detailed-route violations | at most 0 | 0 | 0 | tt |  | routed | met |
 
-*Run of `signoff/siecar.toml`, SIGNOFF PASS, written 2026-12-23 19:19 UTC, commit 2de5ce4.*
+*Run of `signoff/siecar.toml`, SIGNOFF PASS, written 2026-12-24 04:22 UTC, commit 0d14a9d.*
 
 The power row is the typ bench at tt. The pattern bench takes the same supply current (VDD, ladder reference and bias together) over its 16 bits at every corner:
 
 | Corner | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| Supply current (mA) | 0.8783 | 0.8542 | 0.8799 | 1.009 | 1.056 |
+| Supply current (mA) | 0.8257 | 0.8086 | 0.83 | 0.9412 | 0.99 |
 
 ### Project rows
 
@@ -91,24 +97,35 @@ We hold these budgets of the design so that a change which breaks them shows bef
 
 | Row | Limit | Typical (tt) | Worst | At | Unit | View | Status |
 |---|---|---|---|---|---|---|---|
-| Driver on-current with the drain held at VDD, mid-pulse, mirrored from IBIAS (coil current at ss_hot rests on it) | at least 1.15 | 1.425 | 1.262 | ss_cold sample 10 | mA | extracted | met |
-| Largest voltage across two terminals of a 1.8 V device in the driver | at most 1.98 | 1.742 | 1.957 | ff_cold | V | extracted | met |
-| Driver bias loop (follower around the replica): phase margin, worst of the driver off and on | at least 45 | 70.68 | 64.9 | ff_cold | deg | extracted | met |
-| Largest excursion of a 1.8 V node of the driver, or of MOD, above VDD or below VSS | at most 0.1 | 0.0289 | 0.03465 | ff_cold | V | extracted | met |
-| Restorer duty at the searched code, whole circuit (the coil current at ss rests on it) | at least 45, at most 55 | 49.45 | 54.16 | ss_cold | % | extracted | met |
-| Highest TANK voltage over the pattern, with the pad's clamp in place: the 5 V oxide of the driver and clamp, far below the clamp's trigger | at most 5.5 | 3.598 | 3.872 | ff_cold | V | extracted | met |
-| Highest TANK voltage in the driver bench's steady carrier, with the pad in place | at most 5.5 | 3.567 | 3.625 | ff_hot | V | extracted | met |
-| Lowest TANK voltage over the pattern, above the pad's VSS diode onset (about -0.4 V) | at least -0.3 | 0.01991 | 0.0199 | tt | V | extracted | met |
-| Code 0 keeps the ring running, so a dead ring cannot meet tuning_low by reading 0 MHz | at least 3 | 7.589 | 5.686 | ss_cold | MHz | extracted | met |
-| Highest code over fixed-seed mismatch: every seed holds 35 MHz | at least 35 |  | 37.8 | ss_cold sample 11 | MHz | extracted | met |
-| Highest code over fixed-seed mismatch: mean less three sigma at 35 MHz or more | at least 35 |  | 35.93 | ss_cold, 3sigma of 20 samples | MHz | extracted | met |
-| Lowest code over fixed-seed mismatch: every seed at 15 MHz or less | at most 15 |  | 10.93 | ff_hot sample 14 | MHz | extracted | met |
-| Lowest code over fixed-seed mismatch: every seed keeps the ring at 3 MHz or more | at least 3 |  | 5.567 | ss_cold sample 15 | MHz | extracted | met |
-| Full-scale code step either way over fixed-seed mismatch: every seed settles to 1% within 2 us | at most 2 |  | 0.3293 | ss_cold sample 18 | us | extracted | met |
+| Driver on-current with the drain held at VDD, mid-pulse, mirrored from IBIAS (coil current at ss_hot rests on it) | at least 1.15 | 1.431 | 1.25 | ss_cold sample 6 | mA | extracted | met |
+| Largest voltage across two terminals of a 1.8 V device in the driver | at most 1.98 | 1.799 | 1.98 | ff_cold | V | extracted | met |
+| Driver bias loop (follower around the replica): phase margin, worst of the driver off and on | at least 45 | 75.16 | 72.33 | ff_hot | deg | extracted | met |
+| Largest excursion of a 1.8 V node of the driver, or of MOD, above VDD or below VSS | at most 0.1 | 0.04308 | 0.05629 | ff_cold | V | extracted | met |
+| Restorer duty at the searched code, whole circuit (the coil current at ss rests on it) | at least 45, at most 55 | 50.54 | 47.68 | ss_cold | % | extracted | met |
+| Highest TANK voltage over the pattern, with the pad's clamp in place: the 5 V oxide of the driver and clamp, far below the clamp's trigger | at most 5.5 | 3.601 | 3.894 | ff_cold | V | extracted | met |
+| Highest TANK voltage in the driver bench's steady carrier, with the pad in place | at most 5.5 | 3.564 | 3.685 | ff_cold | V | extracted | met |
+| Lowest TANK voltage over the pattern, above the pad's VSS diode onset (about -0.4 V) | at least -0.3 | 0.02228 | 0.02228 | tt | V | extracted | met |
+| Code 0 keeps the ring running, so a dead ring cannot meet tuning_low by reading 0 MHz | at least 3 | 7.703 | 5.733 | ss_cold | MHz | extracted | met |
+| Highest code over fixed-seed mismatch: every seed holds 35 MHz | at least 35 |  | 37.25 | ss_cold sample 18 | MHz | extracted | met |
+| Highest code over fixed-seed mismatch: mean less three sigma at 35 MHz or more | at least 35 |  | 35.6 | ss_cold, 3sigma of 20 samples | MHz | extracted | met |
+| Lowest code over fixed-seed mismatch: every seed at 15 MHz or less | at most 15 |  | 11.13 | ff_hot sample 16 | MHz | extracted | met |
+| Lowest code over fixed-seed mismatch: every seed keeps the ring at 3 MHz or more | at least 3 |  | 5.55 | ss_cold sample 18 | MHz | extracted | met |
+| Full-scale code step either way over fixed-seed mismatch: every seed settles to 1% within 2 us | at most 2 |  | 0.3394 | ss_cold sample 18 | us | extracted | met |
 | DNL without mismatch at every corner: the ladder's drawn ratios and the buffer, with no seed to hide behind | at most 0.75 | 0.1596 | 0.1915 | ff_cold | LSB | extracted | met |
 | Ladder wiring: worst resistance of a leg's or bit node's wiring, and of the VREF bus from the pin to each switch (0.02 LSB at the MSB); the VSS bus is printed, not held | at most 30 | 29.1 | 29.1 | tt | ohm | layout | met |
+| Logic flow: leakage current of the routed search logic at tt and 1.8 V (OpenSTA report_power); the fast figure is printed, not held | at most 10 | 1.862 | 1.862 | tt | nA | routed | met |
+| Drive setting: smallest rise of the on-current (drain held at VDD, mid-pulse) from one setting to the next, as a share of DRIVE 11's | at least 15 | 25 | 24.93 | ss_hot | % | extracted | met |
+| Drive setting: smallest rise of the steady coil peak from one setting to the next, as a share of DRIVE 11's, so the coil current never falls with the setting | at least 0 | 8.853 | 8.853 | tt | % | extracted | met |
+| Drive setting at the slow corners: every step between settings raises the steady coil peak by 15% of DRIVE 11's or more | at least 15 |  | 22.37 | ss_cold | % | extracted | met |
+| Driver supply at DRIVE 00 (its VDD pin and its drain through the coil) as a share of that at DRIVE 11 | at most 40 | 39.24 | 39.24 | tt | % | extracted | met |
+| Standby: VDD, ladder reference and bias currents together over the last microsecond of 10 us with EN low, whole analog path | at most 1 | 0.005678 | 0.09272 | ff_hot | uA | extracted | met |
+| Standby at typical: VDD, ladder reference and bias currents together, 10 us after EN falls | at most 0.1 | 0.005678 | 0.005678 | tt | uA | extracted | met |
+| Wake: EN's rise to the restorer output within 1% of its final frequency, worst of codes 0, 128 and 255, VRING starting from 0 V | at most 2 | 0.3382 | 0.4219 | ss_cold | us | extracted | met |
+| Wake: EN's rise to the coil current's envelope within 10% of its steady peak, code 128, DRIVE 11 | at most 3 | 0.5759 | 0.5759 | tt | us | extracted | met |
+| Modulator, drawn driver, tank and coil alone: eight bits at 2.85 Mb/s from a 28.5 MHz carrier, decided as the pattern row decides them | at most 0 | 0 | 0 | tt | bits | extracted | met |
+| Restorer duty over fixed-seed mismatch, ring searched to 28.5 MHz at the corner, carrier loaded by the XOR and a clock pin: every seed within 45 to 55% | at least 45, at most 55 |  | 53.29 | ff_cold sample 6 | % | extracted | met |
 
-*Run of `signoff/siecar.toml`, SIGNOFF PASS, written 2026-12-23 19:19 UTC, commit 2de5ce4.*
+*Run of `signoff/siecar.toml`, SIGNOFF PASS, written 2026-12-24 04:22 UTC, commit 0d14a9d.*
 
 The View column says what was simulated:
 
@@ -129,13 +146,13 @@ Each drawn block is signed off by its own configuration, from its layout.
 
 | Block | Area | Run |
 |---|---|---|
-| siecar_core (ladder, buffer and ring) | 128,802 um2 (0.129 mm2) | `signoff/siecar_core.toml`, SIGNOFF PASS, written 2026-12-23 19:19 UTC |
-| siecar_restorer (level restorer) | 6,674 um2 (0.007 mm2) | `signoff/siecar_restorer.toml`, SIGNOFF PASS, written 2026-12-23 19:20 UTC |
-| siecar_driver (coil driver and its bias replica) | 4,762 um2 (0.005 mm2) | `signoff/siecar_driver.toml`, SIGNOFF PASS, written 2026-12-23 19:19 UTC |
-| siecar_tank (tank capacitor) | 24,466 um2 (0.024 mm2) | `signoff/siecar_tank.toml`, SIGNOFF PASS, written 2026-12-23 19:20 UTC |
-| siecar_search (routed logic) | 5,982 um2 (0.0060 mm2) | the flow bench of the run below |
+| siecar_core (ladder, buffer and ring) | 129,380 um2 (0.129 mm2) | `signoff/siecar_core.toml`, SIGNOFF PASS, written 2026-12-24 04:22 UTC |
+| siecar_restorer (level restorer) | 7,588 um2 (0.008 mm2) | `signoff/siecar_restorer.toml`, SIGNOFF PASS, written 2026-12-24 04:22 UTC |
+| siecar_driver (coil driver and its bias replica) | 9,112 um2 (0.009 mm2) | `signoff/siecar_driver.toml`, SIGNOFF PASS, written 2026-12-24 04:22 UTC |
+| siecar_tank (tank capacitor) | 24,466 um2 (0.024 mm2) | `signoff/siecar_tank.toml`, SIGNOFF PASS, written 2026-12-24 04:22 UTC |
+| siecar_search (routed logic) | 6,242 um2 (0.0062 mm2) | the flow bench of the run below |
 
-*Run of `signoff/siecar.toml`, SIGNOFF PASS, written 2026-12-23 19:19 UTC, commit 2de5ce4.*
+*Run of `signoff/siecar.toml`, SIGNOFF PASS, written 2026-12-24 04:22 UTC, commit 0d14a9d.*
 
 ## Plots
 
@@ -145,15 +162,15 @@ Each drawn block is signed off by its own configuration, from its layout.
 
 Carrier frequency against code at tt, ss_cold, ss_hot, ff_cold and ff_hot. Lines are the model, and points are the transistor runs that it was fitted to (fit), refitted at (bracket) and compared with (agree).
 
-*Row model_agreement, model and extracted. Run of `signoff/siecar.toml`, SIGNOFF PASS, written 2026-12-23 19:19 UTC, commit 2de5ce4.*
+*Row model_agreement, model and extracted. Run of `signoff/siecar.toml`, SIGNOFF PASS, written 2026-12-24 04:22 UTC, commit 0d14a9d.*
 
 ### Settling after a full-scale code step
 
 ![settling](datasheet/settling.png)
 
-Carrier frequency cycle by cycle at tt through the code steps of the settling bench (255 to 0 at 3 us, back at 8.5 us), within 1% of its final value (dashed) 0.138 us after the step down and 0.172 us after the step up.
+Carrier frequency cycle by cycle at tt through the code steps of the settling bench (0 to 255 at 2.5 us, back at 4.9 us), within 1% of its final value (dashed) 0.163 us after the step up and 0.188 us after the step down.
 
-*Row settling, extracted. Run of `signoff/siecar.toml`, SIGNOFF PASS, written 2026-12-23 19:19 UTC, commit 2de5ce4.*
+*Row settling, extracted. Run of `signoff/siecar.toml`, SIGNOFF PASS, written 2026-12-24 04:22 UTC, commit 0d14a9d.*
 
 ### Coil current through a phase flip
 
@@ -161,29 +178,29 @@ Carrier frequency cycle by cycle at tt through the code steps of the settling be
 
 Coil current at tt through the first phase flip of the pattern, timed from the DATA edge at 5.404 us. The model bench's block run (green: XOR, driver, tank and coil driven from a source at the searched code's frequency) and the model (red), run on the same carrier, are drawn over it, each from its own DATA edge. Their carrier phase against DATA need not be the whole circuit's.
 
-*Row pattern, extracted. Run of `signoff/siecar.toml`, SIGNOFF PASS, written 2026-12-23 19:19 UTC, commit 2de5ce4.*
+*Row pattern, extracted. Run of `signoff/siecar.toml`, SIGNOFF PASS, written 2026-12-24 04:22 UTC, commit 0d14a9d.*
 
 ### Differential nonlinearity
 
 ![dnl](datasheet/dnl.png)
 
-DNL against code in endpoint LSB for the worst run (ff_cold sample 7, 0.366 LSB) and the worst run at tt (tt sample 7, 0.328 LSB), with the specification's limit dashed. Sign-off extracts capacitance only, so this DC sweep sees no wire resistance, which the ladder wiring row holds instead. Both runs have mismatch seed 7, so they differ only by corner.
+DNL against code in endpoint LSB for the worst run (ff_cold sample 20, 0.313 LSB) and the worst run at tt (tt sample 20, 0.276 LSB), with the specification's limit dashed. Sign-off extracts capacitance only, so this DC sweep sees no wire resistance, which the ladder wiring row holds instead. Both runs have mismatch seed 20, so they differ only by corner.
 
-*Row linearity, extracted. Run of `signoff/siecar.toml`, SIGNOFF PASS, written 2026-12-23 19:19 UTC, commit 2de5ce4.*
+*Row linearity, extracted. Run of `signoff/siecar.toml`, SIGNOFF PASS, written 2026-12-24 04:22 UTC, commit 0d14a9d.*
 
 ### Layout
 
 ![siecar_core](layout/siecar_core.png)
 
-siecar_core (ladder, buffer and ring), drawn by `make picture` from the GDS that `layout/siecar_core.tcl` writes (`make layout`), last committed in 0088a16. It is not tied to the runs above.
+siecar_core (ladder, buffer and ring), drawn by `make picture` from the GDS that `layout/siecar_core.tcl` writes (`make layout`), last committed in 18d8106. It is not tied to the runs above.
 
 ![siecar_restorer](layout/siecar_restorer.png)
 
-siecar_restorer (level restorer), drawn by `make picture` from the GDS that `layout/siecar_restorer.tcl` writes (`make layout`), last committed in 4d9f482. It is not tied to the runs above.
+siecar_restorer (level restorer), drawn by `make picture` from the GDS that `layout/siecar_restorer.tcl` writes (`make layout`), last committed in 18d8106. It is not tied to the runs above.
 
 ![siecar_driver](layout/siecar_driver.png)
 
-siecar_driver (coil driver and its bias replica), drawn by `make picture` from the GDS that `layout/siecar_driver.tcl` writes (`make layout`), last committed in 0088a16. It is not tied to the runs above.
+siecar_driver (coil driver and its bias replica), drawn by `make picture` from the GDS that `layout/siecar_driver.tcl` writes (`make layout`), last committed in 18d8106. It is not tied to the runs above.
 
 ![siecar_tank](layout/siecar_tank.png)
 
