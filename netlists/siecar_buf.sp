@@ -3,13 +3,14 @@
 * STANDBY
 * The bias source on IBIAS is off in standby. VBN and VRING go to VSS, and
 * VBP and out1 to VDD, so the tail and the pass device are off and the ring
-* stops with no node left at mid-supply.
+* stops. The mirror nodes rest on their diodes, and the pair's tail on the
+* pair, with no current to hold it at a rail.
 XENN enb EN VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum inverter
 XENP enb EN VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; drives three small gates
 XSBN VBN enb VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; VBN to VSS, off every mirror of the IP
 XSBP VBP EN VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; tail off
 XSO1 out1 EN VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; pass device off
-XSVR VRING enb VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; discharges VRING in tens of ns and holds the ring stopped
+XSVR VRING enb VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; pulls VRING down and holds the ring stopped
 * BIAS
 XMB0 IBIAS VBN VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; reference diode for every VBN mirror, 10 uA per 2 um
 XRBN IBIAS VBN VSS sky130_fd_pr__res_high_po w=1.41 l=4 ; short poly link, so IBIAS and VBN stay two nets
