@@ -6,10 +6,12 @@
 * No mismatch is asked for here: signoff's samples switch the models to the mismatch sections.
 
 * Tight tolerances, because with ngspice's default reltol a sweep point may
-* stop up to 1 mV (0.4 LSB) from its true value at an isolated code. Nearly
-* every code needs gmin stepping whatever the iteration limit, so itl2 = 15
-* gives up on plain Newton sooner: 15% faster, VRING within 0.4 uV.
-.option reltol=1e-5 vntol=1e-7 itl2=15
+* stop up to 1 mV (0.4 LSB) from its true value at an isolated code. Under the
+* kit's hsa compatibility mode plain Newton fails at 216 of the 256 codes,
+* even from a neighbour 0.2 mV away, and the loaded buffer alone does it. So
+* noopiter goes straight to gmin stepping, with itl2 = 15 a step: 30% faster
+* than trying Newton first, and the same VRING to ten digits.
+.option reltol=1e-5 vntol=1e-7 itl2=15 noopiter
 
 * supply (DC for .dc)
 vsup vdd 0 dc {vdd}

@@ -13,11 +13,12 @@ Rshunt ibias 0 100Meg
 
 * CODE
 * Code 0 from the supply ramp, counted from 1.8 to 3 us (it holds within
-* 0.01% from 1.4 us at ss_cold), then code 255 from 3 us, counted from 3.5
-* to 4 us. One core steps rather than two running side by side, because two
+* 0.01% from 1.4 us at ss_cold), then code 255 from 3 us, counted from 3.4
+* to 3.7 us. One core steps rather than two running side by side, because two
 * rings in one deck make each other's time steps. Code 255 is the costly
-* part, so it gets only the settling rows' worst (0.33 us) with margin and
-* about 20 cycles.
+* part (16 s of a 23 s run at tt held to 4 us), so it gets the settling rows'
+* worst (0.27 us) with margin and at least 12 cycles. At tt this reads 0.008%
+* below a count from 3.5 to 4 us.
 Vcode code 0 PWL(0 0 3u 0 3.001u {vdd})
 R7 code d7 1k
 R6 code d6 1k
@@ -30,7 +31,7 @@ R0 code d0 1k
 Ren vdd en 1k
 Xcore vdd 0 en vref ibias d7 d6 d5 d4 d3 d2 d1 d0 car loaded_core
 
-.tran 1n 4u
+.tran 1n 3.7u
 .control
 set wr_singlescale
 set wr_vecnames

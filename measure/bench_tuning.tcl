@@ -8,7 +8,7 @@ namespace eval ::siecar::measure {}
         set table [run_table tuning.dat]
         set times [column $table time]
         set car [column $table v(car)]
-        foreach code {0 255} window {{1.8e-6 3e-6} {3.5e-6 4e-6}} {
+        foreach code {0 255} window {{1.8e-6 3e-6} {3.4e-6 3.7e-6}} {
             set hertz [frequency $times $car [expr {0.5 * $vdd}] {*}$window]
             figure f_code${code}_mhz [expr {$hertz / 1e6}]
         }

@@ -220,6 +220,14 @@ proc ::siecar::carrier::data_source {bits start bit_time vdd} {
     return "Vdata data_src 0 PWL([join $points])"
 }
 
+# The whole circuit runs at trtol 3 rather than the code runs' 1: 35% less
+# time, the carrier 0.09% and the supply 0.2% lower at tt over the pattern's
+# 9.7 us. Trapezoidal and Gear runs of the same deck already differ by 0.25%
+# in frequency, and the code runs that the search reads keep trtol 1.
+namespace eval ::siecar::carrier {
+    variable whole_trtol ".option trtol=3"
+}
+
 proc ::siecar::carrier::whole {code bits name} {
     variable data_start
     variable bit_rate
@@ -234,7 +242,7 @@ proc ::siecar::carrier::whole {code bits name} {
         "Xcount car 0 vdd 0 0 vdd vdd count sky130_fd_sc_hd__dfrtp_1" "Ccount count 0 2f" \
         "Xtop vdd 0 en drive1 drive0 vref ibias $::siecar::carrier::code_pins data car tank siecar_top"
     lassign [::siecar::spice::drain_current xtop.xdrive] drain drain_vectors
-    lappend body ".tran 1n [format %.6g $stop]" ".control" "set wr_singlescale" "set wr_vecnames" \
+    lappend body $::siecar::carrier::whole_trtol ".tran 1n [format %.6g $stop]" ".control" "set wr_singlescale" "set wr_vecnames" \
         "save v(car) v(tank) i(lcoil) i(vsupply) i(vref) [join $drain_vectors]" "run" "let drain = $drain" \
         "wrdata $name.dat v(car) v(tank) i(lcoil) drain i(vsupply) i(vref)" ".endc"
     ::siecar::spice::run $name [join $body \n]
