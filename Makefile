@@ -7,7 +7,7 @@ TCLSH := tclsh
 CORNERS := tt,ss_cold,ss_hot,ff_cold,ff_hot
 DECKS := tuning settling stability dnl startup
 
-.PHONY: typ corners model cal sweeps logic flow layout picture crossings datasheet check test clean
+.PHONY: typ corners model cal sweeps logic flow layout antenna picture crossings datasheet check test clean
 
 CELLS := $(patsubst layout/%.tcl,%,$(wildcard layout/siecar_*.tcl))
 GDS := $(CELLS:%=build/layout/%.gds)
@@ -56,6 +56,18 @@ layout:
 	rm -f $(GDS)
 	$(MAKE) $(GDS)
 
+# Magic's antenna check on every drawn cell, each in its own folder. A
+# violation fails the target, and so does a log that the reader cannot take
+# for a whole run.
+antenna: $(GDS)
+	@status=0; for cell in $(CELLS); do \
+	  rm -rf build/antenna/$$cell && mkdir -p build/antenna/$$cell || exit 1; \
+	  ( cd build/antenna/$$cell && ANTENNA_CELL=$$cell $(MAGIC) ../../../scripts/antenna.tcl > antenna.log 2>&1 < /dev/null ) \
+	    || { echo "$$cell: magic exited with status $$?"; status=1; }; \
+	done; \
+	$(TCLSH) scripts/antenna_read.tcl $(CELLS:%=build/antenna/%/antenna.log) || status=1; \
+	exit $$status
+
 picture: layout
 	@for cell in $(CELLS); do \
 	  klayout -zz -r scripts/layout_png.py -rd gds=build/layout/$$cell.gds -rd png=doc/layout/$$cell.png || exit 1; \
@@ -81,7 +93,7 @@ build/signoff/%/report.json: | $(GDS)
 test:
 	$(TCLSH) tests/all.tcl
 
-check: test layout
+check: test layout antenna
 	@set -e; for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml|*/corners.toml) continue ;; esac; \
 	  echo "signoff run $$config"; \
