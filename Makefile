@@ -79,12 +79,13 @@ crossings: layout
 
 # DATASHEET
 # Written from the last sign-off run of every configuration, which a fresh
-# tree makes first. The datasheet also writes the README's results table.
+# tree makes first. The datasheet also writes the README's results and pin
+# tables. It fails on a missing part unless PARTIAL=1 lists it instead.
 RUNS := $(patsubst signoff/%.toml,build/signoff/%/report.json,$(filter-out %.limits.toml signoff/corners.toml,$(wildcard signoff/*.toml)))
 
 datasheet: $(RUNS)
 	@command -v gnuplot >/dev/null || { apt-get update && apt-get install -y --no-install-recommends gnuplot-nox; }
-	$(TCLSH) scripts/datasheet.tcl
+	$(TCLSH) scripts/datasheet.tcl $(if $(PARTIAL),-partial)
 
 build/signoff/%/report.json: | $(GDS)
 	-$(SIGNOFF) run signoff/$*.toml
