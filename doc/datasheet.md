@@ -23,6 +23,14 @@ of 28.5 MHz.
    └──────────────────────────────────────────────────────────────────────┘
 ```
 
+This datasheet is partial. These parts of it are missing:
+
+- The main run read other versions of benches/dnl.sp, benches/tuning.sp, netlists/siecar_buf.sp than this tree holds.
+- The siecar_core run read other versions of netlists/siecar_buf.sp than this tree holds.
+- The siecar_top run is missing: there is no siecar_top/report.json.
+- The layout picture of siecar_top is missing: there is no doc/layout/siecar_top.png (make picture draws it).
+- The macro's LEF is missing: there is no build/layout/siecar_top.lef (make layout writes it), so its outline, size and pin layers are missing.
+
 ## Ports and operating conditions
 
 This section is copied from the README, which holds these facts.
@@ -51,6 +59,25 @@ source off with EN.
 The corners of `signoff/corners.toml` are tt (1.8 V, 27 C), ss_cold and
 ss_hot (1.62 V, 0 and 70 C, resistors and capacitors high), and ff_cold and
 ff_hot (1.98 V, 0 and 70 C, resistors and capacitors low).
+
+### Pins of the analog macro
+
+siecar_top has these pins, in its port order. The macro's LEF is missing: there is no build/layout/siecar_top.lef (make layout writes it), so its outline, size and pin layers are missing.
+
+| Pin | Direction | Layer | Level or range | Load or drive | Absolute rating |
+|---|---|---|---|---|---|
+| VDD | supply | missing | 1.62 to 1.98 V | at most 0.9 mA running with VREF and IBIAS (row power), at most 1 uA in standby (row standby_current) | 1.98 V, the kit's thin-oxide rating |
+| VSS | ground | missing | 0 V | returns every current, the driver's pulses included | reference |
+| EN | in | missing | VDD logic levels, high runs, low is standby | CMOS gates only: the standby inverters and switches of every block | 1.98 V |
+| DRIVE1, DRIVE0 | in | missing | VDD logic levels, static, changed in standby or between packets | one NMOS and one PMOS gate (1 um) each, in the driver's decode | 1.98 V |
+| VREF | in | missing | 0.5 V through 100 ohm | the ladder's VREF switches and the buffer's offset divider | 1.98 V |
+| IBIAS | in | missing | 10 uA sunk by the macro, source off while EN is low | the buffer's bias diode (NMOS 2/2 um) through a poly link | 1.98 V |
+| D7 to D0 | in | missing | VDD logic levels, the code from the search logic | one inverter (0.42/0.84 um) a bit, on the ladder's switched supply | 1.98 V |
+| DATA | in | missing | VDD logic levels, 2.85 Mb/s NRZ | one input of the kit's XOR (sky130_fd_sc_hd__xor2_1) | 1.98 V |
+| CAR | out | missing | VDD logic levels, the 28.5 MHz carrier | drives the XOR input inside and the clock pin of the search logic's counter | 1.98 V |
+| TANK | out | missing | the driver's drain, swinging to about twice VDD | 88 thick-oxide NMOS fingers into the coil (1 uH, 8.95 ohm, Q = 20) to VDD off chip and the 31 pF tank inside, through an analog pad with ESD devices to VSS only | 5.5 V, the pad's limit (row tank_peak) |
+
+Every pin but TANK reaches the kit's 1.8 V (thin-oxide) devices, so its absolute rating is their 1.98 V. TANK reaches only the drains of the driver's thick-oxide fingers, the tank and the pad, so its rating is the pad's 5.5 V. Row tank_trough keeps TANK above -0.3 V, clear of the pad's diode to VSS.
 
 ### TANK pad
 
@@ -83,7 +110,7 @@ Each row is held to its limit at every corner of `signoff/corners.toml` unless i
 | Logic flow: worst hold slack over the slow and fast corners | at least 0 | 0.2044 | 0.2044 | tt | ns | routed | met |
 | Logic flow: detailed-route violations | at most 0 | 0 | 0 | tt |  | routed | met |
 
-*Run of `signoff/siecar.toml`, SIGNOFF PASS, written 2026-12-24 04:22 UTC, commit 0d14a9d.*
+*Run of `signoff/siecar.toml`, SIGNOFF PASS, written 2026-12-24 04:22 UTC, commit 5cf519d.*
 
 The power row is the typ bench at tt. The pattern bench takes the same supply current (VDD, ladder reference and bias together) over its 16 bits at every corner:
 
@@ -125,7 +152,7 @@ We hold these budgets of the design so that a change which breaks them shows bef
 | Modulator, drawn driver, tank and coil alone: eight bits at 2.85 Mb/s from a 28.5 MHz carrier, decided as the pattern row decides them | at most 0 | 0 | 0 | tt | bits | extracted | met |
 | Restorer duty over fixed-seed mismatch, ring searched to 28.5 MHz at the corner, carrier loaded by the XOR and a clock pin: every seed within 45 to 55% | at least 45, at most 55 |  | 53.29 | ff_cold sample 6 | % | extracted | met |
 
-*Run of `signoff/siecar.toml`, SIGNOFF PASS, written 2026-12-24 04:22 UTC, commit 0d14a9d.*
+*Run of `signoff/siecar.toml`, SIGNOFF PASS, written 2026-12-24 04:22 UTC, commit 5cf519d.*
 
 The View column says what was simulated:
 
@@ -140,6 +167,40 @@ These rows are not met in this run:
 
 - Coil current, stretch: steady-state peak inductor current: missed.
 
+## Modes
+
+EN low is standby, in which every analog block draws only leakage and the code is kept. EN's rise brings the carrier back at the kept code, with VRING starting from 0 V. The modes bench (`benches/modes.sp`) takes the standby current (VDD, VREF and IBIAS together) over the last microsecond of 10 us with EN low. It times the wake from EN's rise to the restorer output within 1% of its final frequency at codes 0, 128 and 255, and to the coil current's envelope within 10% of its steady peak at code 128 and DRIVE 11.
+
+| Figure | Row | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|---|
+| Standby current (uA) | standby_current, standby_current_tt | 0.005678 | 0.00475 | 0.007521 | 0.006954 | 0.09272 |
+| Wake, worst of codes 0, 128 and 255 (us) | wake_frequency | 0.3382 | 0.4219 | 0.3804 | 0.2931 | 0.2941 |
+| Wake at code 0 (us) |  | 0.3087 | 0.3877 | 0.3576 | 0.2607 | 0.256 |
+| Wake at code 128 (us) |  | 0.3176 | 0.4219 | 0.3471 | 0.2753 | 0.2753 |
+| Wake at code 255 (us) |  | 0.3382 | 0.4015 | 0.3804 | 0.2931 | 0.2941 |
+| Wake of the coil current, code 128, DRIVE 11 (us) | wake_coil | 0.5759 | 0.3262 | 0.543 | 0.3866 | 0.5068 |
+
+*Rows standby_current, standby_current_tt, wake_frequency and wake_coil, extracted. Run of `signoff/siecar.toml`, SIGNOFF PASS, written 2026-12-24 04:22 UTC, commit 5cf519d.*
+
+DRIVE[1:0] enables one to four groups of 22 driver fingers (00 to 11). The drive bench (`benches/drive.sp`) runs the XOR, driver, tank, pad and coil at each setting from a 28.5 MHz source, with a second driver on the same MOD whose drain is held at VDD through 10 ohm. It takes that driver's on-current in the middle 8 ns of the 25th pulse, the coil current's peak over the last 0.4 us of 3 us, and the supply of the first driver (its VDD pin and its drain through the coil) over ten carrier periods.
+
+| Figure | DRIVE | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|---|
+| On-current, drain at VDD (mA) | 00 | 0.3766 | 0.3281 | 0.3367 | 0.4178 | 0.4252 |
+|  | 01 | 0.7643 | 0.6655 | 0.6814 | 0.8476 | 0.8622 |
+|  | 10 | 1.155 | 1.006 | 1.029 | 1.28 | 1.301 |
+|  | 11 | 1.551 | 1.353 | 1.382 | 1.717 | 1.747 |
+| Coil current, peak (mA) | 00 | 3.929 | 1.341 | 1.398 | 2.436 | 2.444 |
+|  | 01 | 6.979 | 2.61 | 2.732 | 4.893 | 4.899 |
+|  | 10 | 8.997 | 3.806 | 3.984 | 7.288 | 7.249 |
+|  | 11 | 9.871 | 4.902 | 5.142 | 9.471 | 9.373 |
+| Driver supply (uA) | 00 | 214.4 | 182 | 199.7 | 254.6 | 276 |
+|  | 01 | 354.5 | 313.4 | 348 | 457.7 | 497.6 |
+|  | 10 | 466.5 | 440.4 | 489.4 | 648.8 | 702.3 |
+|  | 11 | 546.5 | 558.3 | 621.8 | 801.1 | 868.6 |
+
+*Rows drive_ion_step, drive_coil_rise, drive_coil_step_ss and drive_supply_ratio, extracted. Run of `signoff/siecar.toml`, SIGNOFF PASS, written 2026-12-24 04:22 UTC, commit 5cf519d.*
+
 ## Area
 
 Each drawn block is signed off by its own configuration, from its layout.
@@ -152,7 +213,20 @@ Each drawn block is signed off by its own configuration, from its layout.
 | siecar_tank (tank capacitor) | 24,466 um2 (0.024 mm2) | `signoff/siecar_tank.toml`, SIGNOFF PASS, written 2026-12-24 04:22 UTC |
 | siecar_search (routed logic) | 6,242 um2 (0.0062 mm2) | the flow bench of the run below |
 
-*Run of `signoff/siecar.toml`, SIGNOFF PASS, written 2026-12-24 04:22 UTC, commit 0d14a9d.*
+*Run of `signoff/siecar.toml`, SIGNOFF PASS, written 2026-12-24 04:22 UTC, commit 5cf519d.*
+
+## Analog macro
+
+siecar_top places the drawn core, restorer, driver and tank with the kit's XOR (`netlists/siecar_top.sp`). The search logic is a macro of its own, routed by the OpenROAD flow.
+
+| Figure | Value | From |
+|---|---|---|
+| Area | The siecar_top run is missing: there is no siecar_top/report.json. | |
+| Outline and LEF | The macro's LEF is missing: there is no build/layout/siecar_top.lef (make layout writes it), so its outline, size and pin layers are missing. | |
+
+*The area is from the layout of the run named beside it, commit 5cf519d.*
+
+The layout picture of siecar_top is missing: there is no doc/layout/siecar_top.png (make picture draws it).
 
 ## Plots
 
@@ -162,7 +236,7 @@ Each drawn block is signed off by its own configuration, from its layout.
 
 Carrier frequency against code at tt, ss_cold, ss_hot, ff_cold and ff_hot. Lines are the model, and points are the transistor runs that it was fitted to (fit), refitted at (bracket) and compared with (agree).
 
-*Row model_agreement, model and extracted. Run of `signoff/siecar.toml`, SIGNOFF PASS, written 2026-12-24 04:22 UTC, commit 0d14a9d.*
+*Row model_agreement, model and extracted. Run of `signoff/siecar.toml`, SIGNOFF PASS, written 2026-12-24 04:22 UTC, commit 5cf519d.*
 
 ### Settling after a full-scale code step
 
@@ -170,7 +244,7 @@ Carrier frequency against code at tt, ss_cold, ss_hot, ff_cold and ff_hot. Lines
 
 Carrier frequency cycle by cycle at tt through the code steps of the settling bench (0 to 255 at 2.5 us, back at 4.9 us), within 1% of its final value (dashed) 0.163 us after the step up and 0.188 us after the step down.
 
-*Row settling, extracted. Run of `signoff/siecar.toml`, SIGNOFF PASS, written 2026-12-24 04:22 UTC, commit 0d14a9d.*
+*Row settling, extracted. Run of `signoff/siecar.toml`, SIGNOFF PASS, written 2026-12-24 04:22 UTC, commit 5cf519d.*
 
 ### Coil current through a phase flip
 
@@ -178,7 +252,7 @@ Carrier frequency cycle by cycle at tt through the code steps of the settling be
 
 Coil current at tt through the first phase flip of the pattern, timed from the DATA edge at 5.404 us. The model bench's block run (green: XOR, driver, tank and coil driven from a source at the searched code's frequency) and the model (red), run on the same carrier, are drawn over it, each from its own DATA edge. Their carrier phase against DATA need not be the whole circuit's.
 
-*Row pattern, extracted. Run of `signoff/siecar.toml`, SIGNOFF PASS, written 2026-12-24 04:22 UTC, commit 0d14a9d.*
+*Row pattern, extracted. Run of `signoff/siecar.toml`, SIGNOFF PASS, written 2026-12-24 04:22 UTC, commit 5cf519d.*
 
 ### Differential nonlinearity
 
@@ -186,7 +260,15 @@ Coil current at tt through the first phase flip of the pattern, timed from the D
 
 DNL against code in endpoint LSB for the worst run (ff_cold sample 20, 0.313 LSB) and the worst run at tt (tt sample 20, 0.276 LSB), with the specification's limit dashed. Sign-off extracts capacitance only, so this DC sweep sees no wire resistance, which the ladder wiring row holds instead. Both runs have mismatch seed 20, so they differ only by corner.
 
-*Row linearity, extracted. Run of `signoff/siecar.toml`, SIGNOFF PASS, written 2026-12-24 04:22 UTC, commit 0d14a9d.*
+*Row linearity, extracted. Run of `signoff/siecar.toml`, SIGNOFF PASS, written 2026-12-24 04:22 UTC, commit 5cf519d.*
+
+### Coil current against the drive setting
+
+![drive](datasheet/drive.png)
+
+Steady coil current (peak) on the drive bench at each DRIVE[1:0] setting, at tt, ss_cold, ss_hot, ff_cold and ff_hot. The bench drives the XOR from a 28.5 MHz source through 1 kohm at every corner, while the tank's resonance moves with the corner.
+
+*Row drive_coil_rise, extracted. Run of `signoff/siecar.toml`, SIGNOFF PASS, written 2026-12-24 04:22 UTC, commit 5cf519d.*
 
 ### Layout
 
