@@ -94,10 +94,11 @@ while $tries lt 6
 end
 
 * DUTY RUN
-* A finer step for the edges, read from 1.4 us on
+* Read from 1.4 us on. A 0.5 ns step limit reads the duty 0.05 points and the
+* supply 0.4% higher than 0.2 ns at tt, in 28% less time.
 alterparam vring = $volts
 reset
-tran 0.2n 2.6u
+tran 0.5n 2.6u
 echo "vring_v = $volts"
 let idd = i(vdut)
 wrdata restorer.dat v(car) idd
