@@ -75,7 +75,7 @@ picture: layout
 
 # Block benches at the crossings of the specification's ranges, outside CI.
 crossings: layout
-	$(SIGNOFF) sim benches/crossings.toml $(DECKS) driver driver_loop --samples 0 --corner ss_lowrc_cold,ss_lowrc_hot,ff_highrc_low_hot,ff_highrc_high_cold
+	$(SIGNOFF) sim benches/crossings.toml $(DECKS) driver driver_loop modes drive --samples 0 --corner ss_lowrc_cold,ss_lowrc_hot,ff_highrc_low_hot,ff_highrc_high_cold
 
 # DATASHEET
 # Written from the last sign-off run of every configuration, which a fresh
