@@ -52,6 +52,18 @@ build/layout/%.gds: layout/%.tcl layout/draw.tcl
 	@test -s build/layout/$*/$*.gds || { tail -20 build/layout/$*/magic.log; echo "no $*.gds"; exit 1; }
 	cp build/layout/$*/$*.gds $@
 
+# The macro reads the four drawn blocks, and Magic writes its LEF beside
+# its GDS.
+BLOCKS := core restorer driver tank
+
+build/layout/siecar_top.gds: layout/siecar_top.tcl layout/draw.tcl $(BLOCKS:%=build/layout/siecar_%.gds)
+	rm -rf build/layout/siecar_top
+	mkdir -p build/layout/siecar_top
+	cd build/layout/siecar_top && $(MAGIC) ../../../layout/siecar_top.tcl > magic.log 2>&1 < /dev/null
+	@test -s build/layout/siecar_top/siecar_top.gds -a -s build/layout/siecar_top/siecar_top.lef || { tail -20 build/layout/siecar_top/magic.log; echo "no siecar_top.gds or .lef"; exit 1; }
+	cp build/layout/siecar_top/siecar_top.lef build/layout/siecar_top.lef
+	cp build/layout/siecar_top/siecar_top.gds $@
+
 layout:
 	rm -f $(GDS)
 	$(MAKE) $(GDS)

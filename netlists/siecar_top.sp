@@ -6,12 +6,5 @@ XRESTORE VDD VSS EN VRING VBN RO RO_B CAR siecar_restorer
 XMOD VDD VSS CAR DATA MOD siecar_modulator
 XDRIVE VDD VSS EN DRIVE1 DRIVE0 VBN MOD TANK siecar_driver
 XTANK VDD TANK siecar_tank
-
-CW_VRING VRING VSS 10f ; wire
-CW_VBN VBN VSS 10f ; wire
-CW_RO RO VSS 3f ; wire
-CW_RO_B RO_B VSS 3f ; wire
-CW_CAR CAR VSS 8f ; wire
-CW_MOD MOD VSS 5f ; wire
-CW_TANK TANK VSS 20f ; wire to the pad
+XDEN VSS EN sky130_fd_pr__diode_pw2nd_05v5 area=0.2025 perim=1.8 ; antenna diode beside the core's EN pin (um2 and um, as the kit's subcircuit takes them), for EN's gates that the long metal3 reaches
 .ends siecar_top
