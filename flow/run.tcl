@@ -3,6 +3,16 @@ package require json
 namespace eval ::siecar::flow {
     variable root [file dirname [file dirname [file normalize [info script]]]]
     variable corners {slow fast}
+    variable logic_macro siecar_search_macro
+    variable analog_macro siecar_top
+
+    # Shared nets: {logic's direction, analog macro's direction}
+    variable shared {
+        EN {INPUT INPUT}
+        CAR {INPUT OUTPUT}
+        D7 {OUTPUT INPUT} D6 {OUTPUT INPUT} D5 {OUTPUT INPUT} D4 {OUTPUT INPUT}
+        D3 {OUTPUT INPUT} D2 {OUTPUT INPUT} D1 {OUTPUT INPUT} D0 {OUTPUT INPUT}
+    }
 
     # Leakage is read at tt and at the kit's hottest fast Liberty, where it
     # peaks. The timing's fast corner is the cold one, where hold binds.
@@ -156,6 +166,82 @@ proc ::siecar::flow::read_leakage {text supplies} {
     return $figures
 }
 
+# ABUTMENT
+# Pins of a LEF macro, {name direction} in the order written.
+proc ::siecar::flow::lef_pins {text macro} {
+    set inside 0
+    set ended 0
+    set pin ""
+    set pins {}
+    foreach line [split $text \n] {
+        set words [regexp -all -inline {\S+} $line]
+        lassign $words first second third
+        if {!$inside} {
+            if {$first eq "MACRO" && $second eq $macro} {
+                set inside 1
+            }
+            continue
+        }
+        if {$first eq "END" && $second eq $macro && $pin eq ""} {
+            set ended 1
+            break
+        }
+        if {$first eq "PIN" && $pin eq ""} {
+            set pin $second
+            if {[dict exists $pins $pin]} {
+                error "pin $pin of $macro is written twice"
+            }
+            dict set pins $pin ""
+        } elseif {$first eq "DIRECTION" && $pin ne ""} {
+            dict set pins $pin [string toupper $second]
+        } elseif {$first eq "END" && $second eq $pin && $pin ne ""} {
+            if {[dict get $pins $pin] eq ""} {
+                error "pin $pin of $macro has no direction"
+            }
+            set pin ""
+        }
+    }
+    if {!$inside} {
+        error "the LEF has no macro $macro"
+    }
+    if {!$ended} {
+        error "macro $macro is cut short"
+    }
+    if {![dict size $pins]} {
+        error "macro $macro has no pins"
+    }
+    return $pins
+}
+
+# Nets that the two macros share, each an output of one and an input of the
+# other. Returns the shared names that either macro lacks or drives the wrong
+# way, as "name: reason".
+proc ::siecar::flow::unmatched {logic analog} {
+    variable shared
+    set found {}
+    dict for {name way} $shared {
+        lassign $way logic_direction analog_direction
+        foreach {side pins wanted} [list logic $logic $logic_direction analog $analog $analog_direction] {
+            if {![dict exists $pins $name]} {
+                lappend found "$name: no pin in the $side macro"
+            } elseif {[dict get $pins $name] ne $wanted} {
+                lappend found "$name: [dict get $pins $name] in the $side macro, not $wanted"
+            }
+        }
+    }
+    return $found
+}
+
+proc ::siecar::flow::read_lef {path macro} {
+    if {![file isfile $path]} {
+        error "no LEF [file tail $path]"
+    }
+    set stream [open $path]
+    set text [read $stream]
+    close $stream
+    return [lef_pins $text $macro]
+}
+
 # RUNNING
 
 proc ::siecar::flow::need {} {
@@ -220,7 +306,7 @@ proc ::siecar::flow::main {build} {
     file mkdir $work
 
     set started [clock seconds]
-    run_make $work [file join $work flow.log] finish
+    run_make $work [file join $work flow.log] {finish generate_abstract}
     puts stderr "flow: ORFS took [expr {[clock seconds] - $started}] s"
 
     set folders [variables $work {RESULTS_DIR LOG_DIR REPORTS_DIR SLOW_LIB_FILES FAST_LIB_FILES}]
@@ -254,12 +340,24 @@ proc ::siecar::flow::main {build} {
     }
     set leakage [read_leakage $output $supplies]
 
+    # The analog macro's LEF comes from make layout.
+    variable logic_macro
+    variable analog_macro
+    set logic [read_lef [file join [dict get $folders RESULTS_DIR] 6_final.lef] $logic_macro]
+    set analog [read_lef [file join $root build layout $analog_macro.lef] $analog_macro]
+    set unmatched [unmatched $logic $analog]
+    foreach line $unmatched {
+        puts stderr "flow: $line"
+    }
+
     puts "setup_slack_ns = [format %.4f [dict get $figures setup]]"
     puts "hold_slack_ns = [format %.4f [dict get $figures hold]]"
     puts "route_violations = $violations"
     puts "area_um2 = [format %.1f [dict get $figures area]]"
     puts "leakage_tt_na = [format %.3f [dict get $leakage tt]]"
     puts "leakage_fast_na = [format %.1f [dict get $leakage fast]]"
+    puts "logic_pins = [dict size $logic]"
+    puts "unmatched_pins = [llength $unmatched]"
     puts stderr "flow: [expr {[clock seconds] - $started}] s in all"
 }
 

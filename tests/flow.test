@@ -136,4 +136,38 @@ test flow-supply-missing {a missing Liberty fails} -body {
     ::siecar::flow::liberty_supply [file join $cases no_such.lib]
 } -returnCodes error -result {no no_such.lib}
 
+# ABUTMENT
+
+test flow-lef-pins {the pins and directions of a macro are read in order} -body {
+    set pins [::siecar::flow::read_lef [file join $cases flow_logic.lef] siecar_search_macro]
+    list [dict size $pins] [dict get $pins CAR] [dict get $pins D0] [lindex [dict keys $pins] 0]
+} -result {16 INPUT OUTPUT CLK_REF}
+
+test flow-lef-match {the two macros share EN, CAR and D7 to D0 with opposite directions} -body {
+    ::siecar::flow::unmatched [::siecar::flow::read_lef [file join $cases flow_logic.lef] siecar_search_macro] \
+        [::siecar::flow::read_lef [file join $cases flow_analog.lef] siecar_top]
+} -result {}
+
+test flow-lef-wrong {a missing pin and a pin driven the wrong way are both found} -body {
+    ::siecar::flow::unmatched [::siecar::flow::read_lef [file join $cases flow_logic.lef] siecar_search_macro] \
+        [::siecar::flow::read_lef [file join $cases flow_analog_wrong.lef] siecar_top]
+} -result {{CAR: INPUT in the analog macro, not OUTPUT} {D3: no pin in the analog macro}}
+
+test flow-lef-swapped {with the macros given the wrong way round every code pin and CAR are found wrong} -body {
+    llength [::siecar::flow::unmatched [::siecar::flow::read_lef [file join $cases flow_analog_wrong.lef] siecar_top] \
+        [::siecar::flow::read_lef [file join $cases flow_logic.lef] siecar_search_macro]]
+} -result 17
+
+test flow-lef-other-macro {a LEF without the named macro fails} -body {
+    ::siecar::flow::read_lef [file join $cases flow_logic.lef] siecar_top
+} -returnCodes error -result {the LEF has no macro siecar_top}
+
+test flow-lef-cut {a LEF cut short inside the macro fails} -body {
+    ::siecar::flow::read_lef [file join $cases flow_analog_cut.lef] siecar_top
+} -returnCodes error -result {macro siecar_top is cut short}
+
+test flow-lef-missing {a missing LEF fails} -body {
+    ::siecar::flow::read_lef [file join $cases no_such.lef] siecar_top
+} -returnCodes error -result {no LEF no_such.lef}
+
 cleanupTests
