@@ -343,7 +343,7 @@ proc ::siecar::flow::main {build} {
     # The analog macro's LEF comes from make layout.
     variable logic_macro
     variable analog_macro
-    set logic [read_lef [file join [dict get $folders RESULTS_DIR] 6_final.lef] $logic_macro]
+    set logic [read_lef [file join [dict get $folders RESULTS_DIR] $logic_macro.lef] $logic_macro]
     set analog [read_lef [file join $root build layout $analog_macro.lef] $analog_macro]
     set unmatched [unmatched $logic $analog]
     foreach line $unmatched {
