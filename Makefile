@@ -37,7 +37,8 @@ sweeps: $(GDS)
 logic:
 	$(TCLSH) scripts/logic.tcl build/logic
 
-flow:
+# The flow bench reads the analog macro's LEF to check that the two abut.
+flow: build/layout/siecar_top.gds
 	$(TCLSH) flow/run.tcl build/flow
 
 # LAYOUT

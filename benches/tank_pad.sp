@@ -8,5 +8,5 @@
 .subckt siecar_tank_pad PAD VSS
 Cpad PAD VSS 1p ; bond pad and its metal, estimate for the analog pad cell
 XESD PAD VSS VSS VSS sky130_fd_pr__esd_nfet_g5v0d10v5 W=17.5 L=0.55 nf=1 ad=10.15 as=10.15 pd=36.16 ps=36.16 ; grounded-gate clamp, 10.5 V drain rating
-XDN VSS PAD sky130_fd_pr__diode_pw2nd_11v0 area=100e-12 pj=40e-6 ; clamps undershoot, off above -0.4 V
+XDN VSS PAD sky130_fd_pr__diode_pw2nd_11v0 area=100 perim=40 ; clamps undershoot, off above -0.4 V; area in um2 and perim in um, as the kit model takes them
 .ends siecar_tank_pad

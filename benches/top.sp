@@ -13,8 +13,8 @@ Rshunt ibias 0 100Meg
 
 * CODE, ENABLE, DRIVE AND DATA
 * As in the tuning deck: code 0 from the supply ramp, counted from 1.8 to
-* 3 us, then code 255 from 3 us, counted from 3.5 to 4 us. The driver runs at
-* full drive into the coil throughout, and DATA stays low.
+* 3 us, then code 255 from 3 us, counted from 3.4 to 3.7 us. The driver runs
+* at full drive into the coil throughout, and DATA stays low.
 Vcode code 0 PWL(0 0 3u 0 3.001u {vdd})
 R7 code d7 1k
 R6 code d6 1k
@@ -37,7 +37,7 @@ Xpad tank 0 siecar_tank_pad
 Lcoil vdd coil 1u
 Rcoil coil tank 8.95
 
-.tran 1n 4u
+.tran 1n 3.7u
 .control
 set wr_singlescale
 set wr_vecnames

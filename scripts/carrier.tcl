@@ -235,13 +235,13 @@ proc ::siecar::carrier::whole {code bits name} {
     set bit_time [expr {1.0 / $bit_rate}]
     set stop [expr {$data_start + ([llength $bits] + 0.2) * $bit_time}]
     set body {}
-    lappend body [::siecar::spice::include netlists/siecar_top.sp] [::siecar::spice::include benches/tank_pad.sp]
+    lappend body [::siecar::spice::include benches/tank_pad.sp]
     lappend body {*}[supplies $code $vdd]
     lappend body [data_source $bits $data_start $bit_time $vdd] "Rdata data_src data 50"
     lappend body "Lcoil vdd coil 1u" "Rcoil coil tank 8.95" "Xpad tank 0 siecar_tank_pad" \
         "Xcount car 0 vdd 0 0 vdd vdd count sky130_fd_sc_hd__dfrtp_1" "Ccount count 0 2f" \
         "Xtop vdd 0 en drive1 drive0 vref ibias $::siecar::carrier::code_pins data car tank siecar_top"
-    lassign [::siecar::spice::drain_current xtop.xdrive] drain drain_vectors
+    lassign [::siecar::spice::drain_current xtop "" siecar_top] drain drain_vectors
     lappend body $::siecar::carrier::whole_trtol ".tran 1n [format %.6g $stop]" ".control" "set wr_singlescale" "set wr_vecnames" \
         "save v(car) v(tank) i(lcoil) i(vsupply) i(vref) [join $drain_vectors]" "run" "let drain = $drain" \
         "wrdata $name.dat v(car) v(tank) i(lcoil) drain i(vsupply) i(vref)" ".endc"

@@ -36,12 +36,14 @@ proc ::siecar::spice::figure {name value} {
 # The driver's drain current (into TANK) as an ngspice expression and the
 # vectors it needs. Drawn, the output device is 88 single fingers in four
 # groups whose names and orientation the extraction chooses, so every
-# nfet_g5v0d10v5 of siecar_driver with its gate on a group's gate net
-# (gate_a, gate_bd, gate_c) and one diffusion on TANK is summed.
+# nfet_g5v0d10v5 of the cell with its gate on a group's gate net (gate_a,
+# gate_bd, gate_c, or xdrive_gate_a and so on in the flat macro) and one
+# diffusion on TANK is summed. The cell is siecar_driver, or siecar_top
+# where the macro is extracted flat and instance names the macro.
 # The model's id follows the current's own direction whichever terminal is
 # named drain, so every finger adds with the same sign. The replica fingers
 # (gate on vg) are left out.
-proc ::siecar::spice::drain_current {instance {netlist ""}} {
+proc ::siecar::spice::drain_current {instance {netlist ""} {cell siecar_driver}} {
     if {$netlist eq ""} {
         set netlist [setting SIGNOFF_NETLIST]
     }
@@ -53,7 +55,7 @@ proc ::siecar::spice::drain_current {instance {netlist ""}} {
     foreach line [split [string map {"\n+" " "} $text] \n] {
         set fields [regexp -all -inline {\S+} [string tolower $line]]
         if {[lindex $fields 0] eq ".subckt"} {
-            set inside [expr {[lindex $fields 1] eq "siecar_driver"}]
+            set inside [expr {[lindex $fields 1] eq $cell}]
             continue
         }
         if {[lindex $fields 0] eq ".ends"} {
@@ -64,7 +66,7 @@ proc ::siecar::spice::drain_current {instance {netlist ""}} {
             continue
         }
         lassign $fields name drain gate source
-        if {![string match gate_* $gate]} {
+        if {![string match gate_* $gate] && ![string match xdrive_gate_* $gate]} {
             continue
         }
         set vector "@m.$instance.$name.msky130_fd_pr__nfet_g5v0d10v5\[id\]"
@@ -74,7 +76,7 @@ proc ::siecar::spice::drain_current {instance {netlist ""}} {
         lappend vectors $vector
     }
     if {![llength $vectors]} {
-        error "no output finger of siecar_driver in $netlist"
+        error "no output finger of $cell in $netlist"
     }
     return [list [join $vectors " + "] $vectors]
 }

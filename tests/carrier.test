@@ -38,6 +38,10 @@ test drain-fingers {output fingers of either orientation are summed, replica, du
     lindex [::siecar::spice::drain_current xtop.xdrive [file join $cases driver_fingers.spice]] 0
 } -result {@m.xtop.xdrive.x0.msky130_fd_pr__nfet_g5v0d10v5[id] + @m.xtop.xdrive.x2.msky130_fd_pr__nfet_g5v0d10v5[id]}
 
+test drain-macro {in the flat macro the fingers on the driver's group gates are summed, the driver cell's left out} -body {
+    lindex [::siecar::spice::drain_current xtop [file join $cases macro_fingers.spice] siecar_top] 0
+} -result {@m.xtop.x9.msky130_fd_pr__nfet_g5v0d10v5[id] + @m.xtop.x22.msky130_fd_pr__nfet_g5v0d10v5[id]}
+
 test drain-none {a driver without output fingers fails} -body {
     ::siecar::spice::drain_current xdrive [file join $cases driver_none.spice]
 } -returnCodes error -match glob -result {no output finger*}

@@ -323,7 +323,51 @@ Figures are from scratch runs of the model bench at tt on the extracted core.
 - **DNL sweep cost.** Every code of the dnl sweep needs dynamic gmin stepping,
   about 20 s a run on one core. reltol 1e-4 or 3e-5, itl2 up to 500, gmin
   1e-10, codes eased in on quarter steps, and the ring's loop opened (a scratch
-  copy) all left it as slow or slower, so the deck is unchanged.
+  copy) all left it as slow or slower, so the deck was left unchanged.
+- **DNL sweep cost, the cause.** The same deck outside sign-off needs gmin
+  stepping at 81 codes instead of 216. The difference is the kit's hsa
+  compatibility mode that sign-off sets: under it plain Newton fails even when
+  the supply alone moves by 0.2 mV between points, and it fails with the
+  ring replaced by its five resistors, but not with the ring gone. A loaded
+  buffer is enough, so the deck now skips plain Newton (noopiter): 14 s a run
+  instead of 20, with VRING the same to ten digits. itl2 = 5 made one run
+  take 458 s, so the gmin steps keep itl2 = 15.
+- **Whole-circuit run time.** A 9.7 us pattern run at tt took 148 s at the
+  project's trtol 1 and the same with a 2 or 3 ns step limit, because the
+  ring's edges bound the step. Gear integration took 270 s and read the
+  carrier 0.25% higher than trapezoidal. trtol 3 took 97 s and read it 0.09%
+  lower, with the supply 0.2% lower and the coil within 0.2%, so the whole
+  runs of the pattern and typ benches use it and the code runs keep trtol 1.
+
+## Macro
+
+- **Driver's VSS strap became wide metal.** A solid metal 1 join onto the
+  driver's 3 um VSS strap made it wide metal, with 47 Magic errors against
+  its drain contacts. The macro joins it with 1 um tabs every 3 um into a
+  2.5 um bar.
+- **LEF origin off the edge and pins over whole straps.** Wire end
+  extensions past the left edge gave the LEF an origin of -0.25 um, and
+  `lef write -hide` made each pin cover its whole strap. Edge wires stop at
+  the edge, and the LEF is written with `-pinonly`.
+- **Antenna on EN.** EN's metal 3 track across the pin channel gave Magic's
+  antenna check a ratio of 481 against 400. A minimum pw2nd diode sits at the
+  core's EN drop, and the macro's schematic lists it.
+- **Diode sizes in the wrong units.** The kit's diode subcircuits take area
+  in um2 and perimeter as perim. The macro's EN diode was first written as
+  area=0.2025e-12, which LVS matched and simulation dropped, and the TANK
+  pad's clamp in benches/tank_pad.sp had carried area=100e-12 pj=40e-6 since
+  it was written, so no bench had simulated it. Both now give area and perim
+  in um. The clamp adds its junction capacitance to TANK and stays off while
+  TANK is above -0.3 V (row tank_trough).
+- **Whole-circuit carrier 1.3% fast once the wire loads went.** With the
+  schematic's estimated wire loads removed, the pattern bench read +1.26% at
+  tt, because the glue between the extracted blocks then had no wiring at all
+  while the model was still fitted on a core with estimates. The extracted
+  macro runs 3.9% slower than the old estimates gave. signoff/siecar.toml now
+  lists the macro, so the whole-circuit benches simulate its extraction, and
+  the loaded core that the search's model is fitted on carries the macro's
+  wiring, within 0.2% of the macro at codes 0 and 255. The pattern bench
+  reads -0.11% at tt.
 
 ## Logic
 
