@@ -46,13 +46,20 @@ feeds it as the table says, through the source impedance given.
 | TARGET[11:0] | in | gate count for the carrier | 1140 for 28.5 MHz |
 | DATA | in | data | 2.85 Mb/s NRZ, VDD swing, 1 ns edges, 50 ohm |
 | TANK | out | driver drain | coil (1 uH, 8.95 ohm, Q = 20) to VDD off chip; pad with ESD devices to VSS only (benches/tank_pad.sp) |
-| CODE[7:0], DONE, MISS | out | search result, ready flag, target outside the range | |
+| CODE[7:0], DONE, MISS | out | search result, ready flag, target outside the range | CODE leaves the logic macro as D7 to D0 |
 | EN | in | high runs, low is standby with the code kept | logic level, 1 ns edges, 50 ohm; low for at least 2 us, two CLK_REF cycles, so that the search sees it |
 | DRIVE[1:0] | in | coil drive setting, 11 is full drive | static logic levels through 1 kohm; changed in standby or between packets |
 
 IBIAS is switched off by the bias source while EN is low: the IP pulls VBN to
 VSS in standby and never shunts the pin, so the benches turn their 10 uA
 source off with EN.
+
+SIECAR is handed over as two hard macros that abut: siecar_top, the analog
+path drawn in Magic, and siecar_search_macro, the search logic routed by the
+OpenROAD flow. They share EN, CAR and the code, which leaves the logic as D7
+to D0 and enters the analog macro under the same names, so every shared net
+has one name on both LEFs (row macro_abutment). The logic macro's other pins
+are CLK_REF, RST_N, START, TARGET[11:0], DONE and MISS.
 
 The corners of `signoff/corners.toml` are tt (1.8 V, 27 C), ss_cold and
 ss_hot (1.62 V, 0 and 70 C, resistors and capacitors high), and ff_cold and
@@ -172,6 +179,31 @@ TANK through metal 5 straps and bottom plates on VDD through metal 4 straps,
 fed from opposite ends so every unit sees the same strap resistance. Each
 top-plate contact covers a fifth of its plate, because Magic's extraction
 counts metal over a capm plate as coupling to the plate below.
+
+### The analog macro
+
+![siecar_top](doc/layout/siecar_top.png)
+
+siecar_top (379 by 553 um) is drawn by `layout/siecar_top.tcl`, which reads
+each block's outline and pins from its GDS and wires them by hand on metal 1
+to 4. The core sits at the left above a 16 um pin channel, and a column at the
+right holds the restorer, the kit's XOR between two tap cells, the driver
+(turned over so that its drain faces the tank) and the tank. The pins are on
+the macro's edge on metal 3 or 4: EN, D7 to D0 and CAR on the bottom edge,
+which faces the logic macro, TANK on the right edge beside the driver and the
+tank, and VDD and VSS on the left and on both sides of the driver. The supply
+trunks and straps are 4 um wide (27 mA at the kit's 90 C limit, eleven times
+the driver's 2.37 mA drain peak), and TANK rises to the tank's metal 5 bus
+through 36 via4 cuts. Magic writes the LEF in the same script.
+`signoff/siecar_top.toml` checks the macro's DRC, LVS, extraction and LEF and
+runs the tuning deck's codes 0 and 255 through its own pins (benches/top.sp).
+`signoff/siecar.toml` lists it too, so the whole-circuit benches (pattern,
+typ, startup, modes) simulate the wiring between the blocks.
+
+Sign-off checks no antennas, so `make antenna` runs Magic's antenna check on
+every drawn cell, the macro included, and fails on any violation or on a run
+that did not finish. The macro's EN track, long metal 3 across the pin
+channel to small standby gates, takes a minimum diode at the core.
 
 ## Results
 
@@ -353,22 +385,28 @@ smallest of them is reported.
 
 ## Search logic flow
 
-`flow/run.tcl` (`make flow`) takes siecar_search through the stock
-OpenROAD flow on sky130hd with `flow/config.mk` and `flow/siecar_search.sdc`:
-CLK_REF at 1 us and CAR at 10 ns (code 255 runs the carrier at up to 71 MHz
-at ff_hot in the CI run), the two clocks asynchronous because every crossing is
-synchronised, the slow and fast Liberty corners, and a 5% derate. The flow
-bench reads the setup and hold slack over both corners from an OpenSTA run on
-the routed database, the route violations from the router's report, and the
-routed logic's leakage from OpenSTA's power report at the kit's tt and ff
-100 C Liberty corners. The
-flow's own LVS is not used.
+`flow/run.tcl` (`make flow`) takes the search logic through the stock
+OpenROAD flow on sky130hd with `flow/config.mk` and `flow/siecar_search.sdc`.
+Its top, `rtl/siecar_search_macro.sv`, wraps siecar_search with pins named as
+the analog macro's, and the flow writes its GDS, netlist and LEF. The flow
+bench holds that LEF against the analog macro's (`build/layout/siecar_top.lef`):
+each of EN, CAR and D7 to D0 must be on both, driven by one side only.
+
+The constraints are CLK_REF at 1 us and CAR at 10 ns (code 255 runs the
+carrier at up to 71 MHz at ff_hot in the CI run), the two clocks asynchronous
+because every crossing is synchronised, the slow and fast Liberty corners,
+and a 5% derate. The flow bench reads the setup and hold slack over both
+corners from an OpenSTA run on the routed database, the route violations from
+the router's report, and the routed logic's leakage from OpenSTA's power
+report at the kit's tt and ff 100 C Liberty corners. The flow's own LVS is
+not used.
 
 ## Datasheet
 
 `make datasheet` writes doc/datasheet.md and its plots (doc/datasheet/) from
 the last sign-off run of every configuration, which it runs first when the
-tree has none, and rewrites the README's results table from the same run. `scripts/datasheet.tcl` generates them with gnuplot, and each
+tree has none, and rewrites the README's results table and pin table from the
+same run and the macro's LEF. `scripts/datasheet.tcl` generates them with gnuplot, and each
 table and plot names the run and commit that made it.
 
 ## Set-up
@@ -380,10 +418,11 @@ everything:
 
 ```
 make typ      # the whole circuit at tt: block runs, model, search, 127-bit PRBS
-make check    # tcltest, every block's layout, then signoff run on each configuration in signoff/
+make check    # tcltest, every layout, the antenna check, then signoff run on each configuration in signoff/
 ```
 
-`make layout` draws every block, `make picture` draws doc/layout/ from them,
+`make layout` draws every block and the macro with its LEF, `make antenna`
+runs Magic's antenna check on each, `make picture` draws doc/layout/ from them,
 `make corners` runs every deck and the pattern bench at all five corners,
 `make model` the model bench and `make cal` the search on the model at each
 corner, `make sweeps` the long code sweeps (results/sweeps), `make logic` the
@@ -403,19 +442,21 @@ that block after extraction: `signoff/siecar_core.toml` (the buffer's phase
 margin), `signoff/siecar_restorer.toml` (the restorer's duty),
 `signoff/siecar_driver.toml` (the driver's on-current) and
 `signoff/siecar_tank.toml` (the tank's resonance with the coil and pad).
+`signoff/siecar_top.toml` checks the analog macro with its LEF and holds the
+carrier at codes 0 and 255 through the macro's pins.
 
 ## Files
 
 | Folder | Contents |
 |---|---|
 | netlists/ | one hand-written subcircuit a block: siecar_dac, siecar_buf, siecar_ring, siecar_restorer, siecar_driver, siecar_tank, and the levels siecar_core, siecar_modulator (the kit XOR) and siecar_top |
-| layout/ | the Magic scripts that draw each block (siecar_core, siecar_restorer, siecar_driver, siecar_tank) and draw.tcl, their shared helpers |
-| rtl/ | siecar_search.sv, the search logic |
+| layout/ | the Magic scripts that draw each block (siecar_core, siecar_restorer, siecar_driver, siecar_tank) and the macro (siecar_top), and draw.tcl, their shared helpers |
+| rtl/ | siecar_search.sv, the search logic, and siecar_search_macro.sv, its top for the flow with the macro's pin names |
 | tb/ | the search logic's self-checking bench and reset test (Icarus) |
 | model/ | the real-number model (siecar_carrier, siecar_bpsk), its testbench, the map's fit and the Icarus runners of the model and the search |
 | flow/ | the search logic's OpenROAD flow: config.mk, SDC, the flow script and its timing script |
-| benches/ | ngspice decks: tuning, settling, stability, dnl, startup, modes (standby and wake), bpsk (modulator, driver and tank alone), drive (the DRIVE settings), driver, driver_ion, driver_loop, restorer, tank, and tank_pad.sp, the TANK pad's devices; crossings.toml and sweeps.toml, the configurations of the runs outside CI |
-| scripts/ | the carrier command bench (pattern, typ, cal), the model bench, the sweeps, the ladder wire bench, the logic runner, the datasheet generator and the layout picture |
+| benches/ | ngspice decks: tuning, settling, stability, dnl, startup, top (the macro's codes 0 and 255), modes (standby and wake), bpsk (modulator, driver and tank alone), drive (the DRIVE settings), driver, driver_ion, driver_loop, restorer, tank, and tank_pad.sp, the TANK pad's devices; crossings.toml and sweeps.toml, the configurations of the runs outside CI |
+| scripts/ | the carrier command bench (pattern, typ, cal), the model bench, the sweeps, the ladder wire bench, the logic runner, the antenna check and its reader, the datasheet generator (datasheet.tcl and its parts datasheet_*.tcl) and the layout picture |
 | measure/ | measurements in Tcl: frequency from counted edges, settling, wake and coil envelope, step response, DNL, carrier amplitude, bit decisions, wire resistance |
 | tests/ | tcltest files, test inputs in tests/cases, planted faults in tests/faults |
 | signoff/ | the configurations, the locked limits and corners, and the pending list |
