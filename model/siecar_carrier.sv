@@ -3,6 +3,7 @@
 
 module siecar_carrier (
     input  [7:0] code,
+    input        on,     // EN high with the supply and bias present
     output reg   car
 );
 
@@ -94,6 +95,11 @@ module siecar_carrier (
     real  updated = 0.0; // time of f, in s
     event retune;
 
+    real    wake    = -1.0;   // s, EN's rise to the carrier, negative until given
+    reg     running = 1'b1;
+    reg     was_on  = 1'b1;   // on at its last change
+    integer sleeps  = 0;
+
     // Exact solution over dt with f_goal held: a slewed part while the error
     // exceeds slew * tau, then the exponential tail.
     function real advance(input real from, input real goal, input real dt);
@@ -118,19 +124,63 @@ module siecar_carrier (
     task bring_to_now;
         real now;
         begin
-            now     = $realtime * 1e-9;
-            f       = advance(f, f_goal, now - updated);
+            now = $realtime * 1e-9;
+            if (running)
+                f = advance(f, f_goal, now - updated);
             updated = now;
         end
     endtask
 
+    // STANDBY AND WAKE
+    // The carrier stops with car low when `on` falls, and returns at its
+    // settled frequency `wake` seconds after `on` rises again, so its first
+    // rising edge comes half a period later. The code may change in standby.
+    // A run that starts with `on` high starts settled.
+    // Changes at time 0 only set the starting state, so that the order in
+    // which the pins settle there wakes nothing.
+    always @(on) begin
+        if ($realtime == 0.0) begin
+            running = (on === 1'b1);
+            car     = 1'b0;
+            -> retune;
+        end else if (on !== 1'b1 && was_on) begin
+            bring_to_now;
+            running = 1'b0;
+            sleeps  = sleeps + 1;
+            f       = 0.0;
+            disable half_cycle;
+            car     = 1'b0;
+            -> retune;
+        end else if (on === 1'b1 && !was_on) begin
+            if (wake < 0.0)
+                $fatal(1, "siecar_carrier: EN rose, but the model has no +wake time");
+            fork
+                wake_after(sleeps);
+            join_none
+        end
+        was_on = (on === 1'b1);
+    end
+
+    task automatic wake_after(input integer sleep);
+        begin
+            #(wake * 1e9);
+            if (sleep == sleeps && on === 1'b1) begin
+                running = 1'b1;
+                f_goal  = frequency(code);
+                f       = f_goal;
+                updated = $realtime * 1e-9;
+                -> retune;
+            end
+        end
+    endtask
+
     // A new code starts the settling from wherever the frequency is. A carrier
-    // that was stopped restarts at its new frequency, since the model has no
-    // start-up of its own.
+    // that was stopped at a dead code restarts at its new frequency, since the
+    // model has no start-up of its own.
     always @(code) begin
         bring_to_now;
         f_goal = frequency(code);
-        if (f <= 0.0)
+        if (f <= 0.0 && running)
             f = f_goal;
         -> retune;
     end
@@ -155,6 +205,7 @@ module siecar_carrier (
         void'($value$plusargs("tau=%f", tau));
         void'($value$plusargs("slew_up=%f", slew_up));
         void'($value$plusargs("slew_down=%f", slew_down));
+        void'($value$plusargs("wake=%f", wake));
         f_goal = frequency(code);
         f      = f_goal;
 
@@ -162,9 +213,9 @@ module siecar_carrier (
             bring_to_now;
             if (f > 1e12)
                 $fatal(1, "siecar_carrier: %g Hz at code %0d is beyond the time precision", f, code);
-            if (f > 0.0)
+            if (running && f > 0.0) begin : half_cycle
                 #(0.5e9 / f) car = ~car;
-            else
+            end else
                 @(code or retune);
         end
     end

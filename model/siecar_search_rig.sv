@@ -18,7 +18,7 @@ module siecar_search_rig #(
     wire  running;
     wire  car;
 
-    siecar_carrier carrier (.code(code), .car(ring));
+    siecar_carrier carrier (.code(code), .on(1'b1), .car(ring));
 
     // STANDBY
     // The carrier stops low as soon as en falls and runs again a wake time

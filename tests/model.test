@@ -142,8 +142,11 @@ test settle-slew {a slewed step settles in its slew time and a short tail} -body
 # a 50% square wave of height ion is 2 ion / pi. A supply of 100 V and a
 # conductance of 1 A/V keep the drain out of its knee.
 
+set fractions {fraction_00 0.25 fraction_01 0.5 fraction_10 0.75 fraction_11 1.0}
+
 proc coil_amplitude {extra} {
-    set params [dict merge [map 7e6 1e5] {ion 1.2e-3 g_on 1.0 vdd 100 delay 1.5e-9 f_tank 28.5e6 q_tank 15} $extra]
+    set params [dict merge [map 7e6 1e5] {ion 1.2e-3 g_on 1.0 vdd 100 delay 1.5e-9 f_tank 28.5e6 q_tank 15} \
+        $::fractions $extra]
     lassign [::siecar::model::flip $params 28.5e6 0 3e-6 1.5e-6 3.1e-6 $::workdir] times coil
     ::siecar::measure::amplitude $times $coil 28.5e6 3e-6
 }
@@ -168,7 +171,7 @@ test tank-knee {the drain's knee limits the swing, the more the lower the supply
 } -result {1 1 1}
 
 test tank-flip {the coil current's phase turns over after DATA rises} -body {
-    set params [dict merge [map 7e6 1e5] {ion 1.2e-3 g_on 1.0 vdd 100 delay 1.5e-9 f_tank 28.5e6 q_tank 15}]
+    set params [dict merge [map 7e6 1e5] {ion 1.2e-3 g_on 1.0 vdd 100 delay 1.5e-9 f_tank 28.5e6 q_tank 15} $fractions]
     lassign [::siecar::model::flip $params 28.5e6 0 2e-6 1e-6 4.01e-6 $workdir] times coil
     set omega [expr {2 * acos(-1) * 28.5e6}]
     set cosine [list ::apply {{omega t} {expr {cos($omega * $t)}}} $omega]
@@ -180,5 +183,152 @@ test tank-flip {the coil current's phase turns over after DATA rises} -body {
 test tank-overdamped {a tank Q under one half fails} -body {
     ::siecar::model::flip [dict merge [map 7e6 1e5] {q_tank 0.4}] 28.5e6 0 1e-6 0.5e-6 1.1e-6 $workdir
 } -returnCodes error -match glob -result {*not underdamped*}
+
+# DC CURVE
+# A curve sampled from the knee itself gives the knee's coil current, and a
+# curve at half the current gives half the coil current where the knee is out
+# of reach.
+
+proc knee_curve {ion g_on step count} {
+    set curve {}
+    for {set n 0} {$n < $count} {incr n} {
+        lappend curve [expr {min($g_on * $n * $step, $ion)}]
+    }
+    return $curve
+}
+
+test curve-knee {a DC curve through the knee gives the knee's coil current} -body {
+    set knee [coil_amplitude {vdd 1.62 g_on 0.01}]
+    set sampled [coil_amplitude [list vdd 1.62 g_on 0.01 iv [knee_curve 1.2e-3 0.01 0.03 64] iv_step 0.03]]
+    close_to $sampled $knee 0.01
+} -result 1
+
+test curve-half {a DC curve at half the current halves the coil current} -body {
+    set full [coil_amplitude [list iv [knee_curve 1.2e-3 1.0 2.0 50] iv_step 2.0]]
+    set half [coil_amplitude [list iv [knee_curve 0.6e-3 1.0 2.0 50] iv_step 2.0]]
+    list [close_to $half [expr {0.5 * $full}] 0.01] [close_to $full [coil_amplitude {}] 0.01]
+} -result {1 1}
+
+test curve-garbled {a DC curve point that is not a number fails} -body {
+    coil_amplitude {iv {0 1e-3 high} iv_step 0.1}
+} -returnCodes error -match glob -result {*point 2 of the model's DC curve*}
+
+test curve-short {a DC curve of one point fails} -body {
+    coil_amplitude {iv {1e-3} iv_step 0.1}
+} -returnCodes error -match glob -result {*2 to 64 points*}
+
+test curve-step {a DC curve without its voltage step fails} -body {
+    coil_amplitude {iv {0 1e-3 1e-3}}
+} -returnCodes error -match glob -result {*positive +iv_step*}
+
+# DRIVE SETTING
+# Every setting scales the on-current and the conductance alike, so with the
+# knee out of reach a fraction of 0.5 halves the coil current.
+
+test drive-half {DRIVE 01 at a fraction of 0.5 halves the coil current} -body {
+    set full [coil_amplitude {}]
+    set half [coil_amplitude {drive 1}]
+    close_to $half [expr {0.5 * $full}] 0.01
+} -result 1
+
+test drive-order {each setting gives its own fraction, lowest to highest} -body {
+    set full [coil_amplitude {}]
+    list [close_to [coil_amplitude {drive 0}] [expr {0.25 * $full}] 0.01] \
+        [close_to [coil_amplitude {drive 2}] [expr {0.75 * $full}] 0.01] \
+        [close_to [coil_amplitude {drive 2 fraction_10 0.3}] [expr {0.3 * $full}] 0.01]
+} -result {1 1 1}
+
+test drive-missing {a setting without its fraction fails when the driver runs} -body {
+    coil_amplitude [list drive 1 fraction_01 {}]
+} -returnCodes error -match glob -result {*must be a number*}
+
+test drive-unset {a setting whose fraction was never given fails} -body {
+    set params [dict merge [map 7e6 1e5] {ion 1.2e-3 g_on 1.0 vdd 100 delay 1.5e-9 f_tank 28.5e6 q_tank 15 \
+        fraction_00 0.25 fraction_11 1.0 drive 1}]
+    ::siecar::model::flip $params 28.5e6 0 1e-6 0.5e-6 1.1e-6 $workdir
+} -returnCodes error -match glob -result {*no +fraction_01*}
+
+test drive-garbled {a fraction of 0 fails} -body {
+    coil_amplitude {fraction_10 0}
+} -returnCodes error -match glob -result {*not over 0*}
+
+# STANDBY
+# With the drain off the coil current rings down as exp(-t pi f / Q): at
+# 28.5 MHz and Q = 15, a time constant of 167.5 ns.
+
+test standby-decay {the coil current decays at the tank's rate once EN falls} -body {
+    set params [dict merge [map 7e6 1e5] {ion 1.2e-3 g_on 1.0 vdd 100 delay 1.5e-9 f_tank 28.5e6 q_tank 15 sleep 2e-6} \
+        $fractions]
+    lassign [::siecar::model::flip $params 28.5e6 0 3e-6 1.5e-6 2.6e-6 $workdir] times coil
+    set rate [expr {log([::siecar::measure::amplitude $times $coil 28.5e6 2.1e-6 2] \
+        / [::siecar::measure::amplitude $times $coil 28.5e6 2.4e-6 2]) / 0.3e-6}]
+    close_to [expr {1.0 / $rate}] [expr {15 / (acos(-1) * 28.5e6)}] 0.02
+} -result 1
+
+test standby-still {the coil current before EN falls is not decaying} -body {
+    set params [dict merge [map 7e6 1e5] {ion 1.2e-3 g_on 1.0 vdd 100 delay 1.5e-9 f_tank 28.5e6 q_tank 15 sleep 2e-6} \
+        $fractions]
+    lassign [::siecar::model::flip $params 28.5e6 0 3e-6 1.5e-6 2.6e-6 $workdir] times coil
+    close_to [::siecar::measure::amplitude $times $coil 28.5e6 1.9e-6 2] \
+        [::siecar::measure::amplitude $times $coil 28.5e6 1.7e-6 2] 0.01
+} -result 1
+
+# WAKE
+# The whole model at 28.5 MHz (code 128 on this map): EN falls at 1 us and
+# rises at 2 us, and the first CAR edge comes half a period after the wake
+# time. The edges before standby run on, and none come inside it.
+
+proc wake_edges {extra {codes {128 128}}} {
+    set params [dict merge [map 2.8e6 2.0078125e5] {ion 1.2e-3 g_on 1.0 delay 1.5e-9 f_tank 28.5e6 q_tank 15} \
+        $::fractions $extra]
+    ::siecar::model::wake $params $codes 1e-6 2e-6 3e-6 $::workdir
+}
+
+proc first_after {edges time} {
+    foreach edge $edges {
+        if {$edge > $time} {
+            return $edge
+        }
+    }
+    error "no edge after $time"
+}
+
+test wake-time {the carrier returns a wake time after EN rises, to within a cycle} -body {
+    set short [first_after [wake_edges {wake 0.3e-6}] 2e-6]
+    set long [first_after [wake_edges {wake 0.7e-6}] 2e-6]
+    list [expr {abs($short - 2e-6 - 0.3e-6 - 0.5 / 28.5e6) < 1 / 28.5e6}] \
+        [expr {abs($long - 2e-6 - 0.7e-6 - 0.5 / 28.5e6) < 1 / 28.5e6}]
+} -result {1 1}
+
+test wake-standby {no CAR edge comes in standby or before the wake time} -body {
+    set edges [wake_edges {wake 0.3e-6}]
+    set inside 0
+    foreach edge $edges {
+        if {$edge > 1e-6 + 1e-12 && $edge < 2.3e-6} {
+            incr inside
+        }
+    }
+    list $inside [expr {[first_after $edges 0.5e-6] < 1e-6}]
+} -result {0 1}
+
+test wake-code {a code set in standby is the code the carrier wakes at} -body {
+    set edges [wake_edges {wake 0.3e-6} {128 255}]
+    set late {}
+    foreach edge $edges {
+        if {$edge > 2.5e-6} {
+            lappend late $edge
+        }
+    }
+    set hertz [expr {([llength $late] - 1) / ([lindex $late end] - [lindex $late 0])}]
+    close_to $hertz [expr {2.8e6 + 2.0078125e5 * 255}] 1e-3
+} -result 1
+
+test wake-missing {a model with no wake time fails when EN rises} -body {
+    wake_edges {}
+} -returnCodes error -match glob -result {*no +wake*}
+
+test wake-garbled {a wake time that is not a number fails} -body {
+    wake_edges {wake soon}
+} -returnCodes error -match glob -result {*must be a number*}
 
 cleanupTests
