@@ -308,6 +308,21 @@ proc ::siecar::modelbench::decay {times coil hertz sleep} {
     return [expr {($decay_to - $decay_from) / log($early / $late)}]
 }
 
+# Largest error by size, as a percentage with its sign dropped.
+proc ::siecar::modelbench::worst {errors} {
+    if {![llength $errors]} {
+        error "no error to take the worst of"
+    }
+    set found 0.0
+    foreach error $errors {
+        if {![string is double -strict $error]} {
+            error "error '$error' is not a number"
+        }
+        set found [expr {max($found, abs($error))}]
+    }
+    return $found
+}
+
 # FILES FOR THE DATASHEET
 
 proc ::siecar::modelbench::write {name header rows} {
@@ -474,7 +489,7 @@ proc ::siecar::modelbench::main {} {
     $say decay_ns [expr {$transistor_decay * 1e9}]
     $say model_decay_ns [expr {$model_decay * 1e9}]
     $say decay_error_pct $decay_error
-    $say modes_err_pct [tcl::mathfunc::max [expr {abs($wake_error)}] [expr {abs($drive_error)}] [expr {abs($decay_error)}]]
+    $say modes_err_pct [worst [list $wake_error $drive_error $decay_error]]
     $say code $code
     $say carrier_mhz [expr {[lindex $curve $code] * 1e-6}]
 

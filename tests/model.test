@@ -331,4 +331,68 @@ test wake-garbled {a wake time that is not a number fails} -body {
     wake_edges {wake soon}
 } -returnCodes error -match glob -result {*must be a number*}
 
+# MODES FIGURES
+
+test worst-order {the worst error is the largest by size, wherever it stands} -body {
+    list [::siecar::modelbench::worst {0.2 -3.0 1.0}] [::siecar::modelbench::worst {1.0 0.2 -3.0}] \
+        [::siecar::modelbench::worst {2.5 -0.5}]
+} -result {3.0 3.0 2.5}
+
+test worst-garbled {an error that is not a number fails} -body {
+    ::siecar::modelbench::worst {0.2 nan? 1.0}
+} -returnCodes error -match glob -result {*not a number*}
+
+test worst-none {no error at all fails} -body {
+    ::siecar::modelbench::worst {}
+} -returnCodes error -match glob -result {*no error*}
+
+# Edges of 10 MHz from 2.15 us after a rise at 2 us: the wake is the first
+# edge. A first edge at 2.05 us, a 5 MHz cycle before the 10 MHz ones, moves
+# it to the end of that cycle.
+test edge-wake {the wake is the first edge, or the end of the last cycle outside the band} -body {
+    set edges {1.9e-6}
+    for {set n 0} {$n < 14} {incr n} {
+        lappend edges [expr {2.15e-6 + $n * 1e-7}]
+    }
+    set slow [linsert [lrange $edges 2 end] 0 1.9e-6 2.05e-6]
+    list [format %.3g [::siecar::modelbench::edge_wake $edges 2e-6]] \
+        [format %.3g [::siecar::modelbench::edge_wake $slow 2e-6]]
+} -result {1.5e-07 2.5e-07}
+
+test edge-wake-none {a carrier with no edge after the wake fails} -body {
+    ::siecar::modelbench::edge_wake {1e-6 1.1e-6} 2e-6
+} -returnCodes error -match glob -result {*no edge after the wake*}
+
+test drive-pins {a setting's zero bits go to the low node} -body {
+    list [::siecar::modelbench::drive_pins 01] [::siecar::modelbench::drive_pins 10] \
+        [::siecar::modelbench::drive_pins 11]
+} -result {{low drive0} {drive1 low} {drive1 drive0}}
+
+test drive-pins-garbled {a setting that is not two bits fails} -body {
+    ::siecar::modelbench::drive_pins 2
+} -returnCodes error -match glob -result {*two bits*}
+
+# A 28 MHz tone decaying with a 200 ns time constant from 1 us.
+test decay-known {the ring-down time constant of a decaying tone} -body {
+    set times {}
+    set values {}
+    for {set n 0} {$n <= 3000} {incr n} {
+        set t [expr {$n * 0.5e-9}]
+        lappend times $t
+        lappend values [expr {sin(2 * acos(-1) * 28e6 * $t) * ($t < 1e-6 ? 1.0 : exp(-($t - 1e-6) / 200e-9))}]
+    }
+    close_to [::siecar::modelbench::decay $times $values 28e6 1e-6] 200e-9 0.02
+} -result 1
+
+test decay-none {a tone that does not ring down fails} -body {
+    set times {}
+    set values {}
+    for {set n 0} {$n <= 3000} {incr n} {
+        set t [expr {$n * 0.5e-9}]
+        lappend times $t
+        lappend values [expr {sin(2 * acos(-1) * 28e6 * $t)}]
+    }
+    ::siecar::modelbench::decay $times $values 28e6 1e-6
+} -returnCodes error -match glob -result {*does not ring down*}
+
 cleanupTests
