@@ -365,6 +365,14 @@ prints the model's settling time and coil amplitude beside the transistors'
 own. Near 28.5 MHz the search's half step of one code dominates the
 calibration error.
 
+The model's top, siecar_top, has the analog macro's pins. EN low stops the
+carrier and lets the coil current ring down at the tank's rate, EN's rise
+brings the carrier back after the wake time, and DRIVE[1:0] scales the drain
+current by its setting's fraction of full drive. The model bench fits the
+wake at the searched code and the fractions from the driver at each setting,
+then compares a wake at code 255, the coil current at DRIVE 01 and the
+ring-down with the transistors (model_modes, at most 5%).
+
 ## Bit decisions
 
 The coil current of each bit is correlated over the whole carrier cycles of

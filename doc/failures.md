@@ -339,6 +339,27 @@ Figures are from scratch runs of the model bench at tt on the extracted core.
   lower, with the supply 0.2% lower and the coil within 0.2%, so the whole
   runs of the pattern and typ benches use it and the code runs keep trtol 1.
 
+- **Sharp knee at a low drive setting.** With the lesser of ion and g_on
+  times the drain voltage, the model read 8.67 mA at DRIVE 01 against the
+  transistors' 6.96 mA at tt (+25%), and full drive +5%, because the drawn
+  driver's curve rises slowly up to VDD (62% of ion at 0.3 V, 85% at 1.0 V).
+  The model now takes a 33-point DC curve at DRIVE 11 from the sweep the bench
+  already ran; both errors are under 1% at tt.
+- **A DC sweep of four drivers took 43 s.** DRIVE 00 needed gmin stepping at
+  every point. One operating point at VDD for each setting gives the
+  fractions in 1.3 s, and the sweep stays at DRIVE 11.
+- **A second flip chain doubled the flip run.** A chain at DRIVE 01 beside
+  the full one took the run from 15 to 33 s. The one chain changes its DRIVE
+  after the flip instead, as between packets, and the tank settles for
+  1.2 us first.
+- **The wake depends on the code.** A fixed wake delay fitted at code 128 read
+  12.7% short at code 183, and restarting from code 0's frequency read 17%
+  short. The wake is fitted at the searched code and checked at code 255.
+- **A missing fraction stopped the bench.** The wake runs use the whole model,
+  which asked for the drive fractions before they were fitted. The driver's
+  runs come first now, and a fraction is needed only at a setting the driver
+  runs.
+
 ## Macro
 
 - **Driver's VSS strap became wide metal.** A solid metal 1 join onto the

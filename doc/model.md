@@ -1,8 +1,9 @@
 # SIECAR real-number model
 
 The model is SystemVerilog in model/, run by Icarus. siecar_carrier turns the
-DAC code into the restorer's carrier, and siecar_bpsk turns the carrier and
-DATA into the coil current. The search logic runs on siecar_carrier in the
+DAC code into the restorer's carrier, siecar_bpsk turns the carrier and DATA
+into the coil current, and siecar_top joins them behind the analog macro's
+pins with the modes. The search logic runs on siecar_carrier in the
 cal, pattern and typ benches, and the model bench (`scripts/model.tcl`,
 `make model`) fits both modules at one corner and compares them with the
 transistors. Every parameter comes from block runs at that corner, made by the
@@ -56,16 +57,20 @@ turned into Hz/s with the map's span, (H(255) - H(0)) over the VRING step.
 
 ## BPSK output
 
-    drain = ion, or g_on v_tank where that is less, while MOD is high
+    drain = fraction(DRIVE) I_dc(v_tank), while MOD and EN are high
     i'' + (w0 / Q) i' + w0^2 i = w0^2 drain
     v_tank = VDD - L i' - R i
 
 - MOD is CAR xor DATA, and the drain follows it after the XOR-to-drain delay.
-- ion is the driver's on-current with its drain at VDD and g_on its
-  conductance at 50 mV, from a DC sweep of the drain with MOD high. The knee
-  matters: without it the model gave 16.5 mA of coil current at tt against
-  the transistors' 10.1 mA, because at that swing the drain spends part of
-  each on-phase in triode.
+- I_dc is the driver's drain current at DRIVE 11 against its drain voltage,
+  33 points of a DC sweep with MOD high. The curve matters: a plain on-current
+  gave 16.5 mA of coil current at tt against the transistors' 10.1 mA,
+  because at that swing the drain spends part of each on-phase in triode, and
+  a sharp knee (the lesser of ion and g_on v_tank) still read 25% high at
+  DRIVE 01, where the drain stays lower on the curve.
+- fraction(DRIVE) is each setting's on-current with the drain at VDD over
+  DRIVE 11's, from one operating point of the driver at each setting (about
+  0.25, 0.50, 0.75 and 1).
 - f0 and Q come from a small-signal run of the tank with the driver off and
   the 1 pF pad: f0 where the coil current lags the drain current by 90
   degrees, and Q the coil gain there.
@@ -78,6 +83,31 @@ at the searched code's transistor frequency from a 1 kohm source with 1 ns
 edges, in which DATA rises once the tank has settled. The same run gives the
 transistors' coil amplitude over the five carrier cycles before the flip, and
 the model's is read the same way from its own run of the flip.
+
+## Pins and modes
+
+siecar_top (model/siecar_top.sv) has the analog macro's pins in its port
+order. The supplies and references are real values:
+
+| Pin | In the model |
+|---|---|
+| VDD, VSS | the blocks run while VDD - VSS is at least 1.62 V; above 1.98 V the model reports an error once |
+| IBIAS | the blocks run while at least 5 uA flows into the pin |
+| VREF | the map was fitted at 0.500 V and does not follow it; the model reports an error once if it leaves 1% while running |
+| EN | low stops the carrier with CAR low and turns the driver off, and the coil current rings down at the tank's f0 and Q; on its rise the carrier returns at its settled frequency after the wake time |
+| DRIVE1, DRIVE0 | scale the drain current by the setting's fraction; X while EN is high is fatal |
+| D7..D0, DATA | the code and the data, as in siecar_carrier and siecar_bpsk; the code may change in standby |
+| CAR, TANK | the carrier, and the drain voltage (real) |
+
+The model bench fits the wake time at the searched code: its settling run
+drops EN (with IBIAS) for 0.3 us once the code steps are done and raises it at
+that code. A second wake, at code 255, is the comparison, because the
+transistors' wake depends on the code (0.297, 0.341 and 0.333 us at codes 0,
+183 and 255 at tt). Its flip run changes DRIVE from 11 to 01 after the flip
+and then drops EN, so that the coil current at 01 and its ring-down are read
+from the transistors and the model alike. model.modes_err_pct is the worst of
+the three errors (wake_error_pct, drive_error_pct, decay_error_pct), held to
+5% by model_modes.
 
 ## Model bench figures
 
@@ -92,6 +122,7 @@ The model bench prints, at each corner:
 | tau_ns, slew_up_v_us, slew_down_v_us | the settling parameters as read from VRING |
 | coil_ma, model_coil_ma | steady coil amplitude before the flip, block run and model |
 | f_tank_mhz, q_tank, delay_ns, ion_ma, g_on_ms | the output parameters |
+| modes_err_pct, wake_error_pct, drive_error_pct, decay_error_pct | the modes against the transistors, as above |
 | code, carrier_mhz | the searched code and the map's frequency there |
 
 It also writes curve.dat (the map at every code), points.dat (every code
