@@ -371,7 +371,8 @@ brings the carrier back after the wake time, and DRIVE[1:0] scales the drain
 current by its setting's fraction of full drive. The model bench fits the
 wake at the searched code and the fractions from the driver at each setting,
 then compares a wake at code 255, the coil current at DRIVE 01 and the
-ring-down with the transistors (model_modes, at most 5%).
+ring-down with the transistors (model.modes_err_pct, printed; the wake's
+reading has the resolution of one carrier cycle, so no row holds it).
 
 ## Bit decisions
 

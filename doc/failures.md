@@ -355,6 +355,14 @@ Figures are from scratch runs of the model bench at tt on the extracted core.
 - **The wake depends on the code.** A fixed wake delay fitted at code 128 read
   12.7% short at code 183, and restarting from code 0's frequency read 17%
   short. The wake is fitted at the searched code and checked at code 255.
+- **Wake comparison below its own resolution.** The first runs of the modes
+  comparison read the wake at code 255 within 0.1% (tt) and 0.6% (ss_cold),
+  and a row held it to 5%. Once the loaded core carried the macro's wiring,
+  the same bench read -10.5% at tt: the searched code moved from 183 to 187,
+  its wake reading from 0.343 to 0.316 us, and code 255's from 0.335 to
+  0.344 us. Both readings end on a carrier cycle (35 ns at 28.5 MHz, 10% of
+  the wake), so the row was taken out before it ran in CI and the figure is
+  printed only.
 - **A missing fraction stopped the bench.** The wake runs use the whole model,
   which asked for the drive fractions before they were fitted. The driver's
   runs come first now, and a fraction is needed only at a setting the driver

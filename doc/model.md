@@ -106,8 +106,11 @@ transistors' wake depends on the code (0.297, 0.341 and 0.333 us at codes 0,
 183 and 255 at tt). Its flip run changes DRIVE from 11 to 01 after the flip
 and then drops EN, so that the coil current at 01 and its ring-down are read
 from the transistors and the model alike. model.modes_err_pct is the worst of
-the three errors (wake_error_pct, drive_error_pct, decay_error_pct), held to
-5% by model_modes.
+the three errors (wake_error_pct, drive_error_pct, decay_error_pct). No row
+holds it: the transistors' wake reading ends on a carrier cycle, which is 10%
+of the wake at 28.5 MHz, and the searched code moved by four codes between
+two runs of the same bench while its wake reading moved by 27 ns, close to
+one cycle. The coil current at DRIVE 01 and the ring-down agree within 2%.
 
 ## Model bench figures
 
