@@ -377,7 +377,13 @@ them are in the README's results.
      - results/sweeps, doc/crossings.md and the flow's 78 MHz comment come
        from the design before the carrier path was drawn.
      - minor
-     - The flow's SDC comment now gives 71 MHz from the CI run named in the
-       README. The sweeps and crossings are rerun with the analog macro.
-     - make sweeps and make crossings with the macro (not yet run)
+     - Both were rerun on the drawn blocks, with the extracted macro in the
+       whole-circuit benches and the loaded core carrying the macro's
+       wiring. make crossings (commit 60b800a, now with the modes and drive
+       decks) holds every row at the four crossings; make sweeps (run from
+       b1eb066, headed 81a233e, which differs only in a row the sweep does
+       not read) reads the model within 0.53% of the transistors at every
+       grid code and corner, with no failed code. The SDC comment gives
+       68.3 MHz, code 255 at ff_hot in the tuning deck on the macro's wiring.
+     - make crossings (doc/crossings.md), make sweeps (results/sweeps)
 
