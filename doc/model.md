@@ -110,7 +110,10 @@ the three errors (wake_error_pct, drive_error_pct, decay_error_pct). No row
 holds it: the transistors' wake reading ends on a carrier cycle, which is 10%
 of the wake at 28.5 MHz, and the searched code moved by four codes between
 two runs of the same bench while its wake reading moved by 27 ns, close to
-one cycle. The coil current at DRIVE 01 and the ring-down agree within 2%.
+one cycle. In scratch runs of the bench the coil current at DRIVE 01 agreed
+within 2% at tt and ss_cold, but read 9.9% low at ff_hot, where the tank
+resonates at 30.0 MHz, and the full-drive coil current there read 12% low as
+well, so the model's tank is the weaker part off resonance.
 
 ## Model bench figures
 
