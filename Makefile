@@ -107,12 +107,25 @@ build/signoff/%/report.json: | $(GDS)
 test:
 	$(TCLSH) tests/all.tcl
 
+# The block and macro configurations run beside the whole IP's, whose
+# faults and last corners leave cores idle; their logs follow its own.
+BLOCK_CONFIGS := $(filter-out $(CONFIG) %.limits.toml signoff/corners.toml,$(wildcard signoff/*.toml))
+
 check: test layout antenna
-	@set -e; for config in signoff/*.toml; do \
-	  case $$config in *.limits.toml|*/corners.toml) continue ;; esac; \
-	  echo "signoff run $$config"; \
-	  $(SIGNOFF) run $$config; \
-	done
+	@rm -rf build/check && mkdir -p build/check; \
+	for config in $(BLOCK_CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  ( $(SIGNOFF) run $$config > build/check/$$name.log 2>&1; echo $$? > build/check/$$name.status ) & \
+	done; \
+	echo "signoff run $(CONFIG)"; status=0; \
+	$(SIGNOFF) run $(CONFIG) || status=1; \
+	wait; \
+	for config in $(BLOCK_CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  echo "signoff run $$config"; cat build/check/$$name.log; \
+	  test "$$(cat build/check/$$name.status 2>/dev/null)" = 0 || { echo "$$config did not pass"; status=1; }; \
+	done; \
+	exit $$status
 
 clean:
 	rm -rf build

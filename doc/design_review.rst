@@ -384,6 +384,6 @@ them are in the README's results.
        b1eb066, headed 81a233e, which differs only in a row the sweep does
        not read) reads the model within 0.53% of the transistors at every
        grid code and corner, with no failed code. The SDC comment gives
-       68.3 MHz, code 255 at ff_hot in the tuning deck on the macro's wiring.
+       71.9 MHz, code 255 at ff_hot in the tuning deck on the macro's wiring.
      - make crossings (doc/crossings.md), make sweeps (results/sweeps)
 

@@ -1,6 +1,6 @@
 # CLOCKS
 create_clock -name clk_ref -period 1000 [get_ports CLK_REF]
-create_clock -name car -period 10 [get_ports CAR]   ;# code 255 reaches 68.3 MHz at ff_hot (tuning deck on the macro's wiring)
+create_clock -name car -period 10 [get_ports CAR]   ;# code 255 reaches 71.9 MHz at ff_hot (tuning deck on the macro's wiring)
 
 # Every crossing between the two domains passes a two-flop synchroniser (the
 # gate into car, its acknowledge into clk_ref), and the count bus is read

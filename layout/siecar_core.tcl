@@ -787,7 +787,7 @@ set ring_track_w 0.4
 set ring_nfet_y 11.0
 set ring_pfet_y 15.0
 set ring_cap_y 21.0
-set ring_cap_side 4.5       ;# stage load, as in the netlist
+set ring_cap_side {1 3.9 2 4.5 3 4.5 4 4.5 5 3.9}   ;# stage loads, as in the netlist (RO and RO_B lighter for the macro's wiring)
 set ring_res_y 112.0        ;# puts the lower head of the 200 um pull-up beside the nfet
 set ring_res_l 200
 set ring_vring_w 4.5        ;# left strip, carries the whole ring current
@@ -829,10 +829,12 @@ proc draw_ring {} {
         device nfet_01v8_lvt XN$stage $xc $ring_nfet_y w 1 l 0.5 nf 1 guard 1 viagl 100
         device pfet_01v8 XP$stage $xc $ring_pfet_y w 2 l 0.5 nf 1 guard 1 viagl 100
         device res_high_po_0p35 XR$stage $xr $ring_res_y l $ring_res_l guard 0
-        device cap_mim_m3_1 XC$stage [expr {$x0 + 3.8}] $ring_cap_y w $ring_cap_side l $ring_cap_side
+        set side [dict get $ring_cap_side $stage]
+        set cap_x [expr {$x0 + 3.8 - (4.5 - $side) / 2.0}]   ;# left plate edge where the VSS strip meets it
+        device cap_mim_m3_1 XC$stage $cap_x $ring_cap_y w $side l $side
 
         # VSS strip, nfet source and tap, capacitor bottom plate
-        set cap_half [expr {$ring_cap_side / 2.0}]
+        set cap_half [expr {$side / 2.0}]
         set cap_low [expr {$ring_cap_y - $cap_half - 0.2}]
         rect metal1 [expr {$x0 + 0.3}] 0 [expr {$x0 + 0.9}] [expr {$cap_low - 0.4}]
         rect metal1 [expr {$x0 + 0.3}] [expr {$ring_nfet_y - 0.25}] [expr {$xc - 0.28}] [expr {$ring_nfet_y + 0.25}]

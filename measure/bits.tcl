@@ -10,9 +10,11 @@ namespace eval ::siecar::measure {}
 # drain current turning on. The turn-on is read where the current first passes
 # a quarter of its swing, because a pulse whose drain swings low sags and then
 # peaks at over twice its turn-on level, so half the swing can fall on the late
-# rise. More than a quarter period means the drain follows the other carrier
-# edge (a swapped polarity); the reference would then turn with the coil
-# current and hide it, so every bit is counted wrong instead.
+# rise. The turn-on comes within a period of the edge, so half a period or
+# more means the drain follows the other carrier edge (a swapped polarity),
+# whatever the true delay short of half a period; the reference would then
+# turn with the coil current and hide it, so every bit is counted wrong
+# instead.
 
 proc ::siecar::measure::drain_delay {times car drain vdd bits start bit_time frequency} {
     set zero [lsearch -exact $bits 0]
@@ -49,7 +51,7 @@ proc ::siecar::measure::drain_delay {times car drain vdd bits start bit_time fre
 proc ::siecar::measure::decide {times coil car drain vdd bits start bit_time frequency phase} {
     set period [expr {1.0 / $frequency}]
     set delay [drain_delay $times $car $drain $vdd $bits $start $bit_time $frequency]
-    set polarity [expr {$delay <= 0.25 * $period}]
+    set polarity [expr {$delay < 0.5 * $period}]
     set lag [expr {$delay - $phase / (2.0 * acos(-1) * $frequency)}]
     set whole [expr {int(floor(0.5 * $bit_time * $frequency))}]
     if {$whole < 1} {

@@ -8,8 +8,8 @@ source [file join $root model model.tcl]
 namespace eval ::siecar::modelbench {
     variable agreement_codes {85 171 214}
     variable codes {0 255 0}
-    variable steps {2.5e-6 4.9e-6}
-    variable stop 10.4e-6
+    variable steps {2.5e-6 3.7e-6}
+    variable stop 9.2e-6
     variable car_start 1.2e-6
     variable flip 3e-6
     variable check_code 255
@@ -42,8 +42,11 @@ proc ::siecar::modelbench::agreement {taken} {
 }
 
 # SETTLING STEP AND WAKES
-# One loaded core steps from code 0 to 255 and back at the settling bench's
-# times, with VRING saved for the model's slew and time constant. Then EN
+# One loaded core steps from code 0 to 255 at 2.5 us and back at 3.7 us,
+# with VRING saved for the model's slew and time constant. Code 255 holds
+# 1.2 us rather than the settling bench's 2.4 us, because its edges cost most
+# of the run and it settles in 0.27 us at worst; code 0 holds 5.5 us, as
+# there. Then EN
 # falls twice for `sleep`, and the core wakes at each code of the run, set
 # halfway through standby, and runs for the matching time of `awake`: the
 # wake and ten cycles at ss_cold with a margin, 28.5 MHz for the searched

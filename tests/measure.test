@@ -203,6 +203,18 @@ test bits-swapped {a swapped polarity reads every bit wrong} -body {
     list [dict get $result errors] [dict get $result polarity] [dict get $result margin]
 } -result {16 0 -1.0}
 
+test bits-late {a drain 9 ns late, past a quarter period, reads right} -body {
+    lassign [bpsk $f0a6 $carrier 0.2e-6 $bit_time 1.8 9e-9 [expr {-acos(-1) / 2}]] times car drain coil
+    set result [decide $times $coil $car $drain 1.8 $f0a6 0.2e-6 $bit_time $carrier [expr {-acos(-1) / 2}]]
+    list [dict get $result errors] [expr {abs([dict get $result delay] - 9e-9) < 0.1e-9}] [dict get $result polarity]
+} -result {0 1 1}
+
+test bits-late-swapped {a swapped polarity with a drain 9 ns late reads every bit wrong} -body {
+    lassign [bpsk $f0a6 $carrier 0.2e-6 $bit_time 1.8 9e-9 [expr {-acos(-1) / 2}] 1] times car drain coil
+    set result [decide $times $coil $car $drain 1.8 $f0a6 0.2e-6 $bit_time $carrier [expr {-acos(-1) / 2}]]
+    list [dict get $result errors] [dict get $result polarity]
+} -result {16 0}
+
 test bits-detuned {a detuned tank reads right only with its own phase} -body {
     set tank [expr {-(90.0 + 66.0) * acos(-1) / 180.0}]
     lassign [bpsk $f0a6 $carrier 0.2e-6 $bit_time 1.8 1.5e-9 $tank] times car drain coil

@@ -402,7 +402,7 @@ bench holds that LEF against the analog macro's (`build/layout/siecar_top.lef`):
 each of EN, CAR and D7 to D0 must be on both, driven by one side only.
 
 The constraints are CLK_REF at 1 us and CAR at 10 ns (code 255 runs the
-carrier at up to 68.3 MHz at ff_hot in the tuning deck), the two clocks asynchronous
+carrier at up to 71.9 MHz at ff_hot in the tuning deck), the two clocks asynchronous
 because every crossing is synchronised, the slow and fast Liberty corners,
 and a 5% derate. The flow bench reads the setup and hold slack over both
 corners from an OpenSTA run on the routed database, the route violations from

@@ -398,6 +398,22 @@ Figures are from scratch runs of the model bench at tt on the extracted core.
   wiring, within 0.2% of the macro at codes 0 and 255. The pattern bench
   reads -0.11% at tt.
 
+- **Code 255 below 35 MHz over mismatch once the macro's wiring counted.**
+  With the loaded core carrying the macro's wiring, the first CI run on the
+  macro read code 255 at 38.56 MHz at ss_cold and tuning_high_3sigma at
+  34.33 MHz (35.60 before). RO and RO_B each carry 11 fF of wiring to the
+  restorer against the 3 fF estimated, so the ring's stage loads on those
+  two nodes went from 40 to 30 fF (3.9 um MIM sides), which leaves every node
+  with about its old load: 40.81 MHz at ss_cold.
+- **Bit decisions all wrong at ss_cold.** The same run read 16 bit errors at
+  ss_cold: MOD's 29 fF of wiring to the driver made the carrier-to-drain delay
+  8.91 ns, past the quarter period (8.8 ns) at which the decision took the
+  drain to follow the other carrier edge. The turn-on always comes within a
+  period of the edge, so the polarity test is now half a period, midway
+  between the true delay and a swapped one (a swapped drain reads the delay
+  plus half a period). A test with a 9 ns delay reads right, and its swapped
+  twin reads every bit wrong.
+
 ## Logic
 
 - **Icarus string case fell through.** A `case` on a `string` in the logic
