@@ -63,15 +63,15 @@ proc ::siecar::carrier::stepped_supplies {schedule vdd} {
 # gets the start-up time and every later one a settling time (0.01% of
 # frequency: about nine time constants of 30 ns at ss and a short slew for a
 # step of 32 codes), then each is counted over its window, at least eleven
-# cycles at 28.5 MHz. Codes up to 32 may run near the 3 MHz floor at
-# ss_cold, so their window holds four periods there; the counter needs three
-# edges.
+# cycles at 28.5 MHz. The counter needs three rising edges, which 0.4 us
+# holds only from 7.5 MHz up, and code 48 runs at 7.2 MHz at ss_cold. Codes up
+# to 80 get a window of four periods at the 3 MHz floor instead.
 namespace eval ::siecar::carrier {
     variable startup 1.5e-6
     variable settle 0.4e-6
     variable window 0.4e-6
     variable slow_window 1.4e-6
-    variable slow_codes 32
+    variable slow_codes 80
 }
 
 proc ::siecar::carrier::frequencies {codes name} {

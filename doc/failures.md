@@ -414,6 +414,12 @@ Figures are from scratch runs of the model bench at tt on the extracted core.
   plus half a period). A test with a 9 ns delay reads right, and its swapped
   twin reads every bit wrong.
 
+- **A code the sweep could not count.** With the lighter ring loads the
+  sweep at ss_cold failed at code 48: 7.2 MHz in a 0.4 us window can hold only
+  two rising edges, and the counter needs three. Only codes up to 32 had the
+  long window, on the reasoning that the rest run well above the floor. Codes
+  up to 80 now get it; in the calibration that adds a microsecond at code 64.
+
 ## Logic
 
 - **Icarus string case fell through.** A `case` on a `string` in the logic
