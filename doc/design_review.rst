@@ -379,10 +379,9 @@ them are in the README's results.
      - minor
      - Both were rerun on the drawn blocks, with the extracted macro in the
        whole-circuit benches and the loaded core carrying the macro's
-       wiring. make crossings (commit 60b800a, now with the modes and drive
-       decks) holds every row at the four crossings; make sweeps (run from
-       b1eb066, headed 81a233e, which differs only in a row the sweep does
-       not read) reads the model within 0.53% of the transistors at every
+       wiring. make crossings (commit fdb10ce, now with the modes and drive
+       decks) holds every row at the four crossings; make sweeps (commit
+       1f94fe4) reads the model within 0.55% of the transistors at every
        grid code and corner, with no failed code. The SDC comment gives
        71.9 MHz, code 255 at ff_hot in the tuning deck on the macro's wiring.
      - make crossings (doc/crossings.md), make sweeps (results/sweeps)
