@@ -22,6 +22,10 @@ Vring ring_src 0 PWL(0 0 1u {vring})
 Vguess guess 0 {vring}
 XRSRC ring_src vring sky130_fd_pr__res_generic_po w=2 l=4.15
 Xring vring 0 ro ro_b siecar_ring
+* The macro's wiring from the ring to the restorer, as extracted (the ring's
+* RO and RO_B loads are sized with it)
+CW_RO ro 0 11f
+CW_RO_B ro_b 0 11f
 
 * RESTORER AND ITS LOADS
 Xdut vdd_dut 0 en vring vbn ro ro_b car siecar_restorer

@@ -420,6 +420,12 @@ Figures are from scratch runs of the model bench at tt on the extracted core.
   long window, on the reasoning that the rest run well above the floor. Codes
   up to 80 now get it; in the calibration that adds a microsecond at code 64.
 
+- **Restorer bench light on RO and RO_B.** The restorer bench drives the
+  drawn restorer from the schematic ring, which had none of the macro's
+  wiring, so once the ring's RO and RO_B loads were cut by 10 fF the CI run
+  read restorer_duty_seeds at 54.72% (ff_cold seed 6, limit 55%). The bench
+  now loads RO and RO_B with the macro's 11 fF each: 53.05% at worst.
+
 ## Logic
 
 - **Icarus string case fell through.** A `case` on a `string` in the logic
