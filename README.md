@@ -104,6 +104,11 @@ leakage flows and nothing drifts on it:
 - The search keeps CODE, DONE and MISS once it has finished. A search that EN
   interrupts starts again from 1000_0000 when EN rises.
 
+The code is held until RST_N falls, and at a held code the carrier follows
+temperature and supply, so the search is run again (RST_N pulsed low, then
+START) whenever either has moved since the last search. START alone does not
+restart a finished search.
+
 EN's rise brings the carrier back at the kept code, from VRING at 0 V, as at
 power-up with the supply already up. DRIVE[1:0] enables one to four equal
 groups of 22 output fingers (00 to 11). The replica sets the gate level at

@@ -169,7 +169,7 @@ These rows are not met in this run:
 
 ## Modes
 
-EN low is standby, in which every analog block draws only leakage and the code is kept. EN's rise brings the carrier back at the kept code, with VRING starting from 0 V. The modes bench (`benches/modes.sp`) takes the standby current (VDD, VREF and IBIAS together) over the last microsecond of 10 us with EN low. It times the wake from EN's rise to the restorer output within 1% of its final frequency at codes 0, 128 and 255, and to the coil current's envelope within 10% of its steady peak at code 128 and DRIVE 11.
+EN low is standby, in which every analog block draws only leakage and the code is kept. The code is held until RST_N falls, and at a held code the carrier follows temperature and supply, so the search is run again (RST_N pulsed low, then START) whenever either has moved since the last search. EN's rise brings the carrier back at the kept code, with VRING starting from 0 V. The modes bench (`benches/modes.sp`) takes the standby current (VDD, VREF and IBIAS together) over the last microsecond of 10 us with EN low. It times the wake from EN's rise to the restorer output within 1% of its final frequency at codes 0, 128 and 255, and to the coil current's envelope within 10% of its steady peak at code 128 and DRIVE 11.
 
 | Figure | Row | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
