@@ -1,6 +1,6 @@
 # Whole-carrier command bench: block runs at this corner, the model fitted
 # from them, the search on the model, then the whole circuit at that code.
-#   tclsh scripts/carrier.tcl pattern|typ|cal
+#   tclsh scripts/carrier.tcl pattern|typ|flips|cal
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root measure measure.tcl]
 source [file join $root model fit.tcl]
@@ -163,6 +163,15 @@ proc ::siecar::carrier::prbs7 {} {
     return $bits
 }
 
+# A phase flip at every bit, the densest data: 1010... after DATA low.
+proc ::siecar::carrier::alternating {count} {
+    set bits {}
+    for {set n 0} {$n < $count} {incr n} {
+        lappend bits [expr {($n + 1) % 2}]
+    }
+    return $bits
+}
+
 proc ::siecar::carrier::hex_bits {word width} {
     set bits {}
     for {set n [expr {$width - 1}]} {$n >= 0} {incr n -1} {
@@ -238,8 +247,15 @@ proc ::siecar::carrier::whole {code bits name} {
     lappend body [::siecar::spice::include benches/tank_pad.sp]
     lappend body {*}[supplies $code $vdd]
     lappend body [data_source $bits $data_start $bit_time $vdd] "Rdata data_src data 50"
-    lappend body "Lcoil vdd coil 1u" "Rcoil coil tank 8.95" "Xpad tank 0 siecar_tank_pad" \
-        "Xcount car 0 vdd 0 0 vdd vdd count sky130_fd_sc_hd__dfrtp_1" "Ccount count 0 2f" \
+    lappend body "Lcoil vdd coil 1u" "Rcoil coil tank 8.95" "Xpad tank 0 siecar_tank_pad"
+    # The flip run's supply counts the search logic's carrier domain, which
+    # makes its run over five times as long, so the other runs keep a clock pin.
+    if {$name eq "flips"} {
+        lappend body [::siecar::spice::include benches/search_car.sp] "Xsearch car vdd 0 siecar_search_car"
+    } else {
+        lappend body "Xcount car 0 vdd 0 0 vdd vdd count sky130_fd_sc_hd__dfrtp_1" "Ccount count 0 2f"
+    }
+    lappend body \
         "Xtop vdd 0 en drive1 drive0 vref ibias $::siecar::carrier::code_pins data car tank siecar_top"
     lassign [::siecar::spice::drain_current xtop "" siecar_top] drain drain_vectors
     lappend body $::siecar::carrier::whole_trtol ".tran 1n [format %.6g $stop]" ".control" "set wr_singlescale" "set wr_vecnames" \
@@ -269,7 +285,19 @@ proc ::siecar::carrier::tank_phase {hertz} {
     return [expr {$degrees * acos(-1) / 180.0}]
 }
 
-proc ::siecar::carrier::judge {table bits code} {
+# VDD, VREF and IBIAS together over the bits.
+proc ::siecar::carrier::supply_current {table bits} {
+    variable data_start
+    variable bit_rate
+    set times [::siecar::measure::column $table time]
+    set end [expr {$data_start + [llength $bits] / $bit_rate}]
+    return [expr {-[::siecar::measure::average $times [::siecar::measure::column $table i(vsupply)] $data_start $end] \
+        - [::siecar::measure::average $times [::siecar::measure::column $table i(vref)] $data_start $end] + 10e-6}]
+}
+
+# A pattern without runs of four equal bits has no steady coil current, so
+# its coil figure is left out (steady 0).
+proc ::siecar::carrier::judge {table bits code {steady 1}} {
     variable data_start
     variable bit_rate
     variable target_hz
@@ -286,9 +314,7 @@ proc ::siecar::carrier::judge {table bits code} {
     set phase [tank_phase $hertz]
     set decision [::siecar::measure::decide $times [::siecar::measure::column $table i(lcoil)] $car \
         [::siecar::measure::column $table drain] $vdd $bits $data_start $bit_time $hertz $phase]
-    set coil [coil_amplitude $times [::siecar::measure::column $table i(lcoil)] $bits $data_start $bit_time $hertz]
-    set supply [expr {-[::siecar::measure::average $times [::siecar::measure::column $table i(vsupply)] $data_start $end] \
-        - [::siecar::measure::average $times [::siecar::measure::column $table i(vref)] $data_start $end] + 10e-6}]
+    set supply [supply_current $table $bits]
     set say ::siecar::spice::figure
     $say code $code
     $say bit_errors [dict get $decision errors]
@@ -298,7 +324,10 @@ proc ::siecar::carrier::judge {table bits code} {
     $say carrier_mhz [expr {$hertz / 1e6}]
     $say carrier_error_pct [expr {100.0 * ($hertz - $target_hz) / $target_hz}]
     $say car_duty_pct [expr {100.0 * [::siecar::measure::duty $times $car [expr {0.5 * $vdd}] $settle_time $end]}]
-    $say coil_peak_ma [expr {$coil * 1e3}]
+    if {$steady} {
+        set coil [coil_amplitude $times [::siecar::measure::column $table i(lcoil)] $bits $data_start $bit_time $hertz]
+        $say coil_peak_ma [expr {$coil * 1e3}]
+    }
     $say supply_ma [expr {$supply * 1e3}]
     lassign [::siecar::measure::extremes $times [::siecar::measure::column $table v(tank)] $data_start $end] trough peak
     $say tank_peak_v $peak
@@ -309,8 +338,8 @@ proc ::siecar::carrier::judge {table bits code} {
 
 proc ::siecar::carrier::main {mode} {
     variable target_hz
-    if {$mode ni {pattern typ cal}} {
-        error "mode is pattern, typ or cal, not '$mode'"
+    if {$mode ni {pattern typ flips cal}} {
+        error "mode is pattern, typ, flips or cal, not '$mode'"
     }
     set result [calibrate]
     set pick [dict get $result pick]
@@ -327,8 +356,12 @@ proc ::siecar::carrier::main {mode} {
     if {![dict get $pick done] || [dict get $pick miss]} {
         error "the search ended with done [dict get $pick done] and miss [dict get $pick miss]"
     }
-    set bits [expr {$mode eq "pattern" ? [hex_bits 0xF0A6 16] : [prbs7]}]
-    judge [whole $code $bits $mode] $bits $code
+    switch $mode {
+        pattern { set bits [hex_bits 0xF0A6 16] }
+        typ     { set bits [prbs7] }
+        flips   { set bits [alternating 32] }
+    }
+    judge [whole $code $bits $mode] $bits $code [expr {$mode ne "flips"}]
 }
 
 if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {

@@ -26,6 +26,36 @@ test prbs7-maximal {the PRBS holds 64 ones and all 127 nonzero words} -body {
     list [llength $bits] [tcl::mathop::+ {*}$bits] [llength [lsort -unique $words]]
 } -result {127 64 127}
 
+test alternating-flips {the flip pattern turns at every bit, the first bit after DATA low included} -body {
+    ::siecar::carrier::alternating 6
+} -result {1 0 1 0 1 0}
+
+# SUPPLY CURRENT
+
+# VDD draws 0.8 mA over the bits and 5 mA before them, VREF 4 uA; the
+# bias source adds its 10 uA.
+proc supply_table {stop {vref 1}} {
+    set table [dict create]
+    dict set table time [list 0.0 3.999e-6 4.0e-6 $stop]
+    dict set table i(vsupply) {-5e-3 -5e-3 -0.8e-3 -0.8e-3}
+    if {$vref} {
+        dict set table i(vref) {-4e-6 -4e-6 -4e-6 -4e-6}
+    }
+    return $table
+}
+
+test supply-known {the supply over the bits is VDD's and VREF's current, sign turned, and the bias} -body {
+    format %.4f [expr {[::siecar::carrier::supply_current [supply_table 5e-6] {1 0}] * 1e3}]
+} -result 0.8140
+
+test supply-no-vref {a run without the VREF current fails} -body {
+    ::siecar::carrier::supply_current [supply_table 5e-6 0] {1 0}
+} -returnCodes error -match glob -result {no vector i(vref)*}
+
+test supply-short {a run that stops before the last bit fails} -body {
+    ::siecar::carrier::supply_current [supply_table 4.5e-6] {1 0}
+} -returnCodes error -match glob -result {*outside the run*}
+
 test runs-f0a6 {F0A6 has two runs of four equal bits} -body {
     ::siecar::carrier::long_runs [::siecar::carrier::hex_bits 0xF0A6 16]
 } -result {{0 3} {4 7}}
