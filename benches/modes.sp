@@ -1,6 +1,7 @@
 SIECAR modes: standby with the code kept, then wakes at codes 0, 128 and 255
 .include ../netlists/siecar_top.sp
 .include tank_pad.sp
+.include search_car.sp
 
 .param vdd=1.8
 
@@ -49,8 +50,7 @@ Rdata 0 data 50
 Lcoil vdd coil 1u
 Rcoil coil tank 8.95
 Xpad tank 0 siecar_tank_pad
-Xcount car 0 vdd 0 0 vdd vdd count sky130_fd_sc_hd__dfrtp_1
-Ccount count 0 2f
+Xsearch car vdd 0 siecar_search_car
 
 Xtop vdd 0 en drive1 drive0 vref ibias d7 d6 d5 d4 d3 d2 d1 d0 data car tank siecar_top
 

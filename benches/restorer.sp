@@ -1,5 +1,6 @@
 SIECAR restorer: carrier duty with the ring searched to 28.5 MHz at the corner
 .include ../netlists/siecar_ring.sp
+.include search_car.sp
 
 .param vdd=1.8
 .param vring={1.143 + 0.55 * (1.8 - vdd)}
@@ -30,9 +31,8 @@ CW_RO_B ro_b 0 11f
 * RESTORER AND ITS LOADS
 Xdut vdd_dut 0 en vring vbn ro ro_b car siecar_restorer
 Xmod car 0 0 0 vdd vdd mod sky130_fd_sc_hd__xor2_1
-Xcount car 0 vdd 0 0 vdd vdd count sky130_fd_sc_hd__dfrtp_1
+Xsearch car vdd 0 siecar_search_car
 Cmod mod 0 2f
-Ccount count 0 2f
 
 .control
 set wr_singlescale

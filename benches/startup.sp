@@ -1,6 +1,7 @@
 SIECAR start-up: whole circuit from the supply ramp at the reset code 1000_0000
 .include ../netlists/siecar_top.sp
 .include tank_pad.sp
+.include search_car.sp
 
 .param vdd=1.8
 
@@ -28,8 +29,7 @@ Rdata 0 data 50
 Lcoil vdd coil 1u
 Rcoil coil tank 8.95
 Xpad tank 0 siecar_tank_pad
-Xcount car 0 vdd 0 0 vdd vdd count sky130_fd_sc_hd__dfrtp_1
-Ccount count 0 2f
+Xsearch car vdd 0 siecar_search_car
 
 Ren logic en 1k
 Rdrive1 logic drive1 1k

@@ -1,5 +1,6 @@
 SIECAR top: drawn macro at codes 0 and 255, driven through its own pins
 .include tank_pad.sp
+.include search_car.sp
 
 .param vdd=1.8
 
@@ -31,8 +32,7 @@ Rdata data 0 50
 
 * MACRO AND LOADS
 Xtop vdd 0 en drive1 drive0 vref ibias d7 d6 d5 d4 d3 d2 d1 d0 data car tank siecar_top
-Xcount car 0 vdd 0 0 vdd vdd count sky130_fd_sc_hd__dfrtp_1
-Ccount count 0 2f
+Xsearch car vdd 0 siecar_search_car
 Xpad tank 0 siecar_tank_pad
 Lcoil vdd coil 1u
 Rcoil coil tank 8.95

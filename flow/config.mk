@@ -4,7 +4,7 @@ FLOW_FOLDER := $(abspath $(dir $(lastword $(MAKEFILE_LIST))))
 export DESIGN_NAME = siecar_search_macro
 export PLATFORM    = sky130hd
 
-export VERILOG_FILES = $(FLOW_FOLDER)/../rtl/siecar_search.sv $(FLOW_FOLDER)/../rtl/siecar_search_macro.sv
+export VERILOG_FILES = $(FLOW_FOLDER)/../rtl/siecar_clock_gate.sv $(FLOW_FOLDER)/../rtl/siecar_search.sv $(FLOW_FOLDER)/../rtl/siecar_search_macro.sv
 export SDC_FILE      = $(FLOW_FOLDER)/siecar_search.sdc
 export SYNTH_HDL_FRONTEND = slang
 

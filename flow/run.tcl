@@ -166,6 +166,58 @@ proc ::siecar::flow::read_leakage {text supplies} {
     return $figures
 }
 
+# CARRIER INPUT
+# Pins on the CAR net of the routed netlist that are not the clock pin of a
+# kit clock gate, as "instance cell pin". The whole-circuit benches load CAR
+# with one such gate, whose output stays low once the search has finished,
+# so any other load would draw current there that they do not count. An
+# assign that names CAR is counted too, because it hides its loads.
+proc ::siecar::flow::ungated_car_loads {text} {
+    set body [regsub -all {//[^\n]*} $text ""]
+    if {![regexp {\mmodule\s+\S+} $body] || ![regexp {\mendmodule\M} $body]} {
+        error "the routed netlist has no whole module"
+    }
+    set loads {}
+    set gates 0
+    foreach statement [lrange [split [regsub -all {\s+} $body " "] ";"] 0 end-1] {
+        set statement [string trim $statement]
+        if {[string match "assign *" $statement]} {
+            if {[regexp {(^|[^\w\\.$\[])CAR($|[^\w\[])} [lindex [split $statement =] 1]]} {
+                lappend loads "assign [string range $statement 7 end]"
+            }
+            continue
+        }
+        if {![regexp {^(\S+) (\\\S+|[A-Za-z_][\w$]*) ?\((.*)\)$} $statement -> cell instance ports]
+                || $cell eq "module"} {
+            continue
+        }
+        foreach {- pin net} [regexp -all -inline {\.(\w+)\(\s*([^()]*?)\s*\)} $ports] {
+            if {![regexp {(^|[^\w\\.$\[])CAR($|[^\w\[])} $net]} {
+                continue
+            }
+            if {$net eq "CAR" && [string match sky130_fd_sc_hd__dlclkp_* $cell] && $pin eq "CLK"} {
+                incr gates
+            } else {
+                lappend loads "$instance $cell $pin"
+            }
+        }
+    }
+    if {$gates == 0 && ![llength $loads]} {
+        error "nothing in the routed netlist takes CAR"
+    }
+    return $loads
+}
+
+proc ::siecar::flow::read_car_loads {path} {
+    if {![file isfile $path]} {
+        error "no routed netlist [file tail $path]"
+    }
+    set stream [open $path]
+    set text [read $stream]
+    close $stream
+    return [ungated_car_loads $text]
+}
+
 # ABUTMENT
 # Pins of a LEF macro, {name direction} in the order written.
 proc ::siecar::flow::lef_pins {text macro} {
@@ -349,6 +401,10 @@ proc ::siecar::flow::main {build} {
     foreach line $unmatched {
         puts stderr "flow: $line"
     }
+    set car_loads [read_car_loads [file join [dict get $folders RESULTS_DIR] 6_final.v]]
+    foreach load $car_loads {
+        puts stderr "flow: CAR reaches $load"
+    }
 
     puts "setup_slack_ns = [format %.4f [dict get $figures setup]]"
     puts "hold_slack_ns = [format %.4f [dict get $figures hold]]"
@@ -358,6 +414,7 @@ proc ::siecar::flow::main {build} {
     puts "leakage_fast_na = [format %.1f [dict get $leakage fast]]"
     puts "logic_pins = [dict size $logic]"
     puts "unmatched_pins = [llength $unmatched]"
+    puts "ungated_car_loads = [llength $car_loads]"
     puts stderr "flow: [expr {[clock seconds] - $started}] s in all"
 }
 

@@ -4,7 +4,9 @@ create_clock -name car -period 10 [get_ports CAR]   ;# code 255 reaches 71.9 MHz
 
 # Every crossing between the two domains passes a two-flop synchroniser (the
 # gate into car, its acknowledge into clk_ref), and the count bus is read
-# only two reference cycles after it stopped.
+# only two reference cycles after it stopped. The enable of car's clock gate
+# comes from a reference flop unsynchronised, and changes only while every
+# car flop holds its state.
 set_clock_groups -name domains -asynchronous -group [get_clocks clk_ref] -group [get_clocks car]
 
 # The flow reads this file again once the tree is built.

@@ -8,6 +8,7 @@ source [file join [file dirname [file normalize [info script]]] fit.tcl]
 proc ::siecar::search::sources {} {
     variable root
     return [list \
+        [file join $root rtl siecar_clock_gate.sv] \
         [file join $root rtl siecar_search.sv] \
         [file join $root model siecar_carrier.sv] \
         [file join $root model siecar_search_rig.sv] \

@@ -32,11 +32,20 @@ module siecar_search (
     localparam logic [1:0] AT_ABOVE = 2'd2;
 
     // CAR DOMAIN
+    // The domain is clocked only while a search runs, so that the carrier
+    // drives one clock-gate pin once the search has finished. The enable
+    // comes from a reference-domain flop and is not synchronised to car: it
+    // changes only while every flop of the domain holds (D equal to Q), so a
+    // clipped clock pulse at either of its edges changes nothing.
     logic        gate_ref;
+    logic        car_run;
+    logic        car_clock;
     logic        gate_meta, gate_car, gate_car_last;
     logic [11:0] count_car;
 
-    always_ff @(posedge car or negedge rst_n) begin
+    siecar_clock_gate car_gate (.clk(car), .enable(car_run), .gated(car_clock));
+
+    always_ff @(posedge car_clock or negedge rst_n) begin
         if (!rst_n) begin
             gate_meta     <= 1'b0;
             gate_car      <= 1'b0;
@@ -51,7 +60,7 @@ module siecar_search (
     // The count is cleared on the first edge of the synchronised gate and
     // counts while the delayed copy is high, so it stops one edge after the
     // gate falls and stays still until the next gate opens.
-    always_ff @(posedge car or negedge rst_n) begin
+    always_ff @(posedge car_clock or negedge rst_n) begin
         if (!rst_n)
             count_car <= 12'd0;
         else if (gate_car && !gate_car_last)
@@ -241,6 +250,14 @@ module siecar_search (
                 default: state <= IDLE;
             endcase
         end
+    end
+
+    // CAR DOMAIN ENABLE
+    always_ff @(posedge clk_ref or negedge rst_n) begin
+        if (!rst_n)
+            car_run <= 1'b0;
+        else
+            car_run <= searching;
     end
 
 endmodule

@@ -244,18 +244,11 @@ proc ::siecar::carrier::whole {code bits name} {
     set bit_time [expr {1.0 / $bit_rate}]
     set stop [expr {$data_start + ([llength $bits] + 0.2) * $bit_time}]
     set body {}
-    lappend body [::siecar::spice::include benches/tank_pad.sp]
+    lappend body [::siecar::spice::include benches/tank_pad.sp] [::siecar::spice::include benches/search_car.sp]
     lappend body {*}[supplies $code $vdd]
     lappend body [data_source $bits $data_start $bit_time $vdd] "Rdata data_src data 50"
-    lappend body "Lcoil vdd coil 1u" "Rcoil coil tank 8.95" "Xpad tank 0 siecar_tank_pad"
-    # The flip run's supply counts the search logic's carrier domain, which
-    # makes its run over five times as long, so the other runs keep a clock pin.
-    if {$name eq "flips"} {
-        lappend body [::siecar::spice::include benches/search_car.sp] "Xsearch car vdd 0 siecar_search_car"
-    } else {
-        lappend body "Xcount car 0 vdd 0 0 vdd vdd count sky130_fd_sc_hd__dfrtp_1" "Ccount count 0 2f"
-    }
-    lappend body \
+    lappend body "Lcoil vdd coil 1u" "Rcoil coil tank 8.95" "Xpad tank 0 siecar_tank_pad" \
+        "Xsearch car vdd 0 siecar_search_car" \
         "Xtop vdd 0 en drive1 drive0 vref ibias $::siecar::carrier::code_pins data car tank siecar_top"
     lassign [::siecar::spice::drain_current xtop "" siecar_top] drain drain_vectors
     lappend body $::siecar::carrier::whole_trtol ".tran 1n [format %.6g $stop]" ".control" "set wr_singlescale" "set wr_vecnames" \

@@ -21,7 +21,7 @@ namespace eval ::siecar::datasheet {
         IBIAS IBIAS in {10 uA sunk by the macro, source off while EN is low} {the buffer's bias diode (NMOS 2/2 um) through a poly link} {1.98 V}
         {D7 D6 D5 D4 D3 D2 D1 D0} {D7 to D0} in {VDD logic levels, the code from the search logic} {one inverter (0.42/0.84 um) a bit, on the ladder's switched supply} {1.98 V}
         DATA DATA in {VDD logic levels, 2.85 Mb/s NRZ} {one input of the kit's XOR (sky130_fd_sc_hd__xor2_1)} {1.98 V}
-        CAR CAR out {VDD logic levels, the 28.5 MHz carrier} {drives the XOR input inside and the clock pin of the search logic's counter} {1.98 V}
+        CAR CAR out {VDD logic levels, the 28.5 MHz carrier} {drives the XOR input inside and the clock pin of the search logic's clock gate} {1.98 V}
         TANK TANK out {the driver's drain, swinging to about twice VDD} {88 thick-oxide NMOS fingers into the coil (1 uH, 8.95 ohm, Q = 20) to VDD off chip and the 31 pF tank inside, through an analog pad with ESD devices to VSS only} {5.5 V, the pad's limit (row tank_peak)}
     }
 }

@@ -20,6 +20,7 @@ set benches {
 
 proc run_bench {root build bench figure ran} {
     set sources [list \
+        [file join $root rtl siecar_clock_gate.sv] \
         [file join $root rtl siecar_search.sv] \
         [file join $root model siecar_carrier.sv] \
         [file join $root model siecar_search_rig.sv] \

@@ -188,6 +188,21 @@ module siecar_search_tb;
         end
     endtask
 
+    // CARRIER DOMAIN CLOCK
+    // From the reference cycle after DONE the carrier runs on, but the
+    // domain that counts it must see no clock edge.
+    bit     watching_clock = 1'b0;
+    integer car_edges      = 0;
+    integer gated_edges    = 0;
+
+    always @(posedge rig.car)
+        if (watching_clock)
+            car_edges = car_edges + 1;
+
+    always @(posedge rig.dut.car_clock)
+        if (watching_clock)
+            gated_edges = gated_edges + 1;
+
     task automatic run_case(input string name, input real new_p0, input real new_p1,
                             input real new_p2, input real new_d0, input real new_d1,
                             input real new_k, input integer new_dead_below, input integer goal);
@@ -200,18 +215,24 @@ module siecar_search_tb;
 
             reset_and_start(1'b1, reset_ok);
             wait_for_done(waited);
+            @(negedge rig.clk_ref);
+            car_edges      = 0;
+            gated_edges    = 0;
+            watching_clock = 1'b1;
             count_changes(HOLD_CHECKS, changes);
+            watching_clock = 1'b0;
 
             predict(goal, chosen, expect_miss, miss_unsure);
             code_ok = (code === chosen) || (!expect_miss && !$isunknown(code) && code_acceptable(code, chosen, goal));
             miss_ok = (miss === expect_miss) || (miss_unsure && !$isunknown(miss));
             failed  = !reset_ok || !code_ok || !miss_ok || done !== 1'b1 || waited > LOCK_CYCLES
-                   || changes != 0;
+                   || changes != 0 || gated_edges != 0;
 
             if (failed) begin
                 failures = failures + 1;
-                $display("FAIL %s: target %0d code %0d (expected %0d) miss %b (expected %0d) done %b after %0d cycles, reset state %s, %0d changes after done",
-                         name, goal, code, chosen, miss, expect_miss, done, waited, reset_ok ? "right" : "wrong", changes);
+                $display("FAIL %s: target %0d code %0d (expected %0d) miss %b (expected %0d) done %b after %0d cycles, reset state %s, %0d changes after done, %0d counter clock edges in %0d carrier edges after done",
+                         name, goal, code, chosen, miss, expect_miss, done, waited, reset_ok ? "right" : "wrong", changes,
+                         gated_edges, car_edges);
             end
             start = 1'b0;
         end

@@ -43,6 +43,36 @@ test flow-timing-empty {output without figures fails} -body {
     ::siecar::flow::read_timing "OpenROAD 26Q2\nError: final_sta.tcl, 12 boom\n"
 } -returnCodes error -result {no setup slack at the slow corner}
 
+# CARRIER INPUT
+
+test flow-car-gated {CAR on a clock gate's clock pin alone leaves no ungated load, whatever else is named like it} -body {
+    ::siecar::flow::read_car_loads [file join $cases flow_car_gated.v]
+} -result {}
+
+test flow-car-tree {CAR into a clock buffer is an ungated load} -body {
+    ::siecar::flow::read_car_loads [file join $cases flow_car_tree.v]
+} -result {{clkbuf_0_CAR sky130_fd_sc_hd__clkbuf_16 A}}
+
+test flow-car-mixed {a flip-flop clocked by CAR and CAR on a gate's enable are found beside a proper gate} -body {
+    ::siecar::flow::read_car_loads [file join $cases flow_car_mixed.v]
+} -result {{\search.gate_meta$_DFF_PN0_ sky130_fd_sc_hd__dfrtp_1 CLK} {\search.wrong_pin sky130_fd_sc_hd__dlclkp_1 GATE}}
+
+test flow-car-assign {an assign that copies CAR counts as a load} -body {
+    llength [::siecar::flow::read_car_loads [file join $cases flow_car_assign.v]]
+} -result 1
+
+test flow-car-none {a netlist in which nothing takes CAR fails} -body {
+    ::siecar::flow::read_car_loads [file join $cases flow_car_none.v]
+} -returnCodes error -result {nothing in the routed netlist takes CAR}
+
+test flow-car-cut {a netlist cut short fails} -body {
+    ::siecar::flow::read_car_loads [file join $cases flow_car_cut.v]
+} -returnCodes error -result {the routed netlist has no whole module}
+
+test flow-car-missing {a missing netlist fails} -body {
+    ::siecar::flow::read_car_loads [file join $cases flow_car_absent.v]
+} -returnCodes error -result {no routed netlist flow_car_absent.v}
+
 # ROUTE
 
 test flow-route-clean {a clean route reads zero} -body {

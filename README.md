@@ -80,7 +80,7 @@ siecar_top has these pins, in its port order. The layers are read from its LEF (
 | IBIAS | in | met3 | 10 uA sunk by the macro, source off while EN is low | the buffer's bias diode (NMOS 2/2 um) through a poly link | 1.98 V |
 | D7 to D0 | in | met3 | VDD logic levels, the code from the search logic | one inverter (0.42/0.84 um) a bit, on the ladder's switched supply | 1.98 V |
 | DATA | in | met3 | VDD logic levels, 2.85 Mb/s NRZ | one input of the kit's XOR (sky130_fd_sc_hd__xor2_1) | 1.98 V |
-| CAR | out | met3 | VDD logic levels, the 28.5 MHz carrier | drives the XOR input inside and the clock pin of the search logic's counter | 1.98 V |
+| CAR | out | met3 | VDD logic levels, the 28.5 MHz carrier | drives the XOR input inside and the clock pin of the search logic's clock gate | 1.98 V |
 | TANK | out | met3 | the driver's drain, swinging to about twice VDD | 88 thick-oxide NMOS fingers into the coil (1 uH, 8.95 ohm, Q = 20) to VDD off chip and the 31 pF tank inside, through an analog pad with ESD devices to VSS only | 5.5 V, the pad's limit (row tank_peak) |
 
 Every pin but TANK reaches the kit's 1.8 V (thin-oxide) devices, so its absolute rating is their 1.98 V. TANK reaches only the drains of the driver's thick-oxide fingers, the tank and the pad, so its rating is the pad's 5.5 V. Row tank_trough keeps TANK above -0.3 V, clear of the pad's diode to VSS.
@@ -122,8 +122,8 @@ device generators, with the drawing helpers they share in
 `make picture` draws doc/layout/BLOCK.png from each GDS. Each block passes
 KLayout's and Magic's DRC with no error and matches its schematic in LVS,
 and sign-off extracts its capacitance, so every bench that places a block
-simulates the extracted netlist. The kit's XOR and flip-flop are simulated
-from the kit's own layout.
+simulates the extracted netlist. The kit's XOR and the search logic's clock
+gate are simulated from the kit's own layout.
 
 ![siecar_core](doc/layout/siecar_core.png)
 
@@ -223,7 +223,7 @@ for each row:
 
 - extracted: every drawn block (core, restorer, driver, tank) from its
   layout with the extracted capacitance, the whole-circuit benches on the
-  extracted macro, and the kit's XOR and flip-flop from the kit's layout;
+  extracted macro, and the kit's XOR and clock gate from the kit's layout;
 - model: the real-number model with the search logic;
 - RTL and routed: the search logic in Icarus and after the OpenROAD flow;
 - layout: read from the drawn core by Magic's resistance extraction.
@@ -362,9 +362,9 @@ D0 with no mismatch (macro_abutment).
 The real-number model (doc/model.md) is SystemVerilog run by Icarus. Its map
 from code to frequency is a monotone cubic through the transistor
 frequencies at nine fit codes (0, 32, ..., 224, 255), taken in one stepped
-transient of the loaded core (core, restorer, XOR input and a flip-flop clock
-pin), plus a correction that is exact at the two codes that bracket the
-search's first pick and tapers to zero 16 codes away. The carrier settles
+transient of the loaded core (core, restorer, XOR input and the search
+logic's clock gate), plus a correction that is exact at the two codes that
+bracket the search's first pick and tapers to zero 16 codes away. The carrier settles
 after a code step as a slewed part and a first-order lag, and the coil current
 follows a second-order tank driven by the switched on-current, with the
 drain's knee. Every parameter comes from block runs at the same corner in the
@@ -413,6 +413,17 @@ Its top, `rtl/siecar_search_macro.sv`, wraps siecar_search with pins named as
 the analog macro's, and the flow writes its GDS, netlist and LEF. The flow
 bench holds that LEF against the analog macro's (`build/layout/siecar_top.lef`):
 each of EN, CAR and D7 to D0 must be on both, driven by one side only.
+
+The counter's 15 flip-flops in the CAR domain are clocked through a kit
+clock gate (sky130_fd_sc_hd__dlclkp_1, `rtl/siecar_clock_gate.sv`) whose
+enable is high only while a search runs, so once the search has finished the
+carrier drives one gate pin and the counter stands still. The gate's enable
+comes from a reference flop without a synchroniser, because it changes only
+while every flop of the CAR domain holds its state. The self-checking bench
+counts the gated clock's edges after DONE (none are allowed), and the flow
+bench lists every pin on CAR in the routed netlist other than the gate's
+clock pin (row car_gated). The whole-circuit benches load CAR with the same
+gate (`benches/search_car.sp`), so its current counts in the supply rows.
 
 The constraints are CLK_REF at 1 us and CAR at 10 ns (code 255 runs the
 carrier at up to 71.9 MHz at ff_hot in the tuning deck), the two clocks asynchronous
@@ -473,11 +484,11 @@ carrier at codes 0 and 255 through the macro's pins.
 |---|---|
 | netlists/ | one hand-written subcircuit a block: siecar_dac, siecar_buf, siecar_ring, siecar_restorer, siecar_driver, siecar_tank, and the levels siecar_core, siecar_modulator (the kit XOR) and siecar_top |
 | layout/ | the Magic scripts that draw each block (siecar_core, siecar_restorer, siecar_driver, siecar_tank) and the macro (siecar_top), and draw.tcl, their shared helpers |
-| rtl/ | siecar_search.sv, the search logic, and siecar_search_macro.sv, its top for the flow with the macro's pin names |
+| rtl/ | siecar_search.sv, the search logic, siecar_clock_gate.sv, the CAR domain's clock gate, and siecar_search_macro.sv, its top for the flow with the macro's pin names |
 | tb/ | the search logic's self-checking bench and reset test (Icarus) |
 | model/ | the real-number model (siecar_carrier, siecar_bpsk), its testbench, the map's fit and the Icarus runners of the model and the search |
 | flow/ | the search logic's OpenROAD flow: config.mk, SDC, the flow script and its timing script |
-| benches/ | ngspice decks: tuning, settling, stability, dnl, startup, top (the macro's codes 0 and 255), modes (standby and wake), bpsk (modulator, driver and tank alone), drive (the DRIVE settings), driver, driver_ion, driver_loop, restorer, tank, and tank_pad.sp, the TANK pad's devices; crossings.toml and sweeps.toml, the configurations of the runs outside CI |
+| benches/ | ngspice decks: tuning, settling, stability, dnl, startup, top (the macro's codes 0 and 255), modes (standby and wake), bpsk (modulator, driver and tank alone), drive (the DRIVE settings), driver, driver_ion, driver_loop, restorer, tank, tank_pad.sp, the TANK pad's devices, and search_car.sp, the search logic's load on CAR; crossings.toml and sweeps.toml, the configurations of the runs outside CI |
 | scripts/ | the carrier command bench (pattern, typ, cal), the model bench, the sweeps, the ladder wire bench, the logic runner, the antenna check and its reader, the datasheet generator (datasheet.tcl and its parts datasheet_*.tcl) and the layout picture |
 | measure/ | measurements in Tcl: frequency from counted edges, settling, wake and coil envelope, step response, DNL, carrier amplitude, bit decisions, wire resistance |
 | tests/ | tcltest files, test inputs in tests/cases, planted faults in tests/faults |

@@ -73,7 +73,7 @@ siecar_top has these pins, in its port order. The layers are read from its LEF (
 | IBIAS | in | met3 | 10 uA sunk by the macro, source off while EN is low | the buffer's bias diode (NMOS 2/2 um) through a poly link | 1.98 V |
 | D7 to D0 | in | met3 | VDD logic levels, the code from the search logic | one inverter (0.42/0.84 um) a bit, on the ladder's switched supply | 1.98 V |
 | DATA | in | met3 | VDD logic levels, 2.85 Mb/s NRZ | one input of the kit's XOR (sky130_fd_sc_hd__xor2_1) | 1.98 V |
-| CAR | out | met3 | VDD logic levels, the 28.5 MHz carrier | drives the XOR input inside and the clock pin of the search logic's counter | 1.98 V |
+| CAR | out | met3 | VDD logic levels, the 28.5 MHz carrier | drives the XOR input inside and the clock pin of the search logic's clock gate | 1.98 V |
 | TANK | out | met3 | the driver's drain, swinging to about twice VDD | 88 thick-oxide NMOS fingers into the coil (1 uH, 8.95 ohm, Q = 20) to VDD off chip and the 31 pF tank inside, through an analog pad with ESD devices to VSS only | 5.5 V, the pad's limit (row tank_peak) |
 
 Every pin but TANK reaches the kit's 1.8 V (thin-oxide) devices, so its absolute rating is their 1.98 V. TANK reaches only the drains of the driver's thick-oxide fingers, the tank and the pad, so its rating is the pad's 5.5 V. Row tank_trough keeps TANK above -0.3 V, clear of the pad's diode to VSS.
