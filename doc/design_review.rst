@@ -21,7 +21,8 @@ them are reported in the README's results, from the CI run named there. H1 to
 H9 come from a sixth review, of the plan for the modes and the macro, which
 read the built netlists, logic and CI figures and worked each case by hand.
 Their figures are from the runs named in the line, and the rows that cover
-them are in the README's results.
+them are in the README's results. P1 is a fault found in the built IP after
+those reviews, with its figures from the runs that the README names.
 
 .. list-table::
    :header-rows: 1
@@ -385,4 +386,8 @@ them are in the README's results.
        grid code and corner, with no failed code. The SDC comment gives
        71.9 MHz, code 255 at ff_hot in the tuning deck on the macro's wiring.
      - make crossings (doc/crossings.md), make sweeps (results/sweeps)
-
+   * - P1
+     - A phase flip at every bit drew 0.922 mA at tt.
+     - misses power
+     - Counter clock gated after the search; driver fingers at L = 0.6.
+     - power_flips, car_gated, the logic bench

@@ -1,13 +1,13 @@
 source [file join [file dirname [info script]] draw.tcl]
 
 # ARRAY FLOORPLAN
-# One row of nfet_g5v0d10v5 fingers (W = 1, L = 0.5) on a 0.79 um pitch. Each
+# One row of nfet_g5v0d10v5 fingers (W = 1, L = 0.6) on a 0.89 um pitch. Each
 # island is its own diffusion, one empty poly slot apart. Group a is split
 # across both ends, the two bd groups stand either side of c, and a replica
 # finger sits on either side of c, so the row and the replica are
 # mirror-symmetric about the same centre at every drive setting. Strip nets
 # run left to right.
-set drv_pitch 0.79
+set drv_pitch 0.89
 set drv_islands {
     XDUML   1 VSS     {VSS VSS}
     XDRVa1 11 gate_a  {VSS TANK}
@@ -55,7 +55,7 @@ proc draw_array {trunks} {
     set gates {}
     foreach {name fingers gate ends} $drv_islands {
         set center [expr {$drv_first_gate + ($slot + ($fingers - 1) / 2.0) * $drv_pitch}]
-        device nfet_g5v0d10v5 $name $center $yd w 1 l 0.5 nf $fingers guard 0 topc 1 botc 0
+        device nfet_g5v0d10v5 $name $center $yd w 1 l 0.6 nf $fingers guard 0 topc 1 botc 0
         set first [expr {$drv_first_gate + $slot * $drv_pitch}]
         set last [expr {$first + ($fingers - 1) * $drv_pitch}]
         lassign $ends left right

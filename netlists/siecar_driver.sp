@@ -8,8 +8,8 @@ XPM vd pg VDD VDD sky130_fd_pr__pfet_01v8 W=22 L=2 nf=11 ad=6.38 as=6.38 pd=44.5
 * REPLICA
 * The two fingers sit either side of group c. Each is its own instance so
 * that each takes its own mismatch draw.
-XREP1 vd vg VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; one output finger, 13.75 uA
-XREP2 vd vg VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XREP1 vd vg VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.6 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; one output finger, 13.75 uA
+XREP2 vd vg VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.6 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * GATE LEVEL
 * The follower closes the replica's loop and supplies the output gates' charge
@@ -81,95 +81,98 @@ XPGBD gate_bd xa vgbd vg sky130_fd_pr__pfet_01v8 W=5 L=0.15 nf=2 ad=1.45 as=1.45
 * OUTPUT
 * Single fingers as drawn, 11 | 22 | 22 | 22 | 11 with a replica finger
 * either side of c: a at both ends, bd either side of c at the centre.
-XDA1 TANK gate_a VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 nf=1 ad=0.145 as=0.145 pd=1.29 ps=1.29
-XDA2 TANK gate_a VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 nf=1 ad=0.145 as=0.145 pd=1.29 ps=1.29
-XDA3 TANK gate_a VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 nf=1 ad=0.145 as=0.145 pd=1.29 ps=1.29
-XDA4 TANK gate_a VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 nf=1 ad=0.145 as=0.145 pd=1.29 ps=1.29
-XDA5 TANK gate_a VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 nf=1 ad=0.145 as=0.145 pd=1.29 ps=1.29
-XDA6 TANK gate_a VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 nf=1 ad=0.145 as=0.145 pd=1.29 ps=1.29
-XDA7 TANK gate_a VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 nf=1 ad=0.145 as=0.145 pd=1.29 ps=1.29
-XDA8 TANK gate_a VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 nf=1 ad=0.145 as=0.145 pd=1.29 ps=1.29
-XDA9 TANK gate_a VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 nf=1 ad=0.145 as=0.145 pd=1.29 ps=1.29
-XDA10 TANK gate_a VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 nf=1 ad=0.145 as=0.145 pd=1.29 ps=1.29
-XDA11 TANK gate_a VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 nf=1 ad=0.145 as=0.145 pd=1.29 ps=1.29
-XDB1 TANK gate_bd VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 nf=1 ad=0.145 as=0.145 pd=1.29 ps=1.29
-XDB2 TANK gate_bd VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 nf=1 ad=0.145 as=0.145 pd=1.29 ps=1.29
-XDB3 TANK gate_bd VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 nf=1 ad=0.145 as=0.145 pd=1.29 ps=1.29
-XDB4 TANK gate_bd VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 nf=1 ad=0.145 as=0.145 pd=1.29 ps=1.29
-XDB5 TANK gate_bd VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 nf=1 ad=0.145 as=0.145 pd=1.29 ps=1.29
-XDB6 TANK gate_bd VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 nf=1 ad=0.145 as=0.145 pd=1.29 ps=1.29
-XDB7 TANK gate_bd VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 nf=1 ad=0.145 as=0.145 pd=1.29 ps=1.29
-XDB8 TANK gate_bd VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 nf=1 ad=0.145 as=0.145 pd=1.29 ps=1.29
-XDB9 TANK gate_bd VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 nf=1 ad=0.145 as=0.145 pd=1.29 ps=1.29
-XDB10 TANK gate_bd VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 nf=1 ad=0.145 as=0.145 pd=1.29 ps=1.29
-XDB11 TANK gate_bd VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 nf=1 ad=0.145 as=0.145 pd=1.29 ps=1.29
-XDB12 TANK gate_bd VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 nf=1 ad=0.145 as=0.145 pd=1.29 ps=1.29
-XDB13 TANK gate_bd VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 nf=1 ad=0.145 as=0.145 pd=1.29 ps=1.29
-XDB14 TANK gate_bd VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 nf=1 ad=0.145 as=0.145 pd=1.29 ps=1.29
-XDB15 TANK gate_bd VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 nf=1 ad=0.145 as=0.145 pd=1.29 ps=1.29
-XDB16 TANK gate_bd VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 nf=1 ad=0.145 as=0.145 pd=1.29 ps=1.29
-XDB17 TANK gate_bd VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 nf=1 ad=0.145 as=0.145 pd=1.29 ps=1.29
-XDB18 TANK gate_bd VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 nf=1 ad=0.145 as=0.145 pd=1.29 ps=1.29
-XDB19 TANK gate_bd VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 nf=1 ad=0.145 as=0.145 pd=1.29 ps=1.29
-XDB20 TANK gate_bd VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 nf=1 ad=0.145 as=0.145 pd=1.29 ps=1.29
-XDB21 TANK gate_bd VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 nf=1 ad=0.145 as=0.145 pd=1.29 ps=1.29
-XDB22 TANK gate_bd VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 nf=1 ad=0.145 as=0.145 pd=1.29 ps=1.29
-XDC1 TANK gate_c VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 nf=1 ad=0.145 as=0.145 pd=1.29 ps=1.29
-XDC2 TANK gate_c VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 nf=1 ad=0.145 as=0.145 pd=1.29 ps=1.29
-XDC3 TANK gate_c VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 nf=1 ad=0.145 as=0.145 pd=1.29 ps=1.29
-XDC4 TANK gate_c VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 nf=1 ad=0.145 as=0.145 pd=1.29 ps=1.29
-XDC5 TANK gate_c VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 nf=1 ad=0.145 as=0.145 pd=1.29 ps=1.29
-XDC6 TANK gate_c VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 nf=1 ad=0.145 as=0.145 pd=1.29 ps=1.29
-XDC7 TANK gate_c VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 nf=1 ad=0.145 as=0.145 pd=1.29 ps=1.29
-XDC8 TANK gate_c VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 nf=1 ad=0.145 as=0.145 pd=1.29 ps=1.29
-XDC9 TANK gate_c VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 nf=1 ad=0.145 as=0.145 pd=1.29 ps=1.29
-XDC10 TANK gate_c VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 nf=1 ad=0.145 as=0.145 pd=1.29 ps=1.29
-XDC11 TANK gate_c VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 nf=1 ad=0.145 as=0.145 pd=1.29 ps=1.29
-XDC12 TANK gate_c VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 nf=1 ad=0.145 as=0.145 pd=1.29 ps=1.29
-XDC13 TANK gate_c VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 nf=1 ad=0.145 as=0.145 pd=1.29 ps=1.29
-XDC14 TANK gate_c VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 nf=1 ad=0.145 as=0.145 pd=1.29 ps=1.29
-XDC15 TANK gate_c VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 nf=1 ad=0.145 as=0.145 pd=1.29 ps=1.29
-XDC16 TANK gate_c VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 nf=1 ad=0.145 as=0.145 pd=1.29 ps=1.29
-XDC17 TANK gate_c VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 nf=1 ad=0.145 as=0.145 pd=1.29 ps=1.29
-XDC18 TANK gate_c VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 nf=1 ad=0.145 as=0.145 pd=1.29 ps=1.29
-XDC19 TANK gate_c VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 nf=1 ad=0.145 as=0.145 pd=1.29 ps=1.29
-XDC20 TANK gate_c VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 nf=1 ad=0.145 as=0.145 pd=1.29 ps=1.29
-XDC21 TANK gate_c VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 nf=1 ad=0.145 as=0.145 pd=1.29 ps=1.29
-XDC22 TANK gate_c VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 nf=1 ad=0.145 as=0.145 pd=1.29 ps=1.29
-XDD1 TANK gate_bd VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 nf=1 ad=0.145 as=0.145 pd=1.29 ps=1.29
-XDD2 TANK gate_bd VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 nf=1 ad=0.145 as=0.145 pd=1.29 ps=1.29
-XDD3 TANK gate_bd VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 nf=1 ad=0.145 as=0.145 pd=1.29 ps=1.29
-XDD4 TANK gate_bd VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 nf=1 ad=0.145 as=0.145 pd=1.29 ps=1.29
-XDD5 TANK gate_bd VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 nf=1 ad=0.145 as=0.145 pd=1.29 ps=1.29
-XDD6 TANK gate_bd VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 nf=1 ad=0.145 as=0.145 pd=1.29 ps=1.29
-XDD7 TANK gate_bd VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 nf=1 ad=0.145 as=0.145 pd=1.29 ps=1.29
-XDD8 TANK gate_bd VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 nf=1 ad=0.145 as=0.145 pd=1.29 ps=1.29
-XDD9 TANK gate_bd VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 nf=1 ad=0.145 as=0.145 pd=1.29 ps=1.29
-XDD10 TANK gate_bd VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 nf=1 ad=0.145 as=0.145 pd=1.29 ps=1.29
-XDD11 TANK gate_bd VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 nf=1 ad=0.145 as=0.145 pd=1.29 ps=1.29
-XDD12 TANK gate_bd VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 nf=1 ad=0.145 as=0.145 pd=1.29 ps=1.29
-XDD13 TANK gate_bd VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 nf=1 ad=0.145 as=0.145 pd=1.29 ps=1.29
-XDD14 TANK gate_bd VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 nf=1 ad=0.145 as=0.145 pd=1.29 ps=1.29
-XDD15 TANK gate_bd VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 nf=1 ad=0.145 as=0.145 pd=1.29 ps=1.29
-XDD16 TANK gate_bd VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 nf=1 ad=0.145 as=0.145 pd=1.29 ps=1.29
-XDD17 TANK gate_bd VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 nf=1 ad=0.145 as=0.145 pd=1.29 ps=1.29
-XDD18 TANK gate_bd VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 nf=1 ad=0.145 as=0.145 pd=1.29 ps=1.29
-XDD19 TANK gate_bd VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 nf=1 ad=0.145 as=0.145 pd=1.29 ps=1.29
-XDD20 TANK gate_bd VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 nf=1 ad=0.145 as=0.145 pd=1.29 ps=1.29
-XDD21 TANK gate_bd VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 nf=1 ad=0.145 as=0.145 pd=1.29 ps=1.29
-XDD22 TANK gate_bd VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 nf=1 ad=0.145 as=0.145 pd=1.29 ps=1.29
-XDA12 TANK gate_a VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 nf=1 ad=0.145 as=0.145 pd=1.29 ps=1.29
-XDA13 TANK gate_a VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 nf=1 ad=0.145 as=0.145 pd=1.29 ps=1.29
-XDA14 TANK gate_a VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 nf=1 ad=0.145 as=0.145 pd=1.29 ps=1.29
-XDA15 TANK gate_a VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 nf=1 ad=0.145 as=0.145 pd=1.29 ps=1.29
-XDA16 TANK gate_a VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 nf=1 ad=0.145 as=0.145 pd=1.29 ps=1.29
-XDA17 TANK gate_a VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 nf=1 ad=0.145 as=0.145 pd=1.29 ps=1.29
-XDA18 TANK gate_a VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 nf=1 ad=0.145 as=0.145 pd=1.29 ps=1.29
-XDA19 TANK gate_a VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 nf=1 ad=0.145 as=0.145 pd=1.29 ps=1.29
-XDA20 TANK gate_a VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 nf=1 ad=0.145 as=0.145 pd=1.29 ps=1.29
-XDA21 TANK gate_a VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 nf=1 ad=0.145 as=0.145 pd=1.29 ps=1.29
-XDA22 TANK gate_a VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 nf=1 ad=0.145 as=0.145 pd=1.29 ps=1.29
-XDUML VSS VSS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; dummy finger, left end of the row
-XDUMR VSS VSS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; dummy finger, right end of the row
+* L = 0.6 rather than the 0.5 minimum: after each phase flip the pulses meet
+* the tank's running swing with the drain high, where the shorter channel's
+* output conductance added up to a fifth to the mirrored current.
+XDA1 TANK gate_a VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.6 nf=1 ad=0.145 as=0.145 pd=1.29 ps=1.29
+XDA2 TANK gate_a VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.6 nf=1 ad=0.145 as=0.145 pd=1.29 ps=1.29
+XDA3 TANK gate_a VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.6 nf=1 ad=0.145 as=0.145 pd=1.29 ps=1.29
+XDA4 TANK gate_a VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.6 nf=1 ad=0.145 as=0.145 pd=1.29 ps=1.29
+XDA5 TANK gate_a VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.6 nf=1 ad=0.145 as=0.145 pd=1.29 ps=1.29
+XDA6 TANK gate_a VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.6 nf=1 ad=0.145 as=0.145 pd=1.29 ps=1.29
+XDA7 TANK gate_a VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.6 nf=1 ad=0.145 as=0.145 pd=1.29 ps=1.29
+XDA8 TANK gate_a VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.6 nf=1 ad=0.145 as=0.145 pd=1.29 ps=1.29
+XDA9 TANK gate_a VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.6 nf=1 ad=0.145 as=0.145 pd=1.29 ps=1.29
+XDA10 TANK gate_a VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.6 nf=1 ad=0.145 as=0.145 pd=1.29 ps=1.29
+XDA11 TANK gate_a VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.6 nf=1 ad=0.145 as=0.145 pd=1.29 ps=1.29
+XDB1 TANK gate_bd VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.6 nf=1 ad=0.145 as=0.145 pd=1.29 ps=1.29
+XDB2 TANK gate_bd VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.6 nf=1 ad=0.145 as=0.145 pd=1.29 ps=1.29
+XDB3 TANK gate_bd VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.6 nf=1 ad=0.145 as=0.145 pd=1.29 ps=1.29
+XDB4 TANK gate_bd VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.6 nf=1 ad=0.145 as=0.145 pd=1.29 ps=1.29
+XDB5 TANK gate_bd VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.6 nf=1 ad=0.145 as=0.145 pd=1.29 ps=1.29
+XDB6 TANK gate_bd VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.6 nf=1 ad=0.145 as=0.145 pd=1.29 ps=1.29
+XDB7 TANK gate_bd VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.6 nf=1 ad=0.145 as=0.145 pd=1.29 ps=1.29
+XDB8 TANK gate_bd VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.6 nf=1 ad=0.145 as=0.145 pd=1.29 ps=1.29
+XDB9 TANK gate_bd VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.6 nf=1 ad=0.145 as=0.145 pd=1.29 ps=1.29
+XDB10 TANK gate_bd VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.6 nf=1 ad=0.145 as=0.145 pd=1.29 ps=1.29
+XDB11 TANK gate_bd VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.6 nf=1 ad=0.145 as=0.145 pd=1.29 ps=1.29
+XDB12 TANK gate_bd VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.6 nf=1 ad=0.145 as=0.145 pd=1.29 ps=1.29
+XDB13 TANK gate_bd VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.6 nf=1 ad=0.145 as=0.145 pd=1.29 ps=1.29
+XDB14 TANK gate_bd VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.6 nf=1 ad=0.145 as=0.145 pd=1.29 ps=1.29
+XDB15 TANK gate_bd VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.6 nf=1 ad=0.145 as=0.145 pd=1.29 ps=1.29
+XDB16 TANK gate_bd VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.6 nf=1 ad=0.145 as=0.145 pd=1.29 ps=1.29
+XDB17 TANK gate_bd VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.6 nf=1 ad=0.145 as=0.145 pd=1.29 ps=1.29
+XDB18 TANK gate_bd VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.6 nf=1 ad=0.145 as=0.145 pd=1.29 ps=1.29
+XDB19 TANK gate_bd VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.6 nf=1 ad=0.145 as=0.145 pd=1.29 ps=1.29
+XDB20 TANK gate_bd VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.6 nf=1 ad=0.145 as=0.145 pd=1.29 ps=1.29
+XDB21 TANK gate_bd VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.6 nf=1 ad=0.145 as=0.145 pd=1.29 ps=1.29
+XDB22 TANK gate_bd VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.6 nf=1 ad=0.145 as=0.145 pd=1.29 ps=1.29
+XDC1 TANK gate_c VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.6 nf=1 ad=0.145 as=0.145 pd=1.29 ps=1.29
+XDC2 TANK gate_c VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.6 nf=1 ad=0.145 as=0.145 pd=1.29 ps=1.29
+XDC3 TANK gate_c VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.6 nf=1 ad=0.145 as=0.145 pd=1.29 ps=1.29
+XDC4 TANK gate_c VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.6 nf=1 ad=0.145 as=0.145 pd=1.29 ps=1.29
+XDC5 TANK gate_c VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.6 nf=1 ad=0.145 as=0.145 pd=1.29 ps=1.29
+XDC6 TANK gate_c VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.6 nf=1 ad=0.145 as=0.145 pd=1.29 ps=1.29
+XDC7 TANK gate_c VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.6 nf=1 ad=0.145 as=0.145 pd=1.29 ps=1.29
+XDC8 TANK gate_c VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.6 nf=1 ad=0.145 as=0.145 pd=1.29 ps=1.29
+XDC9 TANK gate_c VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.6 nf=1 ad=0.145 as=0.145 pd=1.29 ps=1.29
+XDC10 TANK gate_c VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.6 nf=1 ad=0.145 as=0.145 pd=1.29 ps=1.29
+XDC11 TANK gate_c VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.6 nf=1 ad=0.145 as=0.145 pd=1.29 ps=1.29
+XDC12 TANK gate_c VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.6 nf=1 ad=0.145 as=0.145 pd=1.29 ps=1.29
+XDC13 TANK gate_c VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.6 nf=1 ad=0.145 as=0.145 pd=1.29 ps=1.29
+XDC14 TANK gate_c VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.6 nf=1 ad=0.145 as=0.145 pd=1.29 ps=1.29
+XDC15 TANK gate_c VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.6 nf=1 ad=0.145 as=0.145 pd=1.29 ps=1.29
+XDC16 TANK gate_c VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.6 nf=1 ad=0.145 as=0.145 pd=1.29 ps=1.29
+XDC17 TANK gate_c VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.6 nf=1 ad=0.145 as=0.145 pd=1.29 ps=1.29
+XDC18 TANK gate_c VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.6 nf=1 ad=0.145 as=0.145 pd=1.29 ps=1.29
+XDC19 TANK gate_c VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.6 nf=1 ad=0.145 as=0.145 pd=1.29 ps=1.29
+XDC20 TANK gate_c VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.6 nf=1 ad=0.145 as=0.145 pd=1.29 ps=1.29
+XDC21 TANK gate_c VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.6 nf=1 ad=0.145 as=0.145 pd=1.29 ps=1.29
+XDC22 TANK gate_c VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.6 nf=1 ad=0.145 as=0.145 pd=1.29 ps=1.29
+XDD1 TANK gate_bd VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.6 nf=1 ad=0.145 as=0.145 pd=1.29 ps=1.29
+XDD2 TANK gate_bd VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.6 nf=1 ad=0.145 as=0.145 pd=1.29 ps=1.29
+XDD3 TANK gate_bd VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.6 nf=1 ad=0.145 as=0.145 pd=1.29 ps=1.29
+XDD4 TANK gate_bd VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.6 nf=1 ad=0.145 as=0.145 pd=1.29 ps=1.29
+XDD5 TANK gate_bd VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.6 nf=1 ad=0.145 as=0.145 pd=1.29 ps=1.29
+XDD6 TANK gate_bd VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.6 nf=1 ad=0.145 as=0.145 pd=1.29 ps=1.29
+XDD7 TANK gate_bd VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.6 nf=1 ad=0.145 as=0.145 pd=1.29 ps=1.29
+XDD8 TANK gate_bd VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.6 nf=1 ad=0.145 as=0.145 pd=1.29 ps=1.29
+XDD9 TANK gate_bd VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.6 nf=1 ad=0.145 as=0.145 pd=1.29 ps=1.29
+XDD10 TANK gate_bd VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.6 nf=1 ad=0.145 as=0.145 pd=1.29 ps=1.29
+XDD11 TANK gate_bd VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.6 nf=1 ad=0.145 as=0.145 pd=1.29 ps=1.29
+XDD12 TANK gate_bd VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.6 nf=1 ad=0.145 as=0.145 pd=1.29 ps=1.29
+XDD13 TANK gate_bd VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.6 nf=1 ad=0.145 as=0.145 pd=1.29 ps=1.29
+XDD14 TANK gate_bd VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.6 nf=1 ad=0.145 as=0.145 pd=1.29 ps=1.29
+XDD15 TANK gate_bd VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.6 nf=1 ad=0.145 as=0.145 pd=1.29 ps=1.29
+XDD16 TANK gate_bd VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.6 nf=1 ad=0.145 as=0.145 pd=1.29 ps=1.29
+XDD17 TANK gate_bd VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.6 nf=1 ad=0.145 as=0.145 pd=1.29 ps=1.29
+XDD18 TANK gate_bd VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.6 nf=1 ad=0.145 as=0.145 pd=1.29 ps=1.29
+XDD19 TANK gate_bd VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.6 nf=1 ad=0.145 as=0.145 pd=1.29 ps=1.29
+XDD20 TANK gate_bd VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.6 nf=1 ad=0.145 as=0.145 pd=1.29 ps=1.29
+XDD21 TANK gate_bd VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.6 nf=1 ad=0.145 as=0.145 pd=1.29 ps=1.29
+XDD22 TANK gate_bd VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.6 nf=1 ad=0.145 as=0.145 pd=1.29 ps=1.29
+XDA12 TANK gate_a VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.6 nf=1 ad=0.145 as=0.145 pd=1.29 ps=1.29
+XDA13 TANK gate_a VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.6 nf=1 ad=0.145 as=0.145 pd=1.29 ps=1.29
+XDA14 TANK gate_a VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.6 nf=1 ad=0.145 as=0.145 pd=1.29 ps=1.29
+XDA15 TANK gate_a VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.6 nf=1 ad=0.145 as=0.145 pd=1.29 ps=1.29
+XDA16 TANK gate_a VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.6 nf=1 ad=0.145 as=0.145 pd=1.29 ps=1.29
+XDA17 TANK gate_a VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.6 nf=1 ad=0.145 as=0.145 pd=1.29 ps=1.29
+XDA18 TANK gate_a VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.6 nf=1 ad=0.145 as=0.145 pd=1.29 ps=1.29
+XDA19 TANK gate_a VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.6 nf=1 ad=0.145 as=0.145 pd=1.29 ps=1.29
+XDA20 TANK gate_a VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.6 nf=1 ad=0.145 as=0.145 pd=1.29 ps=1.29
+XDA21 TANK gate_a VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.6 nf=1 ad=0.145 as=0.145 pd=1.29 ps=1.29
+XDA22 TANK gate_a VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.6 nf=1 ad=0.145 as=0.145 pd=1.29 ps=1.29
+XDUML VSS VSS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.6 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; dummy finger, left end of the row
+XDUMR VSS VSS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.6 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; dummy finger, right end of the row
 
 .ends siecar_driver

@@ -13,7 +13,7 @@ namespace eval ::siecar::datasheet {
     # Every pin but TANK reaches the kit's 1.8 V devices and takes their
     # 1.98 V rating. TANK reaches only thick-oxide drains, the tank and the pad.
     variable pins {
-        VDD VDD supply {1.62 to 1.98 V} {at most 0.9 mA running with VREF and IBIAS (row power), at most 1 uA in standby (row standby_current)} {1.98 V, the kit's thin-oxide rating}
+        VDD VDD supply {1.62 to 1.98 V} {at most 0.9 mA running with VREF and IBIAS, the search logic's clock gate included, with any data (rows power and power_flips), at most 1 uA in standby (row standby_current)} {1.98 V, the kit's thin-oxide rating}
         VSS VSS ground {0 V} {returns every current, the driver's pulses included} {reference}
         EN EN in {VDD logic levels, high runs, low is standby} {CMOS gates only: the standby inverters and switches of every block} {1.98 V}
         {DRIVE1 DRIVE0} {DRIVE1, DRIVE0} in {VDD logic levels, static, changed in standby or between packets} {one NMOS and one PMOS gate (1 um) each, in the driver's decode} {1.98 V}

@@ -183,6 +183,25 @@ Figures are from scratch runs of the block at the corner named.
   estimate read 41.1%, because the schematic reads about 2 points above the
   extracted driver.
 
+- **Supply over 0.9 mA with a phase flip at every bit.** The power row was
+  budgeted with PRBS7 (0.813 mA at tt). With 1010... data the whole circuit
+  read 0.900 mA with a dfrtp_1 clock pin on CAR and 0.922 mA with the search
+  logic's routed carrier domain (flips bench, tt). After each flip the tank's
+  amplitude falls through zero and rebuilds over the whole bit, and all that
+  time the driver conducts in saturation with its drain high, so each pulse
+  draws the full on-current and more (0.94 mA a cycle just after the flip,
+  0.57 mA in steady state). Three changes were run:
+  - the logic's carrier domain clocked through a clock gate (Logic, below),
+    0.899 mA, met by 1 uA;
+  - the bias copy XMB trimmed to W = 1.94 (3% less on-current), in a
+    schematic run of XOR, driver, tank and coil: 17 uA less at tt for 2.7%
+    less coil current at ss_hot, set aside;
+  - the output fingers and replica at L = 0.6, which cuts the drain's
+    output conductance where the pulses meet the running swing: 28 uA less
+    in the same schematic run for 2.0% less coil current at ss_hot (L = 0.55
+    gave 16 uA for 1.2%), 0.865 mA on the whole circuit at tt. This is the
+    fix.
+
 ## Layout
 
 Figures in this section are from scratch runs of single drawn blocks with
@@ -438,3 +457,10 @@ Figures are from scratch runs of the model bench at tt on the extracted core.
   opens only after the wait and settling time.
 - **Unbalanced brace in a flow test.** A Liberty header with a lone `{`
   inside a tcltest body failed with "missing close-brace"; it is escaped.
+- **Counter clocked after the search.** The CAR domain's 15 flip-flops and
+  the three clkbuf_16 that the flow built on CAR ran on at 28.5 MHz once the
+  search had finished: 22 uA at tt on the whole circuit, 21.7 uA in OpenSTA's
+  report_power of the routed logic. A kit clock gate, enabled only while a
+  search runs, now takes CAR alone. OpenSTA propagates the clock through the
+  gate whatever its enable, so the stop is shown by the logic bench and the
+  whole-circuit benches instead.
