@@ -1,6 +1,6 @@
 # Whole-carrier command bench: block runs at this corner, the model fitted
 # from them, the search on the model, then the whole circuit at that code.
-#   tclsh scripts/carrier.tcl pattern|typ|flips|cal
+#   tclsh scripts/carrier.tcl pattern|typ|cal
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root measure measure.tcl]
 source [file join $root model fit.tcl]
@@ -289,8 +289,9 @@ proc ::siecar::carrier::supply_current {table bits} {
 }
 
 # A pattern without runs of four equal bits has no steady coil current, so
-# its coil figure is left out (steady 0).
-proc ::siecar::carrier::judge {table bits code {steady 1}} {
+# its coil figure is left out (steady 0). A second run in the same bench
+# names its figures with a prefix.
+proc ::siecar::carrier::judge {table bits code {steady 1} {prefix ""}} {
     variable data_start
     variable bit_rate
     variable target_hz
@@ -308,31 +309,35 @@ proc ::siecar::carrier::judge {table bits code {steady 1}} {
     set decision [::siecar::measure::decide $times [::siecar::measure::column $table i(lcoil)] $car \
         [::siecar::measure::column $table drain] $vdd $bits $data_start $bit_time $hertz $phase]
     set supply [supply_current $table $bits]
-    set say ::siecar::spice::figure
-    $say code $code
-    $say bit_errors [dict get $decision errors]
-    $say bit_margin [dict get $decision margin]
-    $say drain_delay_ns [expr {[dict get $decision delay] * 1e9}]
-    $say tank_phase_deg [expr {$phase * 180.0 / acos(-1)}]
-    $say carrier_mhz [expr {$hertz / 1e6}]
-    $say carrier_error_pct [expr {100.0 * ($hertz - $target_hz) / $target_hz}]
-    $say car_duty_pct [expr {100.0 * [::siecar::measure::duty $times $car [expr {0.5 * $vdd}] $settle_time $end]}]
+    set say [list ::siecar::carrier::say $prefix]
+    {*}$say code $code
+    {*}$say bit_errors [dict get $decision errors]
+    {*}$say bit_margin [dict get $decision margin]
+    {*}$say drain_delay_ns [expr {[dict get $decision delay] * 1e9}]
+    {*}$say tank_phase_deg [expr {$phase * 180.0 / acos(-1)}]
+    {*}$say carrier_mhz [expr {$hertz / 1e6}]
+    {*}$say carrier_error_pct [expr {100.0 * ($hertz - $target_hz) / $target_hz}]
+    {*}$say car_duty_pct [expr {100.0 * [::siecar::measure::duty $times $car [expr {0.5 * $vdd}] $settle_time $end]}]
     if {$steady} {
         set coil [coil_amplitude $times [::siecar::measure::column $table i(lcoil)] $bits $data_start $bit_time $hertz]
-        $say coil_peak_ma [expr {$coil * 1e3}]
+        {*}$say coil_peak_ma [expr {$coil * 1e3}]
     }
-    $say supply_ma [expr {$supply * 1e3}]
+    {*}$say supply_ma [expr {$supply * 1e3}]
     lassign [::siecar::measure::extremes $times [::siecar::measure::column $table v(tank)] $data_start $end] trough peak
-    $say tank_peak_v $peak
-    $say tank_trough_v $trough
+    {*}$say tank_peak_v $peak
+    {*}$say tank_trough_v $trough
+}
+
+proc ::siecar::carrier::say {prefix name value} {
+    ::siecar::spice::figure $prefix$name $value
 }
 
 # MAIN
 
 proc ::siecar::carrier::main {mode} {
     variable target_hz
-    if {$mode ni {pattern typ flips cal}} {
-        error "mode is pattern, typ, flips or cal, not '$mode'"
+    if {$mode ni {pattern typ cal}} {
+        error "mode is pattern, typ or cal, not '$mode'"
     }
     set result [calibrate]
     set pick [dict get $result pick]
@@ -349,12 +354,18 @@ proc ::siecar::carrier::main {mode} {
     if {![dict get $pick done] || [dict get $pick miss]} {
         error "the search ended with done [dict get $pick done] and miss [dict get $pick miss]"
     }
-    switch $mode {
-        pattern { set bits [hex_bits 0xF0A6 16] }
-        typ     { set bits [prbs7] }
-        flips   { set bits [alternating 32] }
+    if {$mode eq "pattern"} {
+        set bits [hex_bits 0xF0A6 16]
+        judge [whole $code $bits pattern] $bits $code
+        return
     }
-    judge [whole $code $bits $mode] $bits $code [expr {$mode ne "flips"}]
+
+    # The typical bench runs the PRBS, then a phase flip at every bit, which
+    # draws the most supply, at the same code.
+    set bits [prbs7]
+    judge [whole $code $bits typ] $bits $code
+    set bits [alternating 32]
+    judge [whole $code $bits flips] $bits $code 0 flips_
 }
 
 if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {

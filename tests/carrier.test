@@ -30,6 +30,10 @@ test alternating-flips {the flip pattern turns at every bit, the first bit after
     ::siecar::carrier::alternating 6
 } -result {1 0 1 0 1 0}
 
+test say-prefix {a second run's figures carry its prefix, the first run's none} -body {
+    list [::siecar::carrier::say flips_ supply_ma 0.865] [::siecar::carrier::say "" supply_ma 0.781]
+} -output "flips_supply_ma = 0.865\nsupply_ma = 0.781\n" -result {{} {}}
+
 # SUPPLY CURRENT
 
 # VDD draws 0.8 mA over the bits and 5 mA before them, VREF 4 uA; the

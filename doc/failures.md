@@ -186,7 +186,7 @@ Figures are from scratch runs of the block at the corner named.
 - **Supply over 0.9 mA with a phase flip at every bit.** The power row was
   budgeted with PRBS7 (0.813 mA at tt). With 1010... data the whole circuit
   read 0.900 mA with a dfrtp_1 clock pin on CAR and 0.922 mA with the search
-  logic's routed carrier domain (flips bench, tt). After each flip the tank's
+  logic's routed carrier domain (the flip run, tt). After each flip the tank's
   amplitude falls through zero and rebuilds over the whole bit, and all that
   time the driver conducts in saturation with its drain high, so each pulse
   draws the full on-current and more (0.94 mA a cycle just after the flip,
