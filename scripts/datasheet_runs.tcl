@@ -6,7 +6,7 @@ namespace eval ::siecar::datasheet {
         cal {calibration calibration_stretch}
         model model_agreement
         logic {logic_bench logic_reset}
-        flow {flow_setup flow_hold flow_route logic_leakage}
+        flow {flow_setup flow_hold flow_route logic_leakage car_gated}
         wires ladder_wires
     }
     variable bench_views {cal model model model logic RTL flow routed wires layout}
