@@ -61,11 +61,11 @@ ff_hot (1.98 V, 0 and 70 C, resistors and capacitors low).
 
 ### Pins of the analog macro
 
-siecar_top has these pins, in its port order. The layers are read from its LEF (build/layout/siecar_top.lef, written 2026-12-24 08:34 UTC).
+siecar_top has these pins, in its port order. The layers are read from its LEF (build/layout/siecar_top.lef, written 2026-12-24 20:44 UTC).
 
 | Pin | Direction | Layer | Level or range | Load or drive | Absolute rating |
 |---|---|---|---|---|---|
-| VDD | supply | met4 | 1.62 to 1.98 V | at most 0.9 mA running with VREF and IBIAS (row power), at most 1 uA in standby (row standby_current) | 1.98 V, the kit's thin-oxide rating |
+| VDD | supply | met4 | 1.62 to 1.98 V | at most 0.9 mA running with VREF and IBIAS, the search logic's clock gate included, with any data (rows power and power_flips), at most 1 uA in standby (row standby_current) | 1.98 V, the kit's thin-oxide rating |
 | VSS | ground | met3, met4 | 0 V | returns every current, the driver's pulses included | reference |
 | EN | in | met3 | VDD logic levels, high runs, low is standby | CMOS gates only: the standby inverters and switches of every block | 1.98 V |
 | DRIVE1, DRIVE0 | in | met3 | VDD logic levels, static, changed in standby or between packets | one NMOS and one PMOS gate (1 um) each, in the driver's decode | 1.98 V |
@@ -80,7 +80,7 @@ Every pin but TANK reaches the kit's 1.8 V (thin-oxide) devices, so its absolute
 
 ### TANK pad
 
-Over the pattern bench at tt, ss_cold, ss_hot, ff_cold and ff_hot, TANK swings from 0.03623 V (tt) to 3.887 V (ff_cold). A diode from TANK to VDD or to a 3.3 V rail would clamp the tank, which swings to about twice VDD, so TANK needs the kit's analog pad without supply diodes, sky130_ef_io__analog_noesd_pad, with its ESD devices to VSS only. The benches that place the tank model that pad in `benches/tank_pad.sp`, as a grounded-gate sky130_fd_pr__esd_nfet_g5v0d10v5 clamp and a sky130_fd_pr__diode_pw2nd_11v0 to VSS.
+Over the pattern bench at tt, ss_cold, ss_hot, ff_cold and ff_hot, TANK swings from 0.03562 V (tt) to 3.888 V (ff_cold). A diode from TANK to VDD or to a 3.3 V rail would clamp the tank, which swings to about twice VDD, so TANK needs the kit's analog pad without supply diodes, sky130_ef_io__analog_noesd_pad, with its ESD devices to VSS only. The benches that place the tank model that pad in `benches/tank_pad.sp`, as a grounded-gate sky130_fd_pr__esd_nfet_g5v0d10v5 clamp and a sky130_fd_pr__diode_pw2nd_11v0 to VSS.
 
 ## Electrical characteristics
 
@@ -90,32 +90,32 @@ Each row is held to its limit at every corner of `signoff/corners.toml` unless i
 |---|---|---|---|---|---|---|---|
 | Tuning: restorer output at the lowest code | at most 15 | 7.83 | 10.79 | ff_hot | MHz | extracted | met |
 | Tuning: restorer output at the highest code | at least 35 | 53.98 | 40.81 | ss_cold | MHz | extracted | met |
-| Calibration: carrier error from 28.5 MHz after the search (model with the search logic) | at least -1, at most 1 | 0.1108 | -0.4236 | ss_cold | % | model | met |
-| Calibration, stretch: carrier error after the search | at least -0.5, at most 0.5 | 0.1108 | -0.4236 | ss_cold | % | model | met (stretch) |
-| Settling: full-scale code step, either way, to within 1% of final frequency | at most 2 | 0.1754 | 0.3159 | ss_hot | us | extracted | met |
+| Calibration: carrier error from 28.5 MHz after the search (model with the search logic) | at least -1, at most 1 | 0.2323 | 0.3817 | ss_cold | % | model | met |
+| Calibration, stretch: carrier error after the search | at least -0.5, at most 0.5 | 0.2323 | 0.3817 | ss_cold | % | model | met (stretch) |
+| Settling: full-scale code step, either way, to within 1% of final frequency | at most 2 | 0.1755 | 0.3177 | ss_hot | us | extracted | met |
 | Buffer stability: phase margin with the ring as its load, worst over codes | at least 45 | 65.39 | 63.91 | ff_cold | deg | extracted | met |
 | Pattern: 16 bits at 2.85 Mb/s, whole circuit at the code that the model's search picks | at most 0 | 0 | 0 | tt | bits | extracted | met |
-| Coil current: steady-state peak inductor current | at least 4 | 9.817 | 5.461 | ss_hot | mA | extracted | met |
-| Coil current, stretch: steady-state peak inductor current | at least 6 | 9.817 | 5.461 | ss_hot | mA | extracted | **missed** (stretch) |
+| Coil current: steady-state peak inductor current | at least 4 | 9.812 | 4.96 | ss_cold | mA | extracted | met |
+| Coil current, stretch: steady-state peak inductor current | at least 6 | 9.812 | 4.96 | ss_cold | mA | extracted | **missed** (stretch) |
 | Linearity: DAC-and-buffer DNL, untrimmed, all 256 codes | at most 0.75 | 0.26 | 0.2978 | ff_cold sample 15 | LSB | extracted | met |
-| Power: VDD, ladder reference and bias currents together, 28.5 MHz, modulating | at most 0.9 | 0.8128 | 0.8128 | tt | mA | extracted | met |
+| Power: VDD, ladder reference and bias currents together, 28.5 MHz, modulating | at most 0.9 | 0.781 | 0.781 | tt | mA | extracted | met |
 | Main function, typical: power-up, searched code, 127-bit PRBS at 2.85 Mb/s, zero errors | at most 0 | 0 | 0 | tt | bits | extracted | met |
-| Main function, every corner: transistor carrier at the searched code, error from 28.5 MHz | at least -1, at most 1 | 0.16 | -0.7152 | ss_cold | % | extracted | met |
+| Main function, every corner: transistor carrier at the searched code, error from 28.5 MHz | at least -1, at most 1 | 0.1523 | 0.2494 | ff_hot | % | extracted | met |
 | Start-up: supply ramp to restorer output within 1% of its final frequency (half the search's wait) | at most 5 | 1.039 | 1.096 | ss_cold | us | extracted | met |
-| Model against transistors: worst frequency error at three codes not used to fit it | at most 2 | 0.2379 | 0.5487 | ff_hot | % | model and extracted | met |
+| Model against transistors: worst frequency error at three codes not used to fit it | at most 2 | 0.2358 | 0.5307 | ff_hot | % | model and extracted | met |
 | Logic: self-checking bench of the search around the model | at most 0 | 0 | 0 | tt |  | RTL | met |
 | Logic: outputs after reset that are unknown (Icarus) | at most 0 | 0 | 0 | tt |  | RTL | met |
-| Logic flow: worst setup slack over the slow and fast corners | at least 0 | 3.785 | 3.785 | tt | ns | routed | met |
-| Logic flow: worst hold slack over the slow and fast corners | at least 0 | 0.2066 | 0.2066 | tt | ns | routed | met |
+| Logic flow: worst setup slack over the slow and fast corners | at least 0 | 2.965 | 2.965 | tt | ns | routed | met |
+| Logic flow: worst hold slack over the slow and fast corners | at least 0 | 0.2057 | 0.2057 | tt | ns | routed | met |
 | Logic flow: detailed-route violations | at most 0 | 0 | 0 | tt |  | routed | met |
 
-*Run of `signoff/siecar.toml`, SIGNOFF PASS, written 2026-12-24 08:59 UTC, commit 0d66ce5.*
+*Run of `signoff/siecar.toml`, SIGNOFF PASS, written 2026-12-24 21:38 UTC, commit 7e08b20.*
 
 The power row is the typ bench at tt. The pattern bench takes the same supply current (VDD, ladder reference and bias together) over its 16 bits at every corner:
 
 | Corner | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| Supply current (mA) | 0.8124 | 0.75 | 0.8072 | 0.9308 | 0.9732 |
+| Supply current (mA) | 0.7806 | 0.7452 | 0.7742 | 0.899 | 0.9227 |
 
 ### Project rows
 
@@ -123,36 +123,38 @@ We hold these budgets of the design so that a change which breaks them shows bef
 
 | Row | Limit | Typical (tt) | Worst | At | Unit | View | Status |
 |---|---|---|---|---|---|---|---|
-| Driver on-current with the drain held at VDD, mid-pulse, mirrored from IBIAS (coil current at ss_hot rests on it) | at least 1.15 | 1.431 | 1.25 | ss_cold sample 6 | mA | extracted | met |
+| Power with a phase flip at every bit: VDD, ladder reference and bias currents together with the search logic's carrier domain, 32 bits of 1010 at 2.85 Mb/s, 28.5 MHz | at most 0.9 | 0.865 | 0.865 | tt | mA | extracted | met |
+| Driver on-current with the drain held at VDD, mid-pulse, mirrored from IBIAS (coil current at ss_hot rests on it) | at least 1.15 | 1.387 | 1.24 | ss_cold sample 1 | mA | extracted | met |
 | Largest voltage across two terminals of a 1.8 V device in the driver | at most 1.98 | 1.799 | 1.98 | ff_cold | V | extracted | met |
-| Driver bias loop (follower around the replica): phase margin, worst of the driver off and on | at least 45 | 75.16 | 72.33 | ff_hot | deg | extracted | met |
-| Largest excursion of a 1.8 V node of the driver, or of MOD, above VDD or below VSS | at most 0.1 | 0.04267 | 0.0564 | ff_cold | V | extracted | met |
-| Restorer duty at the searched code, whole circuit (the coil current at ss rests on it) | at least 45, at most 55 | 50.92 | 48.16 | ss_cold | % | extracted | met |
-| Highest TANK voltage over the pattern, with the pad's clamp in place: the 5 V oxide of the driver and clamp, far below the clamp's trigger | at most 5.5 | 3.584 | 3.887 | ff_cold | V | extracted | met |
-| Highest TANK voltage in the driver bench's steady carrier, with the pad in place | at most 5.5 | 3.56 | 3.7 | ff_cold | V | extracted | met |
-| Lowest TANK voltage over the pattern, above the pad's VSS diode onset (about -0.4 V) | at least -0.3 | 0.03623 | 0.03623 | tt | V | extracted | met |
-| Code 0 keeps the ring running, so a dead ring cannot meet tuning_low by reading 0 MHz | at least 3 | 7.83 | 5.859 | ss_cold | MHz | extracted | met |
-| Highest code over fixed-seed mismatch: every seed holds 35 MHz | at least 35 |  | 37.46 | ss_cold sample 18 | MHz | extracted | met |
-| Highest code over fixed-seed mismatch: mean less three sigma at 35 MHz or more | at least 35 |  | 36.25 | ss_cold, 3sigma of 20 samples | MHz | extracted | met |
+| Driver bias loop (follower around the replica): phase margin, worst of the driver off and on | at least 45 | 74.97 | 72.24 | ff_hot | deg | extracted | met |
+| Largest excursion of a 1.8 V node of the driver, or of MOD, above VDD or below VSS | at most 0.1 | 0.03672 | 0.04473 | ff_cold | V | extracted | met |
+| Restorer duty at the searched code, whole circuit (the coil current at ss rests on it) | at least 45, at most 55 | 50.92 | 48.01 | ss_cold | % | extracted | met |
+| Highest TANK voltage over the pattern, with the pad's clamp in place: the 5 V oxide of the driver and clamp, far below the clamp's trigger | at most 5.5 | 3.579 | 3.888 | ff_cold | V | extracted | met |
+| Highest TANK voltage in the driver bench's steady carrier, with the pad in place | at most 5.5 | 3.553 | 3.612 | ff_cold | V | extracted | met |
+| Lowest TANK voltage over the pattern, above the pad's VSS diode onset (about -0.4 V) | at least -0.3 | 0.03562 | 0.03562 | tt | V | extracted | met |
+| Code 0 keeps the ring running, so a dead ring cannot meet tuning_low by reading 0 MHz | at least 3 | 7.83 | 5.858 | ss_cold | MHz | extracted | met |
+| Highest code over fixed-seed mismatch: every seed holds 35 MHz | at least 35 |  | 37.48 | ss_cold sample 18 | MHz | extracted | met |
+| Highest code over fixed-seed mismatch: mean less three sigma at 35 MHz or more | at least 35 |  | 36.24 | ss_cold, 3sigma of 20 samples | MHz | extracted | met |
 | Lowest code over fixed-seed mismatch: every seed at 15 MHz or less | at most 15 |  | 11.22 | ff_hot sample 5 | MHz | extracted | met |
-| Lowest code over fixed-seed mismatch: every seed keeps the ring at 3 MHz or more | at least 3 |  | 5.672 | ss_cold sample 18 | MHz | extracted | met |
-| Full-scale code step either way over fixed-seed mismatch: every seed settles to 1% within 2 us | at most 2 |  | 0.3347 | ss_cold sample 14 | us | extracted | met |
+| Lowest code over fixed-seed mismatch: every seed keeps the ring at 3 MHz or more | at least 3 |  | 5.671 | ss_cold sample 18 | MHz | extracted | met |
+| Full-scale code step either way over fixed-seed mismatch: every seed settles to 1% within 2 us | at most 2 |  | 0.3421 | ss_cold sample 14 | us | extracted | met |
 | DNL without mismatch at every corner: the ladder's drawn ratios and the buffer, with no seed to hide behind | at most 0.75 | 0.1596 | 0.1915 | ff_cold | LSB | extracted | met |
 | Ladder wiring: worst resistance of a leg's or bit node's wiring, and of the VREF bus from the pin to each switch (0.02 LSB at the MSB); the VSS bus is printed, not held | at most 30 | 29.1 | 29.1 | tt | ohm | layout | met |
-| Logic flow: leakage current of the routed search logic at tt and 1.8 V (OpenSTA report_power); the fast figure is printed, not held | at most 10 | 1.865 | 1.865 | tt | nA | routed | met |
+| Logic flow: leakage current of the routed search logic at tt and 1.8 V (OpenSTA report_power); the fast figure is printed, not held | at most 10 | 1.852 | 1.852 | tt | nA | routed | met |
+| Logic flow: pins of the routed search logic on CAR other than its clock gate's clock pin, so that the counter stops with the search and the whole-circuit benches load CAR as the logic does | at most 0 | 0 | 0 | tt |  | routed | met |
 | Macros: shared pins (EN, CAR, D7 to D0) that the search logic's LEF from the flow and the analog macro's LEF from Magic lack or drive the same way | at most 0 | 0 | 0 | tt |  | extracted | met |
-| Drive setting: smallest rise of the on-current (drain held at VDD, mid-pulse) from one setting to the next, as a share of DRIVE 11's | at least 15 | 25 | 24.93 | ss_hot | % | extracted | met |
-| Drive setting: smallest rise of the steady coil peak from one setting to the next, as a share of DRIVE 11's, so the coil current never falls with the setting | at least 0 | 9.203 | 9.203 | tt | % | extracted | met |
-| Drive setting at the slow corners: every step between settings raises the steady coil peak by 15% of DRIVE 11's or more | at least 15 |  | 22.44 | ss_cold | % | extracted | met |
-| Driver supply at DRIVE 00 (its VDD pin and its drain through the coil) as a share of that at DRIVE 11 | at most 40 | 39.07 | 39.07 | tt | % | extracted | met |
-| Standby: VDD, ladder reference and bias currents together over the last microsecond of 10 us with EN low, whole analog path | at most 1 | 0.005678 | 0.09272 | ff_hot | uA | extracted | met |
-| Standby at typical: VDD, ladder reference and bias currents together, 10 us after EN falls | at most 0.1 | 0.005678 | 0.005678 | tt | uA | extracted | met |
-| Wake: EN's rise to the restorer output within 1% of its final frequency, worst of codes 0, 128 and 255, VRING starting from 0 V | at most 2 | 0.3563 | 0.4148 | ss_cold | us | extracted | met |
-| Wake: EN's rise to the coil current's envelope within 10% of its steady peak, code 128, DRIVE 11 | at most 3 | 0.5038 | 0.5093 | ss_cold | us | extracted | met |
+| Drive setting: smallest rise of the on-current (drain held at VDD, mid-pulse) from one setting to the next, as a share of DRIVE 11's | at least 15 | 24.99 | 24.93 | ss_hot | % | extracted | met |
+| Drive setting: smallest rise of the steady coil peak from one setting to the next, as a share of DRIVE 11's, so the coil current never falls with the setting | at least 0 | 9.105 | 9.105 | tt | % | extracted | met |
+| Drive setting at the slow corners: every step between settings raises the steady coil peak by 15% of DRIVE 11's or more | at least 15 |  | 23.04 | ss_cold | % | extracted | met |
+| Driver supply at DRIVE 00 (its VDD pin and its drain through the coil) as a share of that at DRIVE 11 | at most 40 | 38.96 | 38.96 | tt | % | extracted | met |
+| Standby: VDD, ladder reference and bias currents together over the last microsecond of 10 us with EN low, whole analog path | at most 1 | 0.00551 | 0.08786 | ff_hot | uA | extracted | met |
+| Standby at typical: VDD, ladder reference and bias currents together, 10 us after EN falls | at most 0.1 | 0.00551 | 0.00551 | tt | uA | extracted | met |
+| Wake: EN's rise to the restorer output within 1% of its final frequency, worst of codes 0, 128 and 255, VRING starting from 0 V | at most 2 | 0.338 | 0.415 | ss_cold | us | extracted | met |
+| Wake: EN's rise to the coil current's envelope within 10% of its steady peak, code 128, DRIVE 11 | at most 3 | 0.5041 | 0.5408 | ff_hot | us | extracted | met |
 | Modulator, drawn driver, tank and coil alone: eight bits at 2.85 Mb/s from a 28.5 MHz carrier, decided as the pattern row decides them | at most 0 | 0 | 0 | tt | bits | extracted | met |
-| Restorer duty over fixed-seed mismatch, ring searched to 28.5 MHz at the corner, carrier loaded by the XOR and a clock pin: every seed within 45 to 55% | at least 45, at most 55 |  | 53.05 | ff_cold sample 6 | % | extracted | met |
+| Restorer duty over fixed-seed mismatch, ring searched to 28.5 MHz at the corner, carrier loaded by the XOR and a clock pin: every seed within 45 to 55% | at least 45, at most 55 |  | 53.01 | ff_cold sample 6 | % | extracted | met |
 
-*Run of `signoff/siecar.toml`, SIGNOFF PASS, written 2026-12-24 08:59 UTC, commit 0d66ce5.*
+*Run of `signoff/siecar.toml`, SIGNOFF PASS, written 2026-12-24 21:38 UTC, commit 7e08b20.*
 
 The View column says what was simulated:
 
@@ -173,33 +175,33 @@ EN low is standby, in which every analog block draws only leakage and the code i
 
 | Figure | Row | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
-| Standby current (uA) | standby_current, standby_current_tt | 0.005678 | 0.00475 | 0.007523 | 0.006954 | 0.09272 |
-| Wake, worst of codes 0, 128 and 255 (us) | wake_frequency | 0.3563 | 0.4148 | 0.4055 | 0.2938 | 0.2946 |
-| Wake at code 0 (us) |  | 0.2994 | 0.3763 | 0.3452 | 0.2546 | 0.2502 |
-| Wake at code 128 (us) |  | 0.3132 | 0.4148 | 0.4055 | 0.2726 | 0.2739 |
-| Wake at code 255 (us) |  | 0.3563 | 0.4007 | 0.3999 | 0.2938 | 0.2946 |
-| Wake of the coil current, code 128, DRIVE 11 (us) | wake_coil | 0.5038 | 0.5093 | 0.4695 | 0.3826 | 0.5031 |
+| Standby current (uA) | standby_current, standby_current_tt | 0.00551 | 0.004734 | 0.007023 | 0.006837 | 0.08786 |
+| Wake, worst of codes 0, 128 and 255 (us) | wake_frequency | 0.338 | 0.415 | 0.4057 | 0.2938 | 0.2947 |
+| Wake at code 0 (us) |  | 0.2996 | 0.3764 | 0.3453 | 0.2549 | 0.2504 |
+| Wake at code 128 (us) |  | 0.3135 | 0.415 | 0.4057 | 0.2727 | 0.2738 |
+| Wake at code 255 (us) |  | 0.338 | 0.4008 | 0.3999 | 0.2938 | 0.2947 |
+| Wake of the coil current, code 128, DRIVE 11 (us) | wake_coil | 0.5041 | 0.5093 | 0.5339 | 0.3828 | 0.5408 |
 
-*Rows standby_current, standby_current_tt, wake_frequency and wake_coil, extracted. Run of `signoff/siecar.toml`, SIGNOFF PASS, written 2026-12-24 08:59 UTC, commit 0d66ce5.*
+*Rows standby_current, standby_current_tt, wake_frequency and wake_coil, extracted. Run of `signoff/siecar.toml`, SIGNOFF PASS, written 2026-12-24 21:38 UTC, commit 7e08b20.*
 
 DRIVE[1:0] enables one to four groups of 22 driver fingers (00 to 11). The drive bench (`benches/drive.sp`) runs the XOR, driver, tank, pad and coil at each setting from a 28.5 MHz source, with a second driver on the same MOD whose drain is held at VDD through 10 ohm. It takes that driver's on-current in the middle 8 ns of the 25th pulse, the coil current's peak over the last 0.4 us of 3 us, and the supply of the first driver (its VDD pin and its drain through the coil) over ten carrier periods.
 
 | Figure | DRIVE | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
-| On-current, drain at VDD (mA) | 00 | 0.3766 | 0.3281 | 0.3367 | 0.4178 | 0.4252 |
-|  | 01 | 0.7643 | 0.6655 | 0.6814 | 0.8476 | 0.8622 |
-|  | 10 | 1.155 | 1.006 | 1.029 | 1.28 | 1.301 |
-|  | 11 | 1.551 | 1.353 | 1.382 | 1.717 | 1.746 |
-| Coil current, peak (mA) | 00 | 3.881 | 1.323 | 1.378 | 2.467 | 2.474 |
-|  | 01 | 6.908 | 2.574 | 2.693 | 4.952 | 4.955 |
-|  | 10 | 8.945 | 3.757 | 3.931 | 7.364 | 7.324 |
-|  | 11 | 9.851 | 4.844 | 5.079 | 9.549 | 9.447 |
-| Driver supply (uA) | 00 | 214.6 | 182.1 | 199.8 | 254.4 | 273.9 |
-|  | 01 | 355.3 | 313.8 | 348.3 | 457 | 493.6 |
-|  | 10 | 468.5 | 441.2 | 490.2 | 646.8 | 696 |
-|  | 11 | 549.3 | 559.7 | 623.2 | 796.2 | 859.5 |
+| On-current, drain at VDD (mA) | 00 | 0.353 | 0.313 | 0.3207 | 0.3837 | 0.391 |
+|  | 01 | 0.7162 | 0.6343 | 0.6483 | 0.7782 | 0.7926 |
+|  | 10 | 1.082 | 0.9586 | 0.978 | 1.175 | 1.196 |
+|  | 11 | 1.453 | 1.288 | 1.314 | 1.577 | 1.606 |
+| Coil current, peak (mA) | 00 | 3.76 | 1.265 | 1.314 | 2.281 | 2.298 |
+|  | 01 | 6.844 | 2.484 | 2.586 | 4.614 | 4.631 |
+|  | 10 | 8.929 | 3.645 | 3.796 | 6.923 | 6.905 |
+|  | 11 | 9.824 | 4.736 | 4.94 | 9.109 | 9.028 |
+| Driver supply (uA) | 00 | 206.8 | 174.9 | 189.5 | 240.6 | 254.9 |
+|  | 01 | 345.3 | 301.4 | 329.4 | 434.5 | 459.7 |
+|  | 10 | 455 | 424.3 | 463.8 | 622 | 654.2 |
+|  | 11 | 530.7 | 540 | 591.3 | 783.4 | 822.9 |
 
-*Rows drive_ion_step, drive_coil_rise, drive_coil_step_ss and drive_supply_ratio, extracted. Run of `signoff/siecar.toml`, SIGNOFF PASS, written 2026-12-24 08:59 UTC, commit 0d66ce5.*
+*Rows drive_ion_step, drive_coil_rise, drive_coil_step_ss and drive_supply_ratio, extracted. Run of `signoff/siecar.toml`, SIGNOFF PASS, written 2026-12-24 21:38 UTC, commit 7e08b20.*
 
 ## Area
 
@@ -207,13 +209,13 @@ Each drawn block is signed off by its own configuration, from its layout.
 
 | Block | Area | Run |
 |---|---|---|
-| siecar_core (ladder, buffer and ring) | 129,380 um2 (0.129 mm2) | `signoff/siecar_core.toml`, SIGNOFF PASS, written 2026-12-24 08:35 UTC |
-| siecar_restorer (level restorer) | 7,588 um2 (0.008 mm2) | `signoff/siecar_restorer.toml`, SIGNOFF PASS, written 2026-12-24 08:35 UTC |
-| siecar_driver (coil driver and its bias replica) | 9,112 um2 (0.009 mm2) | `signoff/siecar_driver.toml`, SIGNOFF PASS, written 2026-12-24 08:35 UTC |
-| siecar_tank (tank capacitor) | 24,466 um2 (0.024 mm2) | `signoff/siecar_tank.toml`, SIGNOFF PASS, written 2026-12-24 08:35 UTC |
-| siecar_search (routed logic) | 6,146 um2 (0.0061 mm2) | the flow bench of the run below |
+| siecar_core (ladder, buffer and ring) | 129,380 um2 (0.129 mm2) | `signoff/siecar_core.toml`, SIGNOFF PASS, written 2026-12-24 20:46 UTC |
+| siecar_restorer (level restorer) | 7,588 um2 (0.008 mm2) | `signoff/siecar_restorer.toml`, SIGNOFF PASS, written 2026-12-24 20:46 UTC |
+| siecar_driver (coil driver and its bias replica) | 10,217 um2 (0.010 mm2) | `signoff/siecar_driver.toml`, SIGNOFF PASS, written 2026-12-24 20:46 UTC |
+| siecar_tank (tank capacitor) | 24,466 um2 (0.024 mm2) | `signoff/siecar_tank.toml`, SIGNOFF PASS, written 2026-12-24 20:46 UTC |
+| siecar_search (routed logic) | 6,166 um2 (0.0062 mm2) | the flow bench of the run below |
 
-*Run of `signoff/siecar.toml`, SIGNOFF PASS, written 2026-12-24 08:59 UTC, commit 0d66ce5.*
+*Run of `signoff/siecar.toml`, SIGNOFF PASS, written 2026-12-24 21:38 UTC, commit 7e08b20.*
 
 ## Analog macro
 
@@ -221,11 +223,11 @@ siecar_top places the drawn core, restorer, driver and tank with the kit's XOR (
 
 | Figure | Value | From |
 |---|---|---|
-| Area | 209,689 um2 (0.210 mm2) | `signoff/siecar_top.toml`, SIGNOFF PASS, written 2026-12-24 08:36 UTC |
-| Outline | 379.335 by 552.780 um | `build/layout/siecar_top.lef`, written 2026-12-24 08:34 UTC by `make layout` |
+| Area | 209,689 um2 (0.210 mm2) | `signoff/siecar_top.toml`, SIGNOFF PASS, written 2026-12-24 20:49 UTC |
+| Outline | 379.335 by 552.780 um | `build/layout/siecar_top.lef`, written 2026-12-24 20:44 UTC by `make layout` |
 | LEF | 4,917 bytes, 18 pins | `build/layout/siecar_top.lef` |
 
-*The area is from the layout of the run named beside it, commit 0d66ce5.*
+*The area is from the layout of the run named beside it, commit 7e08b20.*
 
 ![siecar_top](layout/siecar_top.png)
 
@@ -239,15 +241,15 @@ siecar_top (analog macro), drawn by `make picture` from the GDS that `layout/sie
 
 Carrier frequency against code at tt, ss_cold, ss_hot, ff_cold and ff_hot. Lines are the model, and points are the transistor runs that it was fitted to (fit), refitted at (bracket) and compared with (agree).
 
-*Row model_agreement, model and extracted. Run of `signoff/siecar.toml`, SIGNOFF PASS, written 2026-12-24 08:59 UTC, commit 0d66ce5.*
+*Row model_agreement, model and extracted. Run of `signoff/siecar.toml`, SIGNOFF PASS, written 2026-12-24 21:38 UTC, commit 7e08b20.*
 
 ### Settling after a full-scale code step
 
 ![settling](datasheet/settling.png)
 
-Carrier frequency cycle by cycle at tt through the code steps of the settling bench (0 to 255 at 2.5 us, back at 4.9 us), within 1% of its final value (dashed) 0.175 us after the step up and 0.168 us after the step down.
+Carrier frequency cycle by cycle at tt through the code steps of the settling bench (0 to 255 at 2.5 us, back at 4.9 us), within 1% of its final value (dashed) 0.175 us after the step up and 0.17 us after the step down.
 
-*Row settling, extracted. Run of `signoff/siecar.toml`, SIGNOFF PASS, written 2026-12-24 08:59 UTC, commit 0d66ce5.*
+*Row settling, extracted. Run of `signoff/siecar.toml`, SIGNOFF PASS, written 2026-12-24 21:38 UTC, commit 7e08b20.*
 
 ### Coil current through a phase flip
 
@@ -255,7 +257,7 @@ Carrier frequency cycle by cycle at tt through the code steps of the settling be
 
 Coil current at tt through the first phase flip of the pattern, timed from the DATA edge at 5.404 us. The model bench's block run (green: XOR, driver, tank and coil driven from a source at the searched code's frequency) and the model (red), run on the same carrier, are drawn over it, each from its own DATA edge. Their carrier phase against DATA need not be the whole circuit's.
 
-*Row pattern, extracted. Run of `signoff/siecar.toml`, SIGNOFF PASS, written 2026-12-24 08:59 UTC, commit 0d66ce5.*
+*Row pattern, extracted. Run of `signoff/siecar.toml`, SIGNOFF PASS, written 2026-12-24 21:38 UTC, commit 7e08b20.*
 
 ### Differential nonlinearity
 
@@ -263,7 +265,7 @@ Coil current at tt through the first phase flip of the pattern, timed from the D
 
 DNL against code in endpoint LSB for the worst run (ff_cold sample 15, 0.298 LSB) and the worst run at tt (tt sample 15, 0.26 LSB), with the specification's limit dashed. Sign-off extracts capacitance only, so this DC sweep sees no wire resistance, which the ladder wiring row holds instead. Both runs have mismatch seed 15, so they differ only by corner.
 
-*Row linearity, extracted. Run of `signoff/siecar.toml`, SIGNOFF PASS, written 2026-12-24 08:59 UTC, commit 0d66ce5.*
+*Row linearity, extracted. Run of `signoff/siecar.toml`, SIGNOFF PASS, written 2026-12-24 21:38 UTC, commit 7e08b20.*
 
 ### Coil current against the drive setting
 
@@ -271,7 +273,7 @@ DNL against code in endpoint LSB for the worst run (ff_cold sample 15, 0.298 LSB
 
 Steady coil current (peak) on the drive bench at each DRIVE[1:0] setting, at tt, ss_cold, ss_hot, ff_cold and ff_hot. The bench drives the XOR from a 28.5 MHz source through 1 kohm at every corner, while the tank's resonance moves with the corner.
 
-*Row drive_coil_rise, extracted. Run of `signoff/siecar.toml`, SIGNOFF PASS, written 2026-12-24 08:59 UTC, commit 0d66ce5.*
+*Row drive_coil_rise, extracted. Run of `signoff/siecar.toml`, SIGNOFF PASS, written 2026-12-24 21:38 UTC, commit 7e08b20.*
 
 ### Layout
 
