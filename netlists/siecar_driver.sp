@@ -82,8 +82,9 @@ XPGBD gate_bd xa vgbd vg sky130_fd_pr__pfet_01v8 W=5 L=0.15 nf=2 ad=1.45 as=1.45
 * Single fingers as drawn, 11 | 22 | 22 | 22 | 11 with a replica finger
 * either side of c: a at both ends, bd either side of c at the centre.
 * L = 0.6 rather than the 0.5 minimum: after each phase flip the pulses meet
-* the tank's running swing with the drain high, where the shorter channel's
-* output conductance added up to a fifth to the mirrored current.
+* the tank's running swing with the drain high, and with 1010 data the longer
+* channel draws 28 uA less at tt for 2% less coil current at ss_hot (schematic
+* run of the XOR, driver, tank and coil).
 XDA1 TANK gate_a VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.6 nf=1 ad=0.145 as=0.145 pd=1.29 ps=1.29
 XDA2 TANK gate_a VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.6 nf=1 ad=0.145 as=0.145 pd=1.29 ps=1.29
 XDA3 TANK gate_a VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.6 nf=1 ad=0.145 as=0.145 pd=1.29 ps=1.29

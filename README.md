@@ -290,9 +290,11 @@ Stretch rows: the calibration error stays inside 0.5% at every corner
 (0.382% at ss_cold), but the steady coil current reaches only 4.96 mA at
 ss_cold against the 6 mA stretch. The drawn driver's current was held back
 to keep the supply current under 0.9 mA (doc/failures.md), and at ss the
-tank resonates near 26.7 MHz, so the coil current there also moves by about
-a tenth with where the searched code puts the carrier inside its 1.1% step
-(+0.15% at ss_cold in this run). At tt the search picks code 182, and the
+tank resonates near 26.7 MHz, so the coil current there also moves with
+where the searched code puts the carrier inside its 1.1% step. At ss_cold
+the carrier sat at -0.72% in the previous CI run (0d66ce5), with the coil at
+5.46 mA or more, and at +0.19% the same L = 0.5 driver read 5.02 mA (pattern
+run on a86f9c7, outside CI); this run has it at +0.15%. At tt the search picks code 182, and the
 whole circuit then runs at 28.545 MHz with a normalised bit margin of 0.981.
 It draws 0.781 mA with the 127-bit PRBS (119 uA under the limit) and
 0.865 mA with a phase flip at every bit (35 uA under it), the search
@@ -433,9 +435,9 @@ enable is high only while a search runs, so once the search has finished the
 carrier drives one gate pin and the counter stands still. The gate's enable
 comes from a reference flop without a synchroniser, because it changes only
 while every flop of the CAR domain holds its state. The self-checking bench
-counts the gated clock's edges after DONE (none are allowed), and the flow
-bench lists every pin on CAR in the routed netlist other than the gate's
-clock pin (row car_gated). The whole-circuit benches load CAR with the same
+counts the gated clock's edges from the reference cycle after DONE (none
+are allowed), and the flow bench lists every pin on CAR in the routed
+netlist other than the gate's clock pin (row car_gated). The whole-circuit benches load CAR with the same
 gate (`benches/search_car.sp`), so its current counts in the supply rows.
 
 The constraints are CLK_REF at 1 us and CAR at 10 ns (code 255 runs the
