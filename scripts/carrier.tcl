@@ -237,7 +237,7 @@ namespace eval ::siecar::carrier {
     variable whole_trtol ".option trtol=3"
 }
 
-proc ::siecar::carrier::whole {code bits name} {
+proc ::siecar::carrier::whole_deck {code bits name} {
     variable data_start
     variable bit_rate
     set vdd [::siecar::spice::vdd]
@@ -254,8 +254,16 @@ proc ::siecar::carrier::whole {code bits name} {
     lappend body $::siecar::carrier::whole_trtol ".tran 1n [format %.6g $stop]" ".control" "set wr_singlescale" "set wr_vecnames" \
         "save v(car) v(tank) i(lcoil) i(vsupply) i(vref) [join $drain_vectors]" "run" "let drain = $drain" \
         "wrdata $name.dat v(car) v(tank) i(lcoil) drain i(vsupply) i(vref)" ".endc"
-    ::siecar::spice::run $name [join $body \n]
+    return [join $body \n]
+}
+
+proc ::siecar::carrier::whole_table {name} {
     return [::siecar::measure::read_table [file join [::siecar::spice::folder] $name.dat]]
+}
+
+proc ::siecar::carrier::whole {code bits name} {
+    ::siecar::spice::run $name [whole_deck $code $bits $name]
+    return [whole_table $name]
 }
 
 # Phase of the coil current against the drain current at the carrier, from a
@@ -360,12 +368,14 @@ proc ::siecar::carrier::main {mode} {
         return
     }
 
-    # The typical bench runs the PRBS, then a phase flip at every bit, which
-    # draws the most supply, at the same code.
-    set bits [prbs7]
-    judge [whole $code $bits typ] $bits $code
-    set bits [alternating 32]
-    judge [whole $code $bits flips] $bits $code 0 flips_
+    # The typical bench runs the PRBS and, beside it at the same code, a phase
+    # flip at every bit, which draws the most supply. The two run at once:
+    # the PRBS alone takes about 20 minutes on one core.
+    set prbs [prbs7]
+    set flips [alternating 32]
+    ::siecar::spice::run_together [list typ [whole_deck $code $prbs typ] flips [whole_deck $code $flips flips]]
+    judge [whole_table typ] $prbs $code
+    judge [whole_table flips] $flips $code 0 flips_
 }
 
 if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {

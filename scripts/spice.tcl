@@ -81,8 +81,9 @@ proc ::siecar::spice::drain_current {instance {netlist ""} {cell siecar_driver}}
     return [list [join $vectors " + "] $vectors]
 }
 
-proc ::siecar::spice::run {name body} {
-    variable failure
+# A run is started, then finished: started together, two runs share the
+# wall time of the longer, one ngspice process (one thread) each.
+proc ::siecar::spice::start {name body} {
     set folder [folder]
     set deck [file join $folder $name.sp]
     set stream [open $deck w]
@@ -95,9 +96,19 @@ proc ::siecar::spice::run {name body} {
     set log [file join $folder $name.log]
     set here [pwd]
     cd $folder
-    set failed [catch {exec ngspice -b $deck >& $log} message]
+    set failed [catch {open [list | ngspice -b $deck >& $log] w} channel]
     cd $here
     if {$failed} {
+        error "ngspice did not start on $name: [string range $channel 0 300]"
+    }
+    return [list $name $channel $log]
+}
+
+# Waits for a started run; fails on its exit code or an error in its log.
+proc ::siecar::spice::finish {started} {
+    variable failure
+    lassign $started name channel log
+    if {[catch {close $channel} message]} {
         error "ngspice failed on $name: [string range $message 0 300]; see $log"
     }
     set stream [open $log r]
@@ -109,4 +120,34 @@ proc ::siecar::spice::run {name body} {
         }
     }
     return $text
+}
+
+proc ::siecar::spice::run {name body} {
+    return [finish [start $name $body]]
+}
+
+# Several runs at once, each name with its body. Every run is waited for
+# before the first failure is raised, so that none is left running.
+proc ::siecar::spice::run_together {runs} {
+    set started {}
+    set failures {}
+    foreach {name body} $runs {
+        if {[catch {start $name $body} run]} {
+            lappend failures $run
+            break
+        }
+        lappend started $run
+    }
+    set texts {}
+    foreach run $started {
+        if {[catch {finish $run} text]} {
+            lappend failures $text
+        } else {
+            lappend texts $text
+        }
+    }
+    if {[llength $failures]} {
+        error [join $failures "; "]
+    }
+    return $texts
 }

@@ -465,7 +465,7 @@ tclsh with tcllib and the SKY130 PDK under `$PDK_ROOT`), two commands do
 everything:
 
 ```
-make typ      # the whole circuit at tt: block runs, model, search, 127-bit PRBS, then a phase flip at every bit
+make typ      # the whole circuit at tt: block runs, model, search, then a 127-bit PRBS and, beside it, a phase flip at every bit
 make check    # tcltest, every layout, the antenna check, then signoff run on each configuration in signoff/
 ```
 
