@@ -28,11 +28,29 @@ Lcoil vdd coil 1u
 Rcoil coil tank 8.95
 XPAD tank 0 siecar_tank_pad
 
+* ON-CURRENT COPY
+* A second driver gets the same MOD with its drain held at VDD, so its
+* current in mid-pulse is the saturated on-current. No row reads ion_ma now
+* (driver_ion does), but the copy's supply current also holds VDD down
+* through Rsup: without it device_stress read 1.98013 V at ff_cold (the
+* follower's drain fd as the carrier starts) against 1.97997 V with it.
+XION vdd 0 en drive1 drive0 vbn mod drain_ion siecar_driver
+Rion vdd drain_ion 10
+
 .tran 0.1n 4u
 .control
 run
 
 * CURRENTS
+* The on-current window is the middle 8 ns of the on-pulse that starts near
+* 3.656 us, centred between the copy's gate crossings at 0.5 V, because the
+* drawn gate drive rises later than a fixed window allows at ss.
+meas tran gate_up when v(xion.gate_a)=0.5 rise=1 td=3.64u
+meas tran gate_down when v(xion.gate_a)=0.5 fall=1 td=$&gate_up
+let open_at = 0.5*(gate_up + gate_down) - 4n
+let close_at = open_at + 8n
+let ion_drain = (v(vdd) - v(drain_ion))*100
+meas tran ion_ma avg ion_drain from=$&open_at to=$&close_at
 let idd_total = (i(Vdrv) + i(Lcoil))*1e6
 let idd_to = 3.0u + 24/28.5e6
 meas tran idd_ua avg idd_total from=3.0u to=$&idd_to

@@ -312,22 +312,26 @@ resistance extraction of the drawn core, as each line says.
   the pad's devices (benches/tank_pad.sp), which pass picoamperes up to 6 V
   and conduct from about -0.4 V.
 - **The typ bench near sign-off's time-out.** CI failed (exit 2) after
-  3878 s on the commit that moved the flip run into the typ bench. The part
+  3878 s on cf54d06, whose typ bench ran the flip run after the PRBS. The part
   of its output on record shows the block configurations passing and make's
-  error, not the failing check. In the local CI run of that commit the typ
+  error, not the failing check. In the local CI run of 2cb70f9 the typ
   run took 27.6 minutes (the PRBS 19.7, the flip run 5.1, the block runs,
   fit and search the rest), against sign-off's default of 30 minutes a run,
   and the CI run as a whole took 14% longer than the local one; so the typ
   run most likely timed out. The flip run now runs beside the PRBS, each in
   its own ngspice process: 18.9 minutes for the bench at tt
-  (`signoff sim ... typ --corner tt`, same figures to the last digit), and
+  (`signoff sim ... typ --corner tt`, same figures to the last digit) and
+  21.4 minutes inside the local CI run of 835d478, and
   the bench's time-out is 45 minutes.
-- **A driver copy that no row read.** The driver bench still placed the
-  second driver with its drain at VDD for an on-current that moved to the
-  driver_ion bench long ago, doubling the driver's devices and loading MOD
-  twice. Without it a `signoff sim` run at tt took 78 s, against 210 s in
-  the last CI run (under load), and read stress_v 1.7994 V (was 1.7991),
-  excursion_v 35.9 mV (was 36.7) and tank_peak_v 3.554 V (was 3.553).
+- **A driver copy that no row read, kept.** The driver bench still places
+  the second driver with its drain at VDD for an on-current that the
+  driver_ion bench now reads. Without it a `signoff sim` run at tt took 78 s
+  against 210 s in the last CI run (under load), but the CI run on 835d478
+  read device_stress at 1.98013 V at ff_cold (at most 1.98): the follower's
+  drain fd, which sits at VDD behind its switch, as the carrier starts. With
+  the copy the same corner reads 1.97997 V, because its current holds VDD
+  lower through the bench's 0.1 ohm supply. The copy stays; the row has
+  under 0.1 mV of margin at VDD = 1.98 V by construction.
 
 ## Model
 
