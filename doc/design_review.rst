@@ -335,7 +335,9 @@ those reviews, with its figures from the runs that the README names.
      - CI time: the run on f0fdba2 took 39.3 minutes on 8 cores and 231.5
        CPU-minutes with the modes, drive, BPSK and restorer-seed benches
        added (255 before them), still over the 30-minute and 200 CPU-minute
-       budgets
+       budgets. The run on b5ba0c8 took 55.7 minutes and 380.9 CPU-minutes on
+       8 cores of a slower machine, with the typ bench's PRBS and flip runs
+       side by side under a 45-minute time-out
    * - H5
      - A standby that shunts IBIAS to VSS keeps a bias source that stays on
        flowing at 10 uA.

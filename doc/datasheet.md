@@ -61,7 +61,7 @@ ff_hot (1.98 V, 0 and 70 C, resistors and capacitors low).
 
 ### Pins of the analog macro
 
-siecar_top has these pins, in its port order. The layers are read from its LEF (build/layout/siecar_top.lef, written 2026-12-24 20:44 UTC).
+siecar_top has these pins, in its port order. The layers are read from its LEF (build/layout/siecar_top.lef, written 2026-12-25 01:01 UTC).
 
 | Pin | Direction | Layer | Level or range | Load or drive | Absolute rating |
 |---|---|---|---|---|---|
@@ -109,7 +109,7 @@ Each row is held to its limit at every corner of `signoff/corners.toml` unless i
 | Logic flow: worst hold slack over the slow and fast corners | at least 0 | 0.2057 | 0.2057 | tt | ns | routed | met |
 | Logic flow: detailed-route violations | at most 0 | 0 | 0 | tt |  | routed | met |
 
-*Run of `signoff/siecar.toml`, SIGNOFF PASS, written 2026-12-24 21:38 UTC, commit 7e08b20.*
+*Run of `signoff/siecar.toml`, SIGNOFF PASS, written 2026-12-25 01:55 UTC, commit b5ba0c8.*
 
 The power row is the typ bench at tt. The pattern bench takes the same supply current (VDD, ladder reference and bias together) over its 16 bits at every corner:
 
@@ -154,7 +154,7 @@ We hold these budgets of the design so that a change which breaks them shows bef
 | Modulator, drawn driver, tank and coil alone: eight bits at 2.85 Mb/s from a 28.5 MHz carrier, decided as the pattern row decides them | at most 0 | 0 | 0 | tt | bits | extracted | met |
 | Restorer duty over fixed-seed mismatch, ring searched to 28.5 MHz at the corner, carrier loaded by the XOR and a clock pin: every seed within 45 to 55% | at least 45, at most 55 |  | 53.01 | ff_cold sample 6 | % | extracted | met |
 
-*Run of `signoff/siecar.toml`, SIGNOFF PASS, written 2026-12-24 21:38 UTC, commit 7e08b20.*
+*Run of `signoff/siecar.toml`, SIGNOFF PASS, written 2026-12-25 01:55 UTC, commit b5ba0c8.*
 
 The View column says what was simulated:
 
@@ -182,7 +182,7 @@ EN low is standby, in which every analog block draws only leakage and the code i
 | Wake at code 255 (us) |  | 0.338 | 0.4008 | 0.3999 | 0.2938 | 0.2947 |
 | Wake of the coil current, code 128, DRIVE 11 (us) | wake_coil | 0.5041 | 0.5093 | 0.5339 | 0.3828 | 0.5408 |
 
-*Rows standby_current, standby_current_tt, wake_frequency and wake_coil, extracted. Run of `signoff/siecar.toml`, SIGNOFF PASS, written 2026-12-24 21:38 UTC, commit 7e08b20.*
+*Rows standby_current, standby_current_tt, wake_frequency and wake_coil, extracted. Run of `signoff/siecar.toml`, SIGNOFF PASS, written 2026-12-25 01:55 UTC, commit b5ba0c8.*
 
 DRIVE[1:0] enables one to four groups of 22 driver fingers (00 to 11). The drive bench (`benches/drive.sp`) runs the XOR, driver, tank, pad and coil at each setting from a 28.5 MHz source, with a second driver on the same MOD whose drain is held at VDD through 10 ohm. It takes that driver's on-current in the middle 8 ns of the 25th pulse, the coil current's peak over the last 0.4 us of 3 us, and the supply of the first driver (its VDD pin and its drain through the coil) over ten carrier periods.
 
@@ -201,7 +201,7 @@ DRIVE[1:0] enables one to four groups of 22 driver fingers (00 to 11). The drive
 |  | 10 | 455 | 424.3 | 463.8 | 622 | 654.2 |
 |  | 11 | 530.7 | 540 | 591.3 | 783.4 | 822.9 |
 
-*Rows drive_ion_step, drive_coil_rise, drive_coil_step_ss and drive_supply_ratio, extracted. Run of `signoff/siecar.toml`, SIGNOFF PASS, written 2026-12-24 21:38 UTC, commit 7e08b20.*
+*Rows drive_ion_step, drive_coil_rise, drive_coil_step_ss and drive_supply_ratio, extracted. Run of `signoff/siecar.toml`, SIGNOFF PASS, written 2026-12-25 01:55 UTC, commit b5ba0c8.*
 
 ## Area
 
@@ -209,13 +209,13 @@ Each drawn block is signed off by its own configuration, from its layout.
 
 | Block | Area | Run |
 |---|---|---|
-| siecar_core (ladder, buffer and ring) | 129,380 um2 (0.129 mm2) | `signoff/siecar_core.toml`, SIGNOFF PASS, written 2026-12-24 20:46 UTC |
-| siecar_restorer (level restorer) | 7,588 um2 (0.008 mm2) | `signoff/siecar_restorer.toml`, SIGNOFF PASS, written 2026-12-24 20:46 UTC |
-| siecar_driver (coil driver and its bias replica) | 10,217 um2 (0.010 mm2) | `signoff/siecar_driver.toml`, SIGNOFF PASS, written 2026-12-24 20:46 UTC |
-| siecar_tank (tank capacitor) | 24,466 um2 (0.024 mm2) | `signoff/siecar_tank.toml`, SIGNOFF PASS, written 2026-12-24 20:46 UTC |
+| siecar_core (ladder, buffer and ring) | 129,380 um2 (0.129 mm2) | `signoff/siecar_core.toml`, SIGNOFF PASS, written 2026-12-25 01:03 UTC |
+| siecar_restorer (level restorer) | 7,588 um2 (0.008 mm2) | `signoff/siecar_restorer.toml`, SIGNOFF PASS, written 2026-12-25 01:04 UTC |
+| siecar_driver (coil driver and its bias replica) | 10,217 um2 (0.010 mm2) | `signoff/siecar_driver.toml`, SIGNOFF PASS, written 2026-12-25 01:03 UTC |
+| siecar_tank (tank capacitor) | 24,466 um2 (0.024 mm2) | `signoff/siecar_tank.toml`, SIGNOFF PASS, written 2026-12-25 01:03 UTC |
 | siecar_search (routed logic) | 6,166 um2 (0.0062 mm2) | the flow bench of the run below |
 
-*Run of `signoff/siecar.toml`, SIGNOFF PASS, written 2026-12-24 21:38 UTC, commit 7e08b20.*
+*Run of `signoff/siecar.toml`, SIGNOFF PASS, written 2026-12-25 01:55 UTC, commit b5ba0c8.*
 
 ## Analog macro
 
@@ -223,15 +223,15 @@ siecar_top places the drawn core, restorer, driver and tank with the kit's XOR (
 
 | Figure | Value | From |
 |---|---|---|
-| Area | 209,689 um2 (0.210 mm2) | `signoff/siecar_top.toml`, SIGNOFF PASS, written 2026-12-24 20:49 UTC |
-| Outline | 379.335 by 552.780 um | `build/layout/siecar_top.lef`, written 2026-12-24 20:44 UTC by `make layout` |
+| Area | 209,689 um2 (0.210 mm2) | `signoff/siecar_top.toml`, SIGNOFF PASS, written 2026-12-25 01:06 UTC |
+| Outline | 379.335 by 552.780 um | `build/layout/siecar_top.lef`, written 2026-12-25 01:01 UTC by `make layout` |
 | LEF | 4,917 bytes, 18 pins | `build/layout/siecar_top.lef` |
 
-*The area is from the layout of the run named beside it, commit 7e08b20.*
+*The area is from the layout of the run named beside it, commit b5ba0c8.*
 
 ![siecar_top](layout/siecar_top.png)
 
-siecar_top (analog macro), drawn by `make picture` from the GDS that `layout/siecar_top.tcl` writes (`make layout`), last committed in eac795a. It is not tied to the runs above.
+siecar_top (analog macro), drawn by `make picture` from the GDS that `layout/siecar_top.tcl` writes (`make layout`), last committed in ba1db77. It is not tied to the runs above.
 
 ## Plots
 
@@ -241,7 +241,7 @@ siecar_top (analog macro), drawn by `make picture` from the GDS that `layout/sie
 
 Carrier frequency against code at tt, ss_cold, ss_hot, ff_cold and ff_hot. Lines are the model, and points are the transistor runs that it was fitted to (fit), refitted at (bracket) and compared with (agree).
 
-*Row model_agreement, model and extracted. Run of `signoff/siecar.toml`, SIGNOFF PASS, written 2026-12-24 21:38 UTC, commit 7e08b20.*
+*Row model_agreement, model and extracted. Run of `signoff/siecar.toml`, SIGNOFF PASS, written 2026-12-25 01:55 UTC, commit b5ba0c8.*
 
 ### Settling after a full-scale code step
 
@@ -249,7 +249,7 @@ Carrier frequency against code at tt, ss_cold, ss_hot, ff_cold and ff_hot. Lines
 
 Carrier frequency cycle by cycle at tt through the code steps of the settling bench (0 to 255 at 2.5 us, back at 4.9 us), within 1% of its final value (dashed) 0.175 us after the step up and 0.17 us after the step down.
 
-*Row settling, extracted. Run of `signoff/siecar.toml`, SIGNOFF PASS, written 2026-12-24 21:38 UTC, commit 7e08b20.*
+*Row settling, extracted. Run of `signoff/siecar.toml`, SIGNOFF PASS, written 2026-12-25 01:55 UTC, commit b5ba0c8.*
 
 ### Coil current through a phase flip
 
@@ -257,7 +257,7 @@ Carrier frequency cycle by cycle at tt through the code steps of the settling be
 
 Coil current at tt through the first phase flip of the pattern, timed from the DATA edge at 5.404 us. The model bench's block run (green: XOR, driver, tank and coil driven from a source at the searched code's frequency) and the model (red), run on the same carrier, are drawn over it, each from its own DATA edge. Their carrier phase against DATA need not be the whole circuit's.
 
-*Row pattern, extracted. Run of `signoff/siecar.toml`, SIGNOFF PASS, written 2026-12-24 21:38 UTC, commit 7e08b20.*
+*Row pattern, extracted. Run of `signoff/siecar.toml`, SIGNOFF PASS, written 2026-12-25 01:55 UTC, commit b5ba0c8.*
 
 ### Differential nonlinearity
 
@@ -265,7 +265,7 @@ Coil current at tt through the first phase flip of the pattern, timed from the D
 
 DNL against code in endpoint LSB for the worst run (ff_cold sample 15, 0.298 LSB) and the worst run at tt (tt sample 15, 0.26 LSB), with the specification's limit dashed. Sign-off extracts capacitance only, so this DC sweep sees no wire resistance, which the ladder wiring row holds instead. Both runs have mismatch seed 15, so they differ only by corner.
 
-*Row linearity, extracted. Run of `signoff/siecar.toml`, SIGNOFF PASS, written 2026-12-24 21:38 UTC, commit 7e08b20.*
+*Row linearity, extracted. Run of `signoff/siecar.toml`, SIGNOFF PASS, written 2026-12-25 01:55 UTC, commit b5ba0c8.*
 
 ### Coil current against the drive setting
 
@@ -273,7 +273,7 @@ DNL against code in endpoint LSB for the worst run (ff_cold sample 15, 0.298 LSB
 
 Steady coil current (peak) on the drive bench at each DRIVE[1:0] setting, at tt, ss_cold, ss_hot, ff_cold and ff_hot. The bench drives the XOR from a 28.5 MHz source through 1 kohm at every corner, while the tank's resonance moves with the corner.
 
-*Row drive_coil_rise, extracted. Run of `signoff/siecar.toml`, SIGNOFF PASS, written 2026-12-24 21:38 UTC, commit 7e08b20.*
+*Row drive_coil_rise, extracted. Run of `signoff/siecar.toml`, SIGNOFF PASS, written 2026-12-25 01:55 UTC, commit b5ba0c8.*
 
 ### Layout
 
@@ -287,7 +287,7 @@ siecar_restorer (level restorer), drawn by `make picture` from the GDS that `lay
 
 ![siecar_driver](layout/siecar_driver.png)
 
-siecar_driver (coil driver and its bias replica), drawn by `make picture` from the GDS that `layout/siecar_driver.tcl` writes (`make layout`), last committed in 18d8106. It is not tied to the runs above.
+siecar_driver (coil driver and its bias replica), drawn by `make picture` from the GDS that `layout/siecar_driver.tcl` writes (`make layout`), last committed in ba1db77. It is not tied to the runs above.
 
 ![siecar_tank](layout/siecar_tank.png)
 
